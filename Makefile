@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+
+CELLS := pump_core match_ota idle_buffer bias_mirrors switch_drivers
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES := mismatch spread pump startup noise loop buffer
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists schematics typical gmid stimulus test pytest signoff clean
+.DELETE_ON_ERROR:
+
+# MAIN JOB
+all: typical
+
+netlists: $(NETLISTS)
+
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/brimatch.toml $$bench --corner tt || exit 1; \
+	done
+
+# SCHEMATICS
+# The leaf schematics are drawn from the device lists in xschem/src/.
+schematics:
+	@for cell in $(CELLS); do \
+	  $(PYTHON) xschem/draw.py xschem/src/$$cell.cir --out xschem || exit 1; \
+	done
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+	$(PYTHON) xschem/draw.py $< --netlist build/xschem
+
+# TABLES AND STIMULI
+gmid:
+	$(PYTHON) -m model.gmid --out build/gmid
+
+stimulus:
+	$(PYTHON) benches/pump_sequence.py
+
+# TESTS
+test: pytest signoff
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

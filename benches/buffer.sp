@@ -1,0 +1,49 @@
+brimatch idle buffer loop gain, broken at its feedback input
+.include ../spice/brimatch.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+iref vdd iref 100u
+
+* REQUESTS
+eup up_src 0 vbench 0 1
+edn dn_src 0 vbench 0 1
+rup up_src up 1k
+rdn dn_src dn 1k
+
+* OUTPUT
+vout out 0 {vout}
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for AC, and the capacitor
+* feeds the test signal into the buffer's feedback input.
+lbreak idle feedback 1e6
+cbreak feedback test 1
+vtest test 0 dc 0 ac 1
+
+xdut vdd 0 iref up dn out rep rep feedback idle brimatch_open
+
+.control
+set num_threads=1
+
+* BREAK AT DC
+* A failed operating point falls back to a transient one, which the break's
+* large L and C would leave far from DC, so the break's own offset is printed.
+op
+let offset = abs(v(idle) - v(feedback)) * 1e3
+echo "break_offset_mv = $&offset"
+
+* OPEN LOOP
+ac dec 40 1k 1g
+let gain = -v(idle) / v(feedback)
+let gain_db = db(gain)
+let phase = cph(gain) * 180 / pi
+meas ac crossover when gain_db=0 fall=1
+meas ac phase_at find phase at=crossover
+let margin = 180 + phase_at
+let crossover_mhz = crossover / 1e6
+echo "pm_deg = $&margin"
+echo "crossover_mhz = $&crossover_mhz"
+.endc
+.end

@@ -1,0 +1,41 @@
+brimatch charge per cycle against phase error, whole circuit
+.include ../spice/brimatch.spice
+.include pfd.spice
+.include loop_filter.spice
+.include pump_stimulus.inc
+
+* SUPPLIES
+* The IP and the bench helpers ramp up together over 200 ns.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vbench vbench 0 pwl(0 0 200n {vdd})
+iref vdd iref 100u
+
+* CLOCKS
+* REF and DIV come from pump_stimulus.inc, with 150 ps edges.
+rref ref_src ref 1k
+rdiv div_src div 1k
+xpfd ref div up dn vbench 0 pfd
+
+* LOOP FILTER AT 1.5 V
+vmeter out out_filter 0
+xfilter out_filter 0 loop_filter vinit=1.5
+
+xdut vdd 0 iref up dn out brimatch
+
+* 0.1 fC a cycle needs a charge tolerance far below the 10 fC default.
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.control
+set num_threads=1
+
+* SEQUENCE
+tran 20p 2725n 0 100p uic
+
+* WAVEFORMS
+let idle = v(xdut.idle)
+let vbn = v(xdut.xopen.vbn)
+let power = -i(vdd) * v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata pump.dat i(vmeter) idle v(out) vbn power
+.endc
+.end

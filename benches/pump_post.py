@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import pump_sequence as seq
+from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
+                           largest_magnitude, read_wrdata, time_average)
+
+DATA_FILE = "pump.dat"
+
+# header spellings ngspice may use
+VECTORS = {
+    "meter": ("i(vmeter)", "vmeter#branch"),
+    "idle": ("v(idle)", "idle"),
+    "out": ("v(out)", "out"),
+    "vbn": ("v(vbn)", "vbn"),
+    "power": ("power",),
+}
+
+
+def find_vectors(table, path):
+    names = {name.lower(): name for name in table}
+    vectors = {"time": table[next(iter(table))]}
+    for key, spellings in VECTORS.items():
+        found = [names[spelling] for spelling in spellings if spelling in names]
+        if not found:
+            raise MeasureError(f"{path}: no vector {spellings[0]} among {', '.join(table)}")
+        vectors[key] = table[found[0]]
+    return vectors
+
+
+def samples_in(vectors, name, start, stop):
+    inside = (vectors["time"] >= start) & (vectors["time"] < stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples of {name} between {start:.6g} and {stop:.6g} s")
+    return vectors[name][inside]
+
+
+def figures(vectors):
+    """Each figure's value, or the MeasureError that kept it from being computed."""
+    phases, measurements = seq.sequence()
+    charges = cycle_charges(vectors["time"], vectors["meter"], seq.window_edges(len(phases)))
+    net = {m: charges[m.cycle] - charges[m.reference] for m in measurements}
+    sweep = sorted((m for m in measurements if m.name == "sweep"), key=lambda m: m.phase)
+    history = {m.name: m for m in measurements if m.name != "sweep"}
+    sweep_phase = np.array([m.phase for m in sweep])
+    sweep_charge = np.array([net[m] for m in sweep])
+    full_scale = net[sweep[-1]]
+    results = {}
+
+    def record(name, compute):
+        try:
+            results[name] = compute()
+        except MeasureError as error:
+            results[name] = error
+
+    # CHARGE
+    record("full_scale_fc", lambda: full_scale * 1e15)
+    record("inl_pct", lambda: best_line_inl(sweep_phase, sweep_charge, full_scale)[0])
+    record("slope_neg_fc_per_ns", lambda: half_slopes(sweep_phase, sweep_charge)[0] * 1e6)
+    record("slope_pos_fc_per_ns", lambda: half_slopes(sweep_phase, sweep_charge)[1] * 1e6)
+    record("q5_after_plus_fc", lambda: net[history["after_plus"]] * 1e15)
+    record("q5_after_minus_fc", lambda: net[history["after_minus"]] * 1e15)
+
+    # IDLE STEP
+    step = {"pos": sweep[-1], "neg": sweep[0]}
+    for sense, measurement in step.items():
+        def idle_step(cycle=measurement.cycle):
+            start, stop = seq.window(cycle)
+            difference = samples_in(vectors, "idle", start, stop) - samples_in(vectors, "out", start, stop)
+            return largest_magnitude(difference) * 1e3
+        record(f"idle_step_{sense}_mv", idle_step)
+
+    # BIAS DRIFT
+    first, last = measured_span(measurements)
+
+    def vbn_drift():
+        level = samples_in(vectors, "vbn", first, last)
+        return (level.max() - level.min()) * 1e6
+    record("vbn_drift_uv", vbn_drift)
+
+    # POWER
+    record("power_mw", lambda: average_power(vectors, first, last) * 1e3)
+
+    return results
+
+
+def measured_span(measurements):
+    """Start of the first measured window and end of the last."""
+    first = min(m.cycle for m in measurements)
+    last = max(m.cycle for m in measurements)
+    return seq.window(first)[0], seq.window(last)[1]
+
+
+def average_power(vectors, start, stop):
+    """Time average of the supply power in W."""
+    power = time_average(vectors["time"], vectors["power"], start, stop)
+    if not power > 0:
+        raise MeasureError(f"average supply power {power:.6g} W is not positive; power must be -i(vdd) * v(vdd)")
+    return power
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or give the folder as the first argument")
+    return Path(folder)
+
+
+def main():
+    try:
+        path = run_folder() / DATA_FILE
+        vectors = find_vectors(read_wrdata(path), path)
+        results = figures(vectors)
+    except MeasureError as error:
+        print(f"pump_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        if isinstance(value, MeasureError):
+            print(f"pump_post: {name} not computed: {value}", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -70 60 -70 {}
+L 4 60 -70 60 70 {}
+L 4 60 70 -60 70 {}
+L 4 -60 70 -60 -70 {}
+T {bias_mirrors} 0 -100 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -50 -60 -50 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=VDD dir=inout}
+T {VDD} -55 -56 0 0 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VSS dir=inout}
+T {VSS} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=IREF dir=inout}
+T {IREF} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VBN dir=inout}
+T {VBN} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=PBIAS dir=inout}
+T {PBIAS} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=STB dir=inout}
+T {STB} -55 44 0 0 0.2 0.2 {}
+L 4 80 -50 60 -50 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=STB_B dir=out}
+T {STB_B} 55 -56 0 1 0.2 0.2 {}

@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -90 60 -90 {}
+L 4 60 -90 60 90 {}
+L 4 60 90 -60 90 {}
+L 4 -60 90 -60 -90 {}
+T {pump_core} 0 -120 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -70 -60 -70 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=VDD dir=inout}
+T {VDD} -55 -76 0 0 0.2 0.2 {}
+L 4 -80 -50 -60 -50 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=VSS dir=inout}
+T {VSS} -55 -56 0 0 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=PGATE dir=in}
+T {PGATE} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VBN dir=in}
+T {VBN} -55 -16 0 0 0.2 0.2 {}
+L 4 80 -70 60 -70 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=OUT dir=out}
+T {OUT} 55 -76 0 1 0.2 0.2 {}
+L 4 80 -50 60 -50 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=IDLE dir=out}
+T {IDLE} 55 -56 0 1 0.2 0.2 {}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=REP dir=out}
+T {REP} 55 -36 0 1 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=SU_B dir=in}
+T {SU_B} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=SI_B dir=in}
+T {SI_B} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=SD dir=in}
+T {SD} -55 44 0 0 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=SI dir=in}
+T {SI} -55 64 0 0 0.2 0.2 {}
