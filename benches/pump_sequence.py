@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PERIOD = 25e-9
-START = 0.4e-6
+START = 0.2e-6
 T0 = 1.0e-6
 EDGE = 150e-12
 

@@ -110,12 +110,16 @@ def test_committed_stimulus_is_current():
 def test_stimulus_states_stop_time():
     text = seq.render()
     assert text.startswith("* ")
-    assert re.search(r"^\.param tstop=3225n$", text, re.M)
-    assert seq.stop_time() == pytest.approx(3.225e-6)
+    match = re.search(r"^\.param tstop=([0-9.]+)n$", text, re.M)
+    assert match
+    assert float(match.group(1)) * 1e-9 == pytest.approx(seq.stop_time(), abs=1e-15)
 
 
 def test_ngspice_reads_the_stimulus(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+    _, measurements = seq.sequence()
+    plus = next(m for m in measurements if m.name == "sweep" and m.phase == 5e-9)
+    rise = plus.cycle + seq.lead_in_cycles() + 1
     deck = tmp_path / "stimulus.sp"
     deck.write_text("\n".join([
         "* stimulus check",
@@ -127,8 +131,8 @@ def test_ngspice_reads_the_stimulus(tmp_path):
         ".control",
         "set num_threads=1",
         "run",
-        "meas tran ref_plus when v(ref_src)=1.5 rise=95",
-        "meas tran div_plus when v(div_src)=1.5 rise=95",
+        f"meas tran ref_plus when v(ref_src)=1.5 rise={rise}",
+        f"meas tran div_plus when v(div_src)=1.5 rise={rise}",
         "meas tran top max v(div_src)",
         "meas tran stop max time",
         ".endc",
@@ -139,9 +143,6 @@ def test_ngspice_reads_the_stimulus(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
 
-    _, measurements = seq.sequence()
-    plus = next(m for m in measurements if m.name == "sweep" and m.phase == 5e-9)
-    assert plus.cycle + seq.lead_in_cycles() + 1 == 95
     assert float(values["ref_plus"]) == pytest.approx(seq.reference_edge(plus.cycle), abs=1e-12)
     assert float(values["div_plus"]) == pytest.approx(seq.reference_edge(plus.cycle) + 5e-9, abs=1e-12)
     assert float(values["top"]) == pytest.approx(3.0)

@@ -1,0 +1,31 @@
+# Pump bench
+
+The pump bench (benches/pump.sp) runs the whole circuit with the bench phase detector and the second-order loop filter, and measures the charge that each reference cycle delivers into the filter. It is the longest run of the project, so its sequence and tolerances were set from measured run times.
+
+## Sequence
+
+Both supplies ramp up in 200 ns. The loop filter starts at 1.5 V through the kit capacitors' own initial condition, and the IP's power-on timer bypasses the VBN filter and the OTA's sense filter for about 0.4 us. REF and DIV start at 0.2 us with zero phase error, so the phase detector is reset while the IP settles.
+
+| Part | Cycles |
+|---|---|
+| settling, zero error, from 0.2 us | 32 |
+| phase sweep, -5 to +5 ns, each after four zero-error cycles | 55 |
+| +5 ns after a +5 ns cycle, after four zero-error cycles | 6 |
+| +5 ns after a -5 ns cycle, after four zero-error cycles | 6 |
+| trailing zero-error cycles | 2 |
+
+The first measured window opens at 1.0 us and the run stops at 2.725 us. benches/pump_sequence.py holds the sequence and writes the clock stimulus. benches/pump_post.py integrates the ammeter current over each 25 ns window centred on the reference edge and subtracts from each measured cycle the zero-error cycle before it (for the history pair, the zero-error cycle before the conditioning cycle).
+
+## Run time
+
+All runs below are the schematic at tt on this machine, one ngspice thread each.
+
+| Run | Simulated | Settings | Time points | Run time |
+|---|---|---|---|---|
+| first sequence, measured windows from 1.5 us, with a stand-in driver of plain inverters, plain ngspice, machine loaded by other runs | 3.225 us | gear, reltol=1e-4, chgtol=1e-18, step at most 50 ps | 190,248 | 33.4 min |
+| measured windows from 1.0 us, `signoff sim ... pump --corner tt` | 2.725 us | gear, reltol=1e-4, chgtol=1e-17, step at most 100 ps | 113,495 | 18.1 min |
+| first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=1e-4, abstol=1e-13, chgtol=1e-17, step at most 100 ps | 43,608 | 477 s |
+| first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=3e-4, abstol=1e-12, chgtol=1e-16, step at most 100 ps | 28,485 | 295 s |
+| first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=1e-3, abstol=1e-12, chgtol=1e-16, step at most 100 ps | 21,377 | 221 s |
+
+In the three short runs the net charge of the -5 ns and -4 ns cycles was -510.224 and -408.198 fC with the tightest settings, 0.089 and 0.071 fC away with reltol=3e-4, and 0.314 and 0.392 fC away with reltol=1e-3. The bench uses reltol=3e-4, which resolves about 0.1 fC a cycle. Without the 100 ps step limit the step control took more points, not fewer.
