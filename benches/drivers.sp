@@ -41,7 +41,10 @@ vout out 0 1.5
 xdut vdd 0 iref up dn out brimatch
 
 * The default reltol moves the edges by up to 8 ps and the overlaps by 2 ps.
-.option method=gear reltol=3e-4
+* With the phase detector's latches the operating point converges at
+* slow_cold only with this shunt (0.4 nA at 3.6 V). Without it ngspice fell
+* back to a transient operating point that left a flop set.
+.option method=gear reltol=3e-4 rshunt=1e10
 .control
 set num_threads=1
 

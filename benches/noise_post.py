@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasureError
+from model.measure import MeasureError, run_folder
 
 DATA_FILE = "noise_sources.txt"
 FREQUENCY = 1e6
@@ -143,13 +142,6 @@ def report(output, total, devices):
              f"devices above {TABLE_FLOOR * 1e12:g} pA/rtHz, largest first:"]
     lines += [f"  {name:<{width}}  {value * 1e12:8.3f} pA/rtHz" for name, value in listed]
     return lines
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        raise MeasureError("no run folder: set SIGNOFF_DIR or give the folder as the first argument")
-    return Path(folder)
 
 
 def main():

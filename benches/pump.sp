@@ -17,7 +17,13 @@ rdiv div_src div 1k
 xpfd ref div up dn vbench 0 pfd
 
 * LOOP FILTER AT 1.5 V
-vmeter out out_filter 0
+* An NMOS switch joins OUT to the precharged filter once the supply is up.
+* Joined from the start, the filter discharged into VDD through the drain
+* junctions of the source switches while VDD was still below OUT. It is wide,
+* so that its drop at 100 uA stays near 1 mV.
+vjoin join 0 pwl(0 0 250n 0 251n {vdd})
+xjoin out join meter 0 sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+vmeter meter out_filter 0
 xfilter out_filter 0 loop_filter vinit=1.5
 
 xdut vdd 0 iref up dn out brimatch

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, time_average)
+                           largest_magnitude, read_wrdata, run_folder, time_average)
 
 DATA_FILE = "pump.dat"
 
@@ -79,10 +78,19 @@ def figures(vectors):
     # BIAS DRIFT
     first, last = measured_span(measurements)
 
+    # The drift compares cycle averages, so the ripple that each cycle's
+    # switching leaves on VBN is reported apart from it.
+    cycles = range(min(m.cycle for m in measurements), max(m.cycle for m in measurements) + 1)
+
     def vbn_drift():
-        level = samples_in(vectors, "vbn", first, last)
-        return (level.max() - level.min()) * 1e6
+        levels = cycle_charges(vectors["time"], vectors["vbn"], seq.window_edges_of(cycles)) / seq.PERIOD
+        return (levels.max() - levels.min()) * 1e6
+
+    def vbn_ripple():
+        spans = [samples_in(vectors, "vbn", *seq.window(cycle)) for cycle in cycles]
+        return max(span.max() - span.min() for span in spans) * 1e6
     record("vbn_drift_uv", vbn_drift)
+    record("vbn_ripple_uv", vbn_ripple)
 
     # POWER
     record("power_mw", lambda: average_power(vectors, first, last) * 1e3)
@@ -103,13 +111,6 @@ def average_power(vectors, start, stop):
     if not power > 0:
         raise MeasureError(f"average supply power {power:.6g} W is not positive; power must be -i(vdd) * v(vdd)")
     return power
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        raise MeasureError("no run folder: set SIGNOFF_DIR or give the folder as the first argument")
-    return Path(folder)
 
 
 def main():

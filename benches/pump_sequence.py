@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PERIOD = 25e-9
-START = 0.2e-6
+START = 0.1e-6
 T0 = 1.0e-6
 EDGE = 150e-12
 
@@ -63,7 +63,13 @@ def window(cycle):
 
 def window_edges(count):
     """Edges of the contiguous windows of cycles 0 to count - 1."""
-    return [window(cycle)[0] for cycle in range(count)] + [window(count - 1)[1]]
+    return window_edges_of(range(count))
+
+
+def window_edges_of(cycles):
+    """Edges of the contiguous windows of a run of consecutive cycles."""
+    cycles = list(cycles)
+    return [window(cycle)[0] for cycle in cycles] + [window(cycles[-1])[1]]
 
 
 def stop_time():

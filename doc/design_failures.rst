@@ -56,3 +56,47 @@ Source cell below gm/ID 8
 The headroom bench read gm/ID of 7.89 for a source unit of 44 um at tt with
 OUT at 2.5 V. The unit is now 48 um wide (gm/ID 8.18), and every PMOS that
 mirrors it (tails, reference diodes) was widened with it.
+
+Start-up slower than 10 us at slow_cold
+---------------------------------------
+
+The first full run measured 10.13 us at slow_cold for the loop filter's
+470 pF capacitor to reach 0.5 V (6.54 us at tt, 3.76 us at fast_hot). The
+clamp compared the raw OUT with VR. During start-up OUT runs about 1 V
+ahead of the capacitor across the filter's 10 kOhm, so the clamp let go
+while the capacitor was still near 0 V. From then on the loop set the source
+to the replica sink's current at REP, and REP followed the OTA's sense input,
+which lags OUT through its 2.6 us low-pass. The source stayed starved until
+the sense filter caught up.
+
+Fix: the clamp compares the sensed OUT (node INM after XRS and XCS) with VR.
+In DC the two are the same node voltage, so the clamp bench is unchanged, and
+inside the range the clamp stays off. The start-up time became 0.33 us at tt,
+0.57 us at slow_cold and 0.36 us at fast_hot (``signoff sim
+signoff/brimatch.toml startup --corner X``).
+
+Loop filter discharged into VDD during the supply ramp
+------------------------------------------------------
+
+With the loop filter precharged to 1.5 V and the supply ramping from 0 V,
+OUT lost about 0.45 V within the first 10 ns of the pump bench. OUT is the
+drain of the PMOS steering switch XSU, whose well is VDD, so the drain
+junction conducted several mA while VDD was below OUT. The charge
+measurements then ran with OUT between 1.36 and 1.45 V instead of 1.5 V.
+
+Fix: the bench joins OUT to the precharged filter through an NMOS switch of
+its own once the supply is up. The IP is unchanged. A synthesizer whose loop
+filter holds charge across a supply cycle sees the same discharge.
+
+Drivers bench stopped at slow_cold
+----------------------------------
+
+After the clamp moved to the sensed OUT, the whole-circuit operating point
+with the bench phase detector no longer converged at slow_cold. ngspice fell
+back to a transient operating point that left one flop set, and the drivers
+bench stopped on its own start-state check.
+
+Fix: the drivers bench runs with ``rshunt=1e10`` (0.4 nA at 3.6 V), with
+which the plain operating point converges at all three corners and both
+flops come up clear. At slow_cold the figures moved by at most 0.3 ps against
+the earlier run that converged.

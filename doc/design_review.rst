@@ -8,8 +8,9 @@ run. R9 and R10 came from a second reading of the plan and were checked
 against the first cut by simulation.
 
 All figures here are from the schematic (kind models, netlists from xschem),
-run with ``signoff sim signoff/brimatch.toml BENCH --corner CORNER`` unless a
-row says otherwise.
+from ``signoff run signoff/brimatch.toml`` or from ``signoff sim
+signoff/brimatch.toml BENCH --corner CORNER`` where a single bench was rerun
+after a fix.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,11 @@ row says otherwise.
      - The pump bench prints idle_step_pos_mv, idle_step_neg_mv and the
        slope of each half (slope_neg_fc_per_ns, slope_pos_fc_per_ns). The
        extracted slope comparison waits for the drawn core.
-     - Pump bench run at tt. Extracted check not built.
+     - Run at all three corners. V(IDLE) - V(OUT) peaks at -37.8 and
+       +35.7 mV at tt, which holds OUT's own 10 mV step on the 47 pF shunt
+       as well. The halves' slopes are 100.15 and 100.13 fC/ns at tt,
+       101.23 and 100.92 at slow_cold, 98.97 and 99.51 at fast_hot.
+       Extracted check not built.
    * - R2
      - At power-up the loop turns the source off below the range, so OUT
        stays at 0 V.
@@ -42,7 +47,10 @@ row says otherwise.
      - startup bench (rise_us, timed on the 470 pF capacitor) and the clamp
        bench (least source current for OUT from 0 to 0.5 V with the OTA
        offset at 0 and at +-10 mV, row startup_clamp), every corner.
-     - Run at all three corners.
+     - Run at all three corners. The first cut missed the 10 us row at
+       slow_cold (10.13 us), see the design failures. With the clamp reading
+       the sensed OUT, 0.33 to 0.57 us. The clamp bench reads at least
+       97.5 uA.
    * - R3
      - The loop bench broke the Miller path together with the loop.
      - high
@@ -50,8 +58,12 @@ row says otherwise.
        both to REP and brimatch_open brings them out separately.
      - The loop bench breaks at SENSE alone and prints crossover_mhz. The
        fault miller_to_vss moves CC to VSS and must fail
-       loop_phase_margin. The step-overshoot run is not made yet.
-     - Loop bench run at all three corners, fault caught at tt.
+       loop_phase_margin. benches/step.sp steps a 10 mV offset in series
+       with SENSE at 0.5, 1.5 and 2.5 V, outside CI.
+     - Loop bench run at all three corners (margin 71 to 108 degrees,
+       crossover 2 to 5 MHz). The fault is caught by signoff run. The step
+       overshoot is below 0.05% at all three corners, as a margin above
+       70 degrees predicts.
    * - R4
      - The model's mismatch equation had the wrong sign.
      - high
@@ -64,14 +76,18 @@ row says otherwise.
      - match_ota reads OUT through XRS (435 kOhm) and XCS (6 pF), 2.6 us
        at typical and above 2 us at the low resistor corner.
      - Pump bench at tt, inl_pct within the 0.3% row.
-     - Pump bench run at tt.
+     - Run at all three corners. inl_pct is 0.012% at tt, 0.086% at
+       slow_cold and 0.206% at fast_hot.
    * - R6
      - Paired cycles hid the charge's history term.
      - medium
      - Each measured cycle follows four zero-error cycles, and the bench
        prints q5_after_plus_fc and q5_after_minus_fc.
      - tests/test_measure.py recovers a known history term. Pump bench.
-     - Unit test passes. Pump bench run at tt.
+     - Unit test passes. At tt the +5 ns charge is 497.0 fC after a +5 ns
+       cycle and 505.0 fC after a -5 ns cycle, a history term of 8.0 fC
+       (1.6% of full scale) that the zero-error cycles keep out of the
+       linearity figure.
    * - R7
      - The replica branch is two noise cells, and VBN noise does not cancel
        at 1 MHz.
@@ -80,7 +96,10 @@ row says otherwise.
        start-up bypass XMBY released by a power-on timer.
      - The noise bench prints every device's contribution at 1 MHz
        (benches/noise_post.py). The pump bench prints vbn_drift_uv.
-     - Run at all three corners.
+     - Noise run at all three corners, 6.9 to 7.9 pA/rtHz. The cycle
+       averages of VBN move by 172 uV across the measurement window at tt
+       (372 uV at slow_cold, 539 uV at fast_hot), against the 40 uV of the
+       test, which stays open in signoff/pending.
    * - R8
      - Current-cell headroom was a cold-corner number.
      - medium
@@ -89,7 +108,9 @@ row says otherwise.
      - The headroom bench prints V_DS - V_DSAT of the main and replica
        cells at both range ends, the switch drops and gm/ID, as project
        rows at every corner.
-     - Run at all three corners. The crossing corners are not run yet.
+     - Run at all three corners. V_DS - V_DSAT is at least 0.23 V, the
+       switch drops at most 28.3 mV, gm/ID 8.19 (sink) and 8.18 (source) at
+       tt. The crossing corners are not run yet.
    * - R9
      - A failed clamp passes the startup row, and no bench measures the
        source below 0.5 V.
@@ -112,4 +133,7 @@ row says otherwise.
        during power-on, so its capacitor starts at OUT, and the loop filter
        starts at 1.5 V through the kit capacitors' own initial condition.
      - tests/test_pump_sequence.py and tests/test_measure.py. Pump bench.
-     - Unit tests pass. Pump bench run at tt.
+     - Held for the plan. Unit tests pass, pump bench run at all three
+       corners. In a 1.26 us run at tt the zero-error cycles carried about
+       -9.6 fC, and the first one after a -5 ns cycle 2 fC less in size,
+       a residue that the subtraction removes (the pump bench notes).

@@ -1,3 +1,5 @@
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +7,14 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+def run_folder():
+    """The bench's run folder, from signoff's SIGNOFF_DIR or the first argument."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or give the folder as the first argument")
+    return Path(folder)
 
 
 # FILES

@@ -248,9 +248,14 @@ def synthetic_pump(kink=0.0):
     idle[at(sweep[5e-9].cycle, 9e-9)] -= 0.007
     idle[at(sweep[-5e-9].cycle, -2e-9)] -= 0.012
     idle[at(sweep[-5e-9].cycle, 9e-9)] += 0.004
-    vbn[at(sweep[-5e-9].cycle, 0)] += 30e-6
-    vbn[at(sweep[2e-9].cycle, 0)] -= 20e-6
-    vbn[at(0, 0)] += 1e-3        # before the first measured window, so not counted
+    def inside(cycle):
+        start, stop = seq.window(cycle)
+        return (time > start + 1e-9) & (time < stop - 1e-9)
+
+    vbn[inside(sweep[-5e-9].cycle)] += 30e-6
+    vbn[inside(sweep[2e-9].cycle)] -= 20e-6
+    vbn[at(sweep[0.0].cycle, 3e-9)] += 1e-3     # a ripple spike of one sample
+    vbn[at(0, 0)] += 5e-3        # before the first measured window, so not counted
     power = np.interp(time, *power_trace())
     return {"time": time, "meter": current, "idle": idle, "out": out, "vbn": vbn, "power": power}
 
@@ -263,7 +268,8 @@ def test_pump_figures_recover_known_values():
     assert results["slope_pos_fc_per_ns"] == pytest.approx(100, abs=0.01)
     assert results["idle_step_pos_mv"] == pytest.approx(20)
     assert results["idle_step_neg_mv"] == pytest.approx(-12)
-    assert results["vbn_drift_uv"] == pytest.approx(50, abs=1e-3)
+    assert results["vbn_drift_uv"] == pytest.approx(50 * 23 / 25, rel=0.02)
+    assert results["vbn_ripple_uv"] == pytest.approx(1000, rel=1e-3)
     assert results["power_mw"] == pytest.approx(POWER_MW, rel=1e-3)
 
 
@@ -347,7 +353,7 @@ def test_post_prints_every_figure(tmp_path):
     figures = printed(result)
     assert list(figures) == ["full_scale_fc", "inl_pct", "slope_neg_fc_per_ns", "slope_pos_fc_per_ns",
                              "q5_after_plus_fc", "q5_after_minus_fc", "idle_step_pos_mv",
-                             "idle_step_neg_mv", "vbn_drift_uv", "power_mw"]
+                             "idle_step_neg_mv", "vbn_drift_uv", "vbn_ripple_uv", "power_mw"]
     assert figures["full_scale_fc"] == pytest.approx(500, abs=0.01)
     assert figures["power_mw"] == pytest.approx(POWER_MW, rel=1e-3)
 

@@ -27,7 +27,7 @@ XRZ PGATE CX VSS rhigh w=2u l=3.7u b=0 ; 2.5 kOhm, twice 1/gm of the source arra
 XCC CX CC cap_cmim w=73u l=73u ; 8 pF, loop GBW near 3 MHz
 * START-UP CLAMP
 XM15 TC PBIAS VDD VDD sg13_hv_pmos w=16u l=2.5u ng=2 ; 4 uA tail, 1/3 of a source unit
-XM16 DC OUT TC TC sg13_hv_pmos w=10u l=1u ng=1 ; conducts with OUT below VR
+XM16 DC INM TC TC sg13_hv_pmos w=10u l=1u ng=1 ; conducts while the sensed OUT is below VR
 XM17 VSS VR TC TC sg13_hv_pmos w=10u l=1u ng=1 ; same as XM16
 XM18 DC DC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; clamp diode
 XM19 PGATE DC VSS VSS sg13_hv_nmos w=30u l=2u ng=4 ; 15 times XM18, 60 uA pulls PGATE down

@@ -15,10 +15,28 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-The table is filled from `signoff sim` runs of the schematic (leaf cells netlisted by xschem, kind models, no layout yet). The run of each figure is named in the last column. Rows not met, and parts not built, are listed in `signoff/pending`.
+All figures are from the schematic: leaf cells netlisted by xschem, the hand-written top level with estimated wire loads, and no layout yet. They come from one whole `signoff run signoff/brimatch.toml` (run A) and, for the drivers bench after its last change, from `signoff sim signoff/brimatch.toml drivers --corner X` (run B). Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
+| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.19 | 0.043 | 0.41 | A |
+| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.007 | A |
+| mismatch sigma, 30 samples (%) | at most 1.5 | 0.47 | | | A |
+| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.012 | 0.086 | 0.206 | A |
+| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 500.7 | 504.6 | 497.6 | A |
+| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.88 | 7.88 | A |
+| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 88.0 | 98.8 | 71.5 | A |
+| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 82.1 | 83.1 | 81.5 | A |
+| power at 40 MHz (mW) | at most 2.1 at tt | 1.65 | 1.48 | 1.84 | A |
+| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 0.33 | 0.57 | 0.36 | A |
+| model against circuit (percentage points) | at most 0.5 | not built | | | |
+| least source current, OUT 0 to 0.5 V (uA) | at least 50 | 98.4 | 97.5 | 99.3 | A |
+| V_DS - V_DSAT, main sink at 0.5 V (V) | at least 0.1 | 0.27 | 0.29 | 0.23 | A |
+| V_SD - V_SDSAT, main source at 2.5 V (V) | at least 0.1 | 0.59 | 0.32 | 0.85 | A |
+| switch overlap, P and N pairs (ps) | 0 to 20 | 9.0 to 12.0 | 5.5 to 12.5 | 10.9 to 16.1 | B |
+| switch overlap, P against N (ps) | at most 10 | 2.1 | 6.9 | 5.2 | B |
+
+The stretch row (mismatch at most 1% over the range) is met at every corner. Power and the mismatch sigma are rows at tt alone; the other corners' power is printed for reference.
 
 ## Use
 

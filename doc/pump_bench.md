@@ -4,11 +4,11 @@ The pump bench (benches/pump.sp) runs the whole circuit with the bench phase det
 
 ## Sequence
 
-Both supplies ramp up in 200 ns. The loop filter starts at 1.5 V through the kit capacitors' own initial condition, and the IP's power-on timer bypasses the VBN filter and the OTA's sense filter for about 0.4 us. REF and DIV start at 0.2 us with zero phase error, so the phase detector is reset while the IP settles.
+Both supplies ramp up in 200 ns. The loop filter starts at 1.5 V through the kit capacitors' own initial condition and is joined to OUT by a bench NMOS switch at 250 ns, once the supply is up. Joined from the start, it lost about 0.45 V into VDD through the drain junctions of the source switches during the ramp, and the measurement ran near 1.4 V. The IP's power-on timer bypasses the VBN filter and the OTA's sense filter for about 0.4 us. REF and DIV start at 0.1 us with zero phase error, so the phase detector is reset while the IP settles.
 
 | Part | Cycles |
 |---|---|
-| settling, zero error, from 0.2 us | 32 |
+| settling, zero error, from 0.1 us | 36 |
 | phase sweep, -5 to +5 ns, each after four zero-error cycles | 55 |
 | +5 ns after a +5 ns cycle, after four zero-error cycles | 6 |
 | +5 ns after a -5 ns cycle, after four zero-error cycles | 6 |
@@ -22,10 +22,12 @@ All runs below are the schematic at tt on this machine, one ngspice thread each.
 
 | Run | Simulated | Settings | Time points | Run time |
 |---|---|---|---|---|
-| first sequence, measured windows from 1.5 us, with a stand-in driver of plain inverters, plain ngspice, machine loaded by other runs | 3.225 us | gear, reltol=1e-4, chgtol=1e-18, step at most 50 ps | 190,248 | 33.4 min |
+| first sequence, measured windows from 1.5 us, with a stand-in driver of plain inverters and a loop filter that had not kept its initial charge, plain ngspice, machine loaded by other runs | 3.225 us | gear, reltol=1e-4, chgtol=1e-18, step at most 50 ps | 190,248 | 33.4 min |
 | measured windows from 1.0 us, `signoff sim ... pump --corner tt` | 2.725 us | gear, reltol=1e-4, chgtol=1e-17, step at most 100 ps | 113,495 | 18.1 min |
 | first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=1e-4, abstol=1e-13, chgtol=1e-17, step at most 100 ps | 43,608 | 477 s |
 | first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=3e-4, abstol=1e-12, chgtol=1e-16, step at most 100 ps | 28,485 | 295 s |
 | first 1.26 us only, plain ngspice | 1.26 us | gear, reltol=1e-3, abstol=1e-12, chgtol=1e-16, step at most 100 ps | 21,377 | 221 s |
 
 In the three short runs the net charge of the -5 ns and -4 ns cycles was -510.224 and -408.198 fC with the tightest settings, 0.089 and 0.071 fC away with reltol=3e-4, and 0.314 and 0.392 fC away with reltol=1e-3. The bench uses reltol=3e-4, which resolves about 0.1 fC a cycle. Without the 100 ps step limit the step control took more points, not fewer.
+
+In the whole `signoff run signoff/brimatch.toml`, with the other benches sharing the 8 cores, the pump bench took 579 s at tt, 631 s at slow_cold and 555 s at fast_hot.
