@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, run_folder, time_average)
+                           largest_magnitude, read_wrdata, run_folder, time_average,
+                           window_averages)
 
 DATA_FILE = "pump.dat"
 
@@ -83,7 +84,7 @@ def figures(vectors):
     cycles = range(min(m.cycle for m in measurements), max(m.cycle for m in measurements) + 1)
 
     def vbn_drift():
-        levels = cycle_charges(vectors["time"], vectors["vbn"], seq.window_edges_of(cycles)) / seq.PERIOD
+        levels = window_averages(vectors["time"], vectors["vbn"], seq.window_edges_of(cycles))
         return (levels.max() - levels.min()) * 1e6
 
     def vbn_ripple():

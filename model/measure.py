@@ -120,6 +120,12 @@ def cycle_charges(time, current, edges):
     return np.diff(cumulative_integral(time, current, edges))
 
 
+def window_averages(time, values, edges):
+    """Time average of a waveform in each window [edges[k], edges[k+1])."""
+    edges = _vector(edges, "window edges")
+    return cycle_charges(time, values, edges) / np.diff(edges)
+
+
 def time_average(time, values, start, stop):
     """Mean of a waveform over [start, stop], weighted by time rather than by sample."""
     if not stop > start:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump_post
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, time_average)
+                           largest_magnitude, read_wrdata, time_average, window_averages)
 
 CASES = ROOT / "tests/cases"
 
@@ -112,6 +112,17 @@ def test_repeated_breakpoint_keeps_the_charge():
     current = np.insert(current, index, current[index])
     charges = cycle_charges(time, current, [0.0, 25e-9])
     assert charges[0] == pytest.approx(500e-15, rel=1e-3)
+
+
+
+def test_window_averages_of_a_ramp():
+    time = np.cumsum(np.resize([3e-12, 11e-12, 5e-12], 4000))
+    time = np.concatenate(([0.0], time))
+    level = 0.8 + 2e3 * time
+    edges = [5e-9, 10e-9, 20e-9]
+    averages = window_averages(time, level, edges)
+    assert averages == pytest.approx([0.8 + 2e3 * 7.5e-9, 0.8 + 2e3 * 15e-9], rel=1e-9)
+    assert window_averages(time, 2 * level, edges) == pytest.approx(2 * averages)
 
 
 # LINEARITY
