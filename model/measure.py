@@ -111,19 +111,24 @@ def cumulative_integral(time, values, at):
     return running[index] + (at - start) * (values[index] + level) / 2
 
 
-def cycle_charges(time, current, edges):
-    """Charge in each window [edges[k], edges[k+1]) by the trapezoid rule."""
+def _window_edges(edges):
     edges = _vector(edges, "window edges")
     if len(edges) < 2:
         raise MeasureError("window edges need at least two instants")
     _increasing(edges, "window edges")
+    return edges
+
+
+def cycle_charges(time, current, edges):
+    """Charge in each window [edges[k], edges[k+1]) by the trapezoid rule."""
+    edges = _window_edges(edges)
     return np.diff(cumulative_integral(time, current, edges))
 
 
 def window_averages(time, values, edges):
     """Time average of a waveform in each window [edges[k], edges[k+1])."""
-    edges = _vector(edges, "window edges")
-    return cycle_charges(time, values, edges) / np.diff(edges)
+    edges = _window_edges(edges)
+    return np.diff(cumulative_integral(time, values, edges)) / np.diff(edges)
 
 
 def time_average(time, values, start, stop):
