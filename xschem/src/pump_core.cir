@@ -36,13 +36,13 @@ XMPR6 PR PGATE VDD VDD sg13_hv_pmos w=48u l=2.5u ng=4 ; unit 6 of 8
 XMPR7 PR PGATE VDD VDD sg13_hv_pmos w=48u l=2.5u ng=4 ; unit 7 of 8
 XMPR8 PR PGATE VDD VDD sg13_hv_pmos w=48u l=2.5u ng=4 ; unit 8 of 8
 * STEERING SWITCHES
-XSU OUT SU_B P VDD sg13_hv_pmos w=32u l=0.45u ng=4 ; drop under 30 mV at 2.5 V out, tt
-XSI IDLE SI_B P VDD sg13_hv_pmos w=32u l=0.45u ng=4 ; same as XSU
-XSD OUT SD N VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; drop under 30 mV at 0.5 V out, tt
-XSN IDLE SI N VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; same as XSD
+XSU OUT SU_B P VDD sg13_hv_pmos w=40u l=0.45u ng=4 ; drop under 30 mV at 2.5 V out, ss 3.0 V 125 C
+XSI IDLE SI_B P VDD sg13_hv_pmos w=40u l=0.45u ng=4 ; same as XSU
+XSD OUT SD N VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; drop under 30 mV at 0.5 V out, ss 3.0 V 125 C
+XSN IDLE SI N VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; same as XSD
 * REPLICA SWITCHES
-XRSP REP VSS PR VDD sg13_hv_pmos w=32u l=0.45u ng=4 ; always on, copies XSU
-XRSN REP VDD NR VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; always on, copies XSD
+XRSP REP VSS PR VDD sg13_hv_pmos w=40u l=0.45u ng=4 ; always on, copies XSU
+XRSN REP VDD NR VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; always on, copies XSD
 * PADDING ON N
 XCPAD VSS N VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; gate capacitance, set from extracted C_P and C_N
 * DUMMIES
