@@ -1,4 +1,4 @@
-brimatch switch driver overlap at the steering switch gates, whole circuit
+brimatch steering switch hand-over in current, whole circuit
 .include ../spice/brimatch.spice
 .include pfd.spice
 
@@ -36,9 +36,24 @@ xpfd ref div up dn vbench 0 pfd
 .nodeset v(xpfd.ref_q)=0 v(xpfd.div_q)=0
 
 * OUTPUT
-vout out 0 1.5
+vout out 0 {vout}
 
 xdut vdd 0 iref up dn out brimatch
+
+* SWITCH PROBES
+* Bench copies of the steering switches, swept in DC after the transient.
+* The post script reads each switch's channel current off these tables at
+* the node voltages of the run, since the extracted core has no device
+* names to probe.
+vpg pg 0 0
+vps ps 0 {vout}
+vpd pd 0 {vout}
+vwell well 0 {vdd}
+xprobe_p pd pg ps well sg13_hv_pmos w=40u l=0.45u ng=4
+vng ng 0 0
+vns ns 0 {vout}
+vnd nd 0 {vout}
+xprobe_n nd ng ns 0 sg13_hv_nmos w=10u l=0.45u ng=2
 
 * The default reltol moves the edges by up to 8 ps and the overlaps by 2 ps.
 * With the phase detector's latches the operating point converges at
@@ -47,88 +62,41 @@ xdut vdd 0 iref up dn out brimatch
 .option method=gear reltol=3e-4 rshunt=1e10
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * CYCLES
 tran 100p 165n
 
-* THRESHOLDS
-let settle = 30n
-let pulses = 6
+* START STATE
 let supply = v(vdd)[0]
 let half = supply / 2
-let low = supply / 10
-let high = supply * 9 / 10
-
-* START STATE
 if v(up)[0] gt half or v(dn)[0] gt half
   echo "error: the phase detector came up with UP or DN set"
   quit 1
 end
+wrdata drivers.dat v(vdd) v(xdut.xopen.su_b) v(xdut.xopen.si_b) v(xdut.xopen.sd) v(xdut.xopen.si) v(xdut.xopen.xcore.p) v(xdut.xopen.xcore.n) v(out) v(xdut.idle)
 
-* CROSSING COUNT
-* Each gate must cross VDD/2 exactly twice a cycle after the settling cycle.
-* A glitch or a missed pulse would pair the wrong edges below, so the run
-* stops with an error instead.
-let settled = time ge settle
-foreach gate su_b si_b sd si
-  meas tran rest find v(xdut.xopen.$gate) at=$&settle
-  let above = (v(xdut.xopen.$gate) gt half) * settled + (rest gt half) * (1 - settled)
-  let last = length(above) - 1
-  let crossings = mean(abs(above[1,last] - above[0,last - 1])) * last
-  if abs(crossings - 2 * pulses) gt 0.5
-    echo "error: $gate crosses VDD/2 $&crossings times, not twice in each of $&pulses cycles"
-    quit 1
-  end
-end
-
-* CROSSINGS
-let p_overlap = vector(2 * pulses)
-let n_overlap = vector(2 * pulses)
-let edge = vector(8 * pulses)
-let k = 0
-while k < pulses
-  let n = k + 1
-
-  * P PAIR
-  meas tran su_b_fall when v(xdut.xopen.su_b)=$&half fall=$&n td=$&settle
-  meas tran si_b_rise when v(xdut.xopen.si_b)=$&half rise=$&n td=$&settle
-  meas tran si_b_fall when v(xdut.xopen.si_b)=$&half fall=$&n td=$&settle
-  meas tran su_b_rise when v(xdut.xopen.su_b)=$&half rise=$&n td=$&settle
-  let p_overlap[2 * k] = si_b_rise - su_b_fall
-  let p_overlap[2 * k + 1] = su_b_rise - si_b_fall
-
-  * N PAIR
-  meas tran sd_rise when v(xdut.xopen.sd)=$&half rise=$&n td=$&settle
-  meas tran si_fall when v(xdut.xopen.si)=$&half fall=$&n td=$&settle
-  meas tran si_rise when v(xdut.xopen.si)=$&half rise=$&n td=$&settle
-  meas tran sd_fall when v(xdut.xopen.sd)=$&half fall=$&n td=$&settle
-  let n_overlap[2 * k] = si_fall - sd_rise
-  let n_overlap[2 * k + 1] = sd_fall - si_rise
-
-  * EDGES
-  let j = 0
-  foreach gate su_b si_b sd si
-    meas tran edge_rise trig v(xdut.xopen.$gate) val=$&low rise=$&n td=$&settle targ v(xdut.xopen.$gate) val=$&high rise=$&n td=$&settle
-    meas tran edge_fall trig v(xdut.xopen.$gate) val=$&high fall=$&n td=$&settle targ v(xdut.xopen.$gate) val=$&low fall=$&n td=$&settle
-    let edge[8 * k + j] = edge_rise
-    let edge[8 * k + j + 1] = edge_fall
-    let j = j + 2
-  end
-  let k = k + 1
-end
-
-* FIGURES
-let p_min = vecmin(p_overlap) * 1e12
-let p_max = vecmax(p_overlap) * 1e12
-let n_min = vecmin(n_overlap) * 1e12
-let n_max = vecmax(n_overlap) * 1e12
-let pn_worst = vecmax(abs(p_overlap - n_overlap)) * 1e12
-let edge_worst = vecmax(edge) * 1e12
-echo "p_overlap_min_ps = $&p_min"
-echo "p_overlap_max_ps = $&p_max"
-echo "n_overlap_min_ps = $&n_min"
-echo "n_overlap_max_ps = $&n_max"
-echo "pn_difference_ps = $&pn_worst"
-echo "edge_ps = $&edge_worst"
+* SWITCH TABLES
+* Gate from 0.2 V beyond either rail, to cover the overshoot of the edges,
+* and source within 1.2 V of OUT, drain at OUT. P and N sit up to 1 V from
+* OUT at the ends of the range. The circuit's supplies are turned off
+* first, which makes each point of the sweep several times faster.
+let center = v(out)[0]
+let low = center - 1.2
+let high = center + 1.2
+let gate_low = -0.2
+let gate_high = supply + 0.2
+set gate_low = "$&gate_low"
+set gate_high = "$&gate_high"
+set low = "$&low"
+set high = "$&high"
+alter vdd dc=0
+alter vbench dc=0
+alter iref dc=0
+dc vpg $gate_low $gate_high 0.025 vps $low $high 0.025
+wrdata probe_p.dat v(pg) v(ps) v(pd) i(vpd)
+dc vng $gate_low $gate_high 0.025 vns $low $high 0.025
+wrdata probe_n.dat v(ng) v(ns) v(nd) i(vnd)
 .endc
 .end

@@ -26,6 +26,15 @@ xjoin out join meter 0 sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=22
 vmeter meter out_filter 0
 xfilter out_filter 0 loop_filter vinit=1.5
 
+* OUT HELD UNTIL THE WINDOW
+* A 1.5 V bench source holds OUT through a second switch while IDLE and the
+* bias settle, and lets go 100 ns before the first measured window. Without
+* it the changeovers of the first cycles, with IDLE still far from OUT, left
+* OUT near 1.45 V when the window opened.
+vhold hold_src 0 1.5
+vrelease release 0 pwl(0 0 250n 0 251n {vdd} 900n {vdd} 901n 0)
+xhold out release hold_src 0 sg13_hv_nmos w=20u l=0.45u ng=2
+
 xdut vdd 0 iref up dn out brimatch
 
 * 0.1 fC a cycle needs a charge tolerance far below the 10 fC default.
@@ -36,7 +45,7 @@ xdut vdd 0 iref up dn out brimatch
 set num_threads=1
 
 * SEQUENCE
-tran 20p 2725n 0 100p uic
+tran 20p 3225n 0 100p uic
 
 * WAVEFORMS
 let idle = v(xdut.idle)

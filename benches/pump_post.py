@@ -66,6 +66,7 @@ def figures(vectors):
     record("slope_pos_fc_per_ns", lambda: half_slopes(sweep_phase, sweep_charge)[1] * 1e6)
     record("q5_after_plus_fc", lambda: net[history["after_plus"]] * 1e15)
     record("q5_after_minus_fc", lambda: net[history["after_minus"]] * 1e15)
+    record("history_fc", lambda: abs(net[history["after_plus"]] - net[history["after_minus"]]) * 1e15)
 
     # IDLE STEP
     step = {"pos": sweep[-1], "neg": sweep[0]}
@@ -92,6 +93,14 @@ def figures(vectors):
         return max(span.max() - span.min() for span in spans) * 1e6
     record("vbn_drift_uv", vbn_drift)
     record("vbn_ripple_uv", vbn_ripple)
+
+    # OUTPUT LEVEL
+    def out_level():
+        return time_average(vectors["time"], vectors["out"], first, last)
+
+    record("out_mean_v", out_level)
+    record("out_low_v", lambda: samples_in(vectors, "out", first, last).min())
+    record("out_high_v", lambda: samples_in(vectors, "out", first, last).max())
 
     # POWER
     record("power_mw", lambda: average_power(vectors, first, last) * 1e3)

@@ -7,7 +7,11 @@ START = 0.1e-6
 T0 = 1.0e-6
 EDGE = 150e-12
 
-SWEEP_PHASES = tuple(step * 1e-9 for step in range(-5, 6))
+# The points inside +-1 ns resolve the kink where the reset pulse overlaps UP and DN.
+# Signs alternate, so that no net current flows through the loop filter's
+# resistor for long. Run in order of phase, the sweep moved OUT by 40 mV.
+SWEEP_STEPS_NS = (0, -0.25, 0.25, -0.5, 0.5, -1, 1, -2, 2, -3, 3, -4, 4, -5, 5)
+SWEEP_PHASES = tuple(step * 1e-9 for step in SWEEP_STEPS_NS)
 HISTORY_PHASE = 5e-9
 ZERO_CYCLES = 4
 TRAILING_CYCLES = 2

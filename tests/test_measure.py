@@ -223,7 +223,7 @@ def power_trace(pulse=PULSE_POWER):
     return time, power
 
 
-def synthetic_pump(kink=0.0):
+def synthetic_pump(kink=0.0, out_steps=()):
     """Vectors that a pump bench with a known history term and leak would write."""
     phases, measurements = seq.sequence()
     start_ps = round((seq.T0 - seq.PERIOD) * 1e12)
@@ -263,6 +263,8 @@ def synthetic_pump(kink=0.0):
         start, stop = seq.window(cycle)
         return (time > start + 1e-9) & (time < stop - 1e-9)
 
+    for phase, step in out_steps:
+        out[inside(sweep[phase].cycle)] += step
     vbn[inside(sweep[-5e-9].cycle)] += 30e-6
     vbn[inside(sweep[2e-9].cycle)] -= 20e-6
     vbn[at(sweep[0.0].cycle, 3e-9)] += 1e-3     # a ripple spike of one sample
@@ -288,11 +290,31 @@ def test_history_term_is_recovered():
     results = pump_post.figures(synthetic_pump())
     assert results["q5_after_plus_fc"] == pytest.approx(500 + HISTORY * 500, abs=0.01)
     assert results["q5_after_minus_fc"] == pytest.approx(500 - HISTORY * 500, abs=0.01)
+    assert results["history_fc"] == pytest.approx(2 * HISTORY * 500, abs=0.01)
+
+
+# OUTPUT LEVEL
+
+def test_output_level_in_the_window():
+    first, last = pump_post.measured_span(seq.sequence()[1])
+    for steps in (((1e-9, 0.004), (-2e-9, -0.006)), ((1e-9, -0.006), (-2e-9, 0.004))):
+        results = pump_post.figures(synthetic_pump(out_steps=steps))
+        assert results["out_low_v"] == pytest.approx(1.494, abs=1e-9)
+        assert results["out_high_v"] == pytest.approx(1.504, abs=1e-9)
+        shift = (results["out_mean_v"] - 1.5) * (last - first) / 23e-9
+        assert shift == pytest.approx(-0.002, rel=0.03)
+
+
+def test_output_level_outside_the_window_is_not_counted():
+    results = pump_post.figures(synthetic_pump(out_steps=((-5e-9, 0.0),)))
+    assert results["out_mean_v"] == pytest.approx(1.5, abs=1e-12)
+    assert results["out_low_v"] == results["out_high_v"] == pytest.approx(1.5)
 
 
 def test_pump_kink_reaches_the_inl_figure():
+    # A best line through the fifteen points of the sweep turns a kink d into 0.29 d.
     results = pump_post.figures(synthetic_pump(kink=0.01))
-    assert results["inl_pct"] == pytest.approx(0.273, abs=0.001)
+    assert results["inl_pct"] == pytest.approx(0.290, abs=0.001)
     assert results["slope_neg_fc_per_ns"] == pytest.approx(99, abs=0.01)
     assert results["slope_pos_fc_per_ns"] == pytest.approx(100, abs=0.01)
 
@@ -363,8 +385,9 @@ def test_post_prints_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = printed(result)
     assert list(figures) == ["full_scale_fc", "inl_pct", "slope_neg_fc_per_ns", "slope_pos_fc_per_ns",
-                             "q5_after_plus_fc", "q5_after_minus_fc", "idle_step_pos_mv",
-                             "idle_step_neg_mv", "vbn_drift_uv", "vbn_ripple_uv", "power_mw"]
+                             "q5_after_plus_fc", "q5_after_minus_fc", "history_fc", "idle_step_pos_mv",
+                             "idle_step_neg_mv", "vbn_drift_uv", "vbn_ripple_uv", "out_mean_v",
+                             "out_low_v", "out_high_v", "power_mw"]
     assert figures["full_scale_fc"] == pytest.approx(500, abs=0.01)
     assert figures["power_mw"] == pytest.approx(POWER_MW, rel=1e-3)
 

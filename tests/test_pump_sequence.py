@@ -89,7 +89,8 @@ def test_positive_phase_means_up_pulse(waveforms):
 def test_sequence_layout():
     phases, measurements = seq.sequence()
     sweep = [m for m in measurements if m.name == "sweep"]
-    assert [round(m.phase * 1e9) for m in sweep] == list(range(-5, 6))
+    assert [m.phase * 1e9 for m in sweep] == pytest.approx(
+        [0, -0.25, 0.25, -0.5, 0.5, -1, 1, -2, 2, -3, 3, -4, 4, -5, 5], abs=1e-9)
     for measurement in measurements:
         assert phases[measurement.reference - 3:measurement.reference + 1] == [0.0] * 4
         gap = 1 if measurement.name == "sweep" else 2
