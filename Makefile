@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics typical gmid stimulus test pytest signoff clean
+.PHONY: all netlists schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -36,6 +36,24 @@ gmid:
 
 stimulus:
 	$(PYTHON) benches/pump_sequence.py
+
+# RECORDS
+# Both run outside CI. Their logs land in build/ and their figures are
+# recorded by hand in doc/crossings.md and the README.
+CROSSINGS := ss_3v0_125c ff_3v0_125c ff_3v6_m40c tt_wcs tt_bcs
+CROSSING_BENCHES := headroom mismatch loop clamp buffer filters drivers
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "signoff sim signoff/crossings/brimatch_crossings.toml $$bench --corner $$corner"; \
+	  signoff sim signoff/crossings/brimatch_crossings.toml $$bench --corner $$corner \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || { echo "  failed, see build/crossings/$$corner.$$bench.log"; status=1; }; \
+	done; done; exit $$status
+
+montecarlo: netlists
+	@mkdir -p build/montecarlo
+	signoff sim signoff/brimatch.toml spread --corner tt --samples 300 | tee build/montecarlo/spread.log
 
 # TESTS
 test: pytest signoff
