@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics typical gmid stimulus test pytest signoff clean
+.PHONY: all netlists layout layout-png schematics typical gmid stimulus test pytest signoff clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -19,6 +19,24 @@ typical: netlists
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/brimatch.toml $$bench --corner tt || exit 1; \
 	done
+
+# LAYOUT
+# Magic's exit status does not follow a failed script, so the GDS is removed
+# first and its absence fails the target.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pump_core.gds
+
+layout-png: doc/pump_core_layout.png
+
+build/layout/pump_core.gds: layout/pump_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/pump_core_layout.png: build/layout/pump_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 # SCHEMATICS
 # The leaf schematics are drawn from the device lists in xschem/src/.
