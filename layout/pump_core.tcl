@@ -1,6 +1,6 @@
 # PADDING ON N
 # Gate length of XCPAD in um, at a width of 2 um.
-set padding_length 2.0
+set padding_length 6.8
 
 set out_dir build/layout
 
