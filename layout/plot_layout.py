@@ -21,6 +21,8 @@ def main():
         sys.exit(f"no layout at {args.gds}")
 
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(args.gds)
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if properties.is_file():

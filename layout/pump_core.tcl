@@ -78,9 +78,10 @@ proc bus {x1 x2 y band} {
 }
 
 # CURRENT CELL ROW
-# One multi-finger device a row, so that every unit sees the same diffusion.
-# A unit is fingers fingers wide. Letters of order: D dummy, A main, B replica.
-# Metal2 bands for the rail, main and replica drains cross the whole row.
+# Each row is one multi-finger device, so every unit sees the same diffusion.
+# The order string gives one letter a unit: D dummy, A main, B replica.
+# Metal2 bands for the rail, main drain and replica drain cross the whole row,
+# and a unit's drain columns take a via to one of them.
 proc cell_row {name type x y w l fingers order bands rail_x} {
     set units [string length $order]
     set nf [expr {$units * $fingers}]
@@ -105,6 +106,7 @@ proc cell_row {name type x y w l fingers order bands rail_x} {
                 column_via $x $y $l $nf $k [lindex $bands 2]
             }
         }
+        # Dummy gates reach the rail through the unit's middle column.
         if {$kind eq "D"} {
             gate_strap $x $y $w $l $nf $first [expr {$first + $fingers - 1}] 0
             set xm [column_x $x $l $nf [expr {$first + $fingers / 2}]]
@@ -128,7 +130,7 @@ proc cell_row {name type x y w l fingers order bands rail_x} {
     }
 }
 
-# SWITCH
+# STEERING SWITCH
 # Even columns go to the source band, odd ones to the drain band.
 proc steering_switch {name type x y w nf source_band drain_band} {
     set l 0.45
@@ -148,6 +150,25 @@ proc steering_switch {name type x y w nf source_band drain_band} {
 
 proc strap {x1 y1 x2 y2} {
     rect m3 $x1 $y1 $x2 $y2
+}
+
+proc trunk {x_band y_from y_to taps} {
+    lassign $x_band x1 x2
+    strap $x1 $y_from $x2 $y_to
+    foreach tap $taps {
+        lassign $tap y1 y2
+        via 2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+proc band_at {y band} {
+    list [expr {$y + [lindex $band 0]}] [expr {$y + [lindex $band 1]}]
+}
+
+# A gate label sits on the Metal2 above its via row, off the cuts.
+proc gate_pin {edges} {
+    lassign $edges x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.05}]
 }
 
 proc pin {name layer x y index} {
@@ -233,20 +254,7 @@ box {*}[lmap v $pswitch_ring {format %sum $v}]
 sg13g2::nwell_draw
 
 # DRAIN TRUNKS
-# Main and replica drains rise on mirrored trunks, each crossing both bands.
-proc trunk {x_band y_from y_to taps} {
-    lassign $x_band x1 x2
-    strap $x1 $y_from $x2 $y_to
-    foreach tap $taps {
-        lassign $tap y1 y2
-        via 2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
-proc band_at {y band} {
-    list [expr {$y + [lindex $band 0]}] [expr {$y + [lindex $band 1]}]
-}
-
+# Main and replica drains rise on mirrored trunks, each crossing both rows.
 lassign $nmos_rows n1 n2
 lassign $pmos_rows p1 p2
 set nsource [lindex $nswitch_bands 0]
@@ -304,11 +312,6 @@ rect m2 $x1 [expr {$y1 + 0.03}] $d2 [expr {$y2 - 0.03}]
 via 2 [expr {$d1 + 0.15}] [expr {$y1 + 0.08}] [expr {$d2 - 0.15}] [expr {$y2 - 0.08}]
 
 # PORTS
-# A gate label sits on the Metal2 above its via row, off the cuts.
-proc gate_pin {edges} {
-    lassign $edges x1 y1 x2 y2
-    list [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.05}]
-}
 set strap_y [expr {($nswitch_y + $pswitch_y) / 2.0}]
 pin VDD metal3 [expr {($d1 + $d2) / 2.0}] $strap_y 1
 pin VSS metal3 [expr {($s1 + $s2) / 2.0}] $strap_y 2
