@@ -100,3 +100,50 @@ Fix: the drivers bench runs with ``rshunt=1e10`` (0.4 nA at 3.6 V), with
 which the plain operating point converges at all three corners and both
 flops come up clear. At slow_cold the figures moved by at most 0.3 ps against
 the earlier run that converged.
+
+Layout devices drawn on top of each other
+-----------------------------------------
+
+The first run of layout/pump_core.tcl placed every transistor at the origin,
+and ``signoff run signoff/pump_core.toml --only drc,lvs`` reported 16 DRC
+rules and VSS shorted to VBN. The kit's Magic generators reset the box to the
+origin before they draw, so the box set before each call had no effect.
+
+Fix: each device is drawn in a cell of its own and placed by its origin with
+``getcell``. LVS flattens the cell and matches 43 devices and 11 ports.
+
+Thick-oxide tie rings below the ThickGateOx width
+-------------------------------------------------
+
+With thick-oxide taps (``hvsubconn_guard_draw``, ``hvnwell_draw``) every tie
+ring failed TGO.f. The ThickGateOx that Magic writes around the ring is
+0.86 um wide on three sides and 0.84 um along the top edge.
+
+Fix: the rings use thin-oxide taps. They stay at least 1.5 um from the
+thick-oxide devices, and DRC passes.
+
+Gate bias turned Cgd into capacitance at OUT
+--------------------------------------------
+
+The first core_caps bench fed VBN and PGATE from diode-connected units
+through 1 kOhm alone and read C_P as 430 fF and C_N as 397 fF at tt. Cgd
+moved the gates through the diode's 1/gm, and the units' gm turned that into
+about nine times Cgd at OUT.
+
+Fix: 1 uF on each gate holds it at the 100 kHz test frequency. C_P became
+157.6 fF and C_N 119.1 fF at tt with the placeholder XCPAD.
+
+Padding on N does not track C_P over the corners
+------------------------------------------------
+
+XCPAD, a 2 um wide gate on N, was sized from the extracted core with
+``signoff sim signoff/pump_core.toml core_caps --corner X``. At l = 6.42 um
+C_N equals C_P within 0.04 fF at tt, but the difference is 5.98 fF at
+slow_cold and 6.75 fF at fast_hot. C_P grows by 6.4% from tt to fast_hot and
+the padding gate by 4%, so no length keeps all three corners within 3 fF.
+Drain-junction paddings and a PMOS gate in inversion track less well on the
+schematic.
+
+Fix: none yet. XCPAD is 6.8 um long, the least worst case (3.26 fF at tt,
+2.96 fF at slow_cold, 3.32 fF at fast_hot), and the row stands in
+signoff/pending.
