@@ -15,7 +15,7 @@ all: typical
 
 netlists: $(NETLISTS)
 
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/brimatch.toml $$bench --corner tt || exit 1; \
 	done
@@ -61,7 +61,7 @@ test: pytest signoff
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
