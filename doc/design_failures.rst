@@ -146,4 +146,6 @@ schematic.
 
 Fix: none yet. XCPAD is 6.8 um long, the least worst case (3.26 fF at tt,
 2.96 fF at slow_cold, 3.32 fF at fast_hot), and the row stands in
-signoff/pending.
+signoff/pending. With the extracted core in the whole circuit, the pump
+bench's worst INL is 0.212% at fast_hot with this padding and 0.243% with the
+first cut's 2 um.

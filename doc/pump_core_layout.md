@@ -68,7 +68,33 @@ With XCPAD at l = 6.8 um, from `signoff run signoff/pump_core.toml` on the extra
 
 The row asks for at most 3 fF and is not met. C_P rises by 6.4% from tt to fast_hot, while the padding's gate capacitance rises by 4%. A length of 6.42 um gives 0.04 fF at tt but 5.98 fF at slow_cold and 6.75 fF at fast_hot, so 6.8 um is the length with the least worst case. On the schematic, NMOS and PMOS drain junctions on N and a PMOS gate in inversion track the corners less well than the NMOS gate.
 
-Note that a held switch counts its channel. The bench also measures a lone XSU and XSD, source tied to drain, on and off. Their channels are 82.6 fF and 20.0 fF at tt, so most of C_P is the channel of XSU. Without the channels the node capacitance of N (140.8 fF) exceeds that of P (74.9 fF). Which count sets the charge-sharing kink has to be settled by the pump bench on the extracted core.
+Note that a held switch counts its channel. The bench also measures a lone XSU and XSD, source tied to drain, on and off. Their channels are 82.6 fF and 20.0 fF at tt, so most of C_P is the channel of XSU. Without the channels the node capacitance of N (140.8 fF) exceeds that of P (74.9 fF).
+
+To see which count sets the charge curve, the pump bench was run on the whole circuit with the extracted core, for the chosen padding and for the first cut's 2 um (`signoff sim signoff/brimatch.toml pump --corner X`, with the layout key of the next section added to that configuration). The slopes are those of the negative and positive halves of the charge curve.
+
+| XCPAD l | Corner | INL (% of full scale) | Slope, negative half (fC/ns) | Slope, positive half (fC/ns) |
+|---|---|---|---|---|
+| 6.8 um | tt | 0.067 | 99.655 | 99.468 |
+| 6.8 um | slow_cold | 0.115 | 100.80 | 100.33 |
+| 6.8 um | fast_hot | 0.212 | 98.410 | 98.832 |
+| 2.0 um | tt | 0.029 | 99.785 | 99.760 |
+| 2.0 um | slow_cold | 0.081 | 100.91 | 100.59 |
+| 2.0 um | fast_hot | 0.243 | 98.542 | 99.143 |
+
+The longer padding lowers the worst INL (0.212% against 0.243%, both at fast_hot) and raises it at tt and slow_cold. The sign of the slope difference changes between corners, so other terms than C_P and C_N set most of it. We keep 6.8 um.
+
+## Whole circuit
+
+The whole circuit simulates the extracted core once signoff/brimatch.toml holds
+
+```
+[[cell]]
+name = "pump_core"
+layout = "build/layout/pump_core.gds"
+netlist = ""
+```
+
+The empty netlist removes the library's default (the xschem netlist) for this cell. With that key, `signoff sim signoff/brimatch.toml mismatch --corner tt` gives a worst mismatch of 0.191% over 0.5 to 2.5 V and 0.006% at 1.5 V, with 102.24 uA each way. The headroom bench then stops, because its probes (@n.xdut.xopen.xcore.xmn1 and the like) name schematic devices, which the extraction renumbers. noise_post.py groups the noise contributions by the same instance names.
 
 ## Verification
 
