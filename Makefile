@@ -61,7 +61,7 @@ stimulus:
 CROSSINGS := ss_3v0_125c ff_3v0_125c ff_3v6_m40c tt_wcs tt_bcs
 CROSSING_BENCHES := headroom mismatch loop clamp buffer filters drivers
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "signoff sim signoff/crossings/brimatch_crossings.toml $$bench --corner $$corner"; \
@@ -69,7 +69,7 @@ crossings: netlists
 	    > build/crossings/$$corner.$$bench.log 2>&1 || { echo "  failed, see build/crossings/$$corner.$$bench.log"; status=1; }; \
 	done; done; exit $$status
 
-montecarlo: netlists
+montecarlo: netlists layout
 	@mkdir -p build/montecarlo
 	signoff sim signoff/brimatch.toml spread --corner tt --samples 300 | tee build/montecarlo/spread.log
 

@@ -19,9 +19,9 @@ xwsub SU_B VSS cparasitic c=8f    ; 60 um of Metal2 from drivers to core
 xwsib SI_B VSS cparasitic c=8f    ; as SU_B
 xwsd SD VSS cparasitic c=8f       ; as SU_B
 xwsi SI VSS cparasitic c=8f       ; as SU_B
-xwpgate PGATE VSS cparasitic c=15f  ; 100 um, OTA to both source arrays
+xwpgate PGATE VSS cparasitic c=8f   ; 50 um, OTA to the core, whose own gate trunk is extracted
 xwrep REP VSS cparasitic c=10f    ; 60 um, core to OTA input and Cc
-xwvbn VBN VSS cparasitic c=15f    ; 100 um, bias to both sink arrays
+xwvbn VBN VSS cparasitic c=8f     ; 50 um, bias to the core, whose own gate trunk is extracted
 xwout OUT VSS cparasitic c=20f    ; pad side, OTA sense and buffer input
 xwidle IDLE VSS cparasitic c=15f  ; 100 um, buffer to core
 xwiref IREF VSS cparasitic c=10f  ; bias to the OTA tails
