@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -90 60 -90 {}
-L 4 60 -90 60 90 {}
-L 4 60 90 -60 90 {}
-L 4 -60 90 -60 -90 {}
-T {switch_drivers} 0 -120 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}
-L 4 -80 -70 -60 -70 {}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=UP dir=in}
-T {UP} -55 -76 0 0 0.2 0.2 {}
-L 4 -80 -50 -60 -50 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=DN dir=in}
-T {DN} -55 -56 0 0 0.2 0.2 {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+T {switch_drivers} 0 -80 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
 L 4 -80 -30 -60 -30 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=SU_B dir=inout}
-T {SU_B} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=UP dir=in}
+T {UP} -55 -36 0 0 0.2 0.2 {}
 L 4 -80 -10 -60 -10 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=SI_B dir=inout}
-T {SI_B} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=DN dir=in}
+T {DN} -55 -16 0 0 0.2 0.2 {}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=SU_B dir=out}
+T {SU_B} 55 -36 0 1 0.2 0.2 {}
+L 4 80 -10 60 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=SI_B dir=out}
+T {SI_B} 55 -16 0 1 0.2 0.2 {}
+L 4 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=SD dir=out}
+T {SD} 55 4 0 1 0.2 0.2 {}
+L 4 80 30 60 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=SI dir=out}
+T {SI} 55 24 0 1 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=SD dir=inout}
-T {SD} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
+T {VDD} -55 4 0 0 0.2 0.2 {}
 L 4 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=SI dir=inout}
-T {SI} -55 24 0 0 0.2 0.2 {}
-L 4 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=VDD dir=inout}
-T {VDD} -55 44 0 0 0.2 0.2 {}
-L 4 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=VSS dir=inout}
-T {VSS} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
+T {VSS} -55 24 0 0 0.2 0.2 {}

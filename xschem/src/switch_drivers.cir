@@ -1,49 +1,33 @@
 .subckt switch_drivers UP DN SU_B SI_B SD SI VDD VSS
-* UP PATH, INPUT
-XMN1 up_b UP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; input inverter, 3 um of gate is well within the 20 fF the phase detector drives
-XMP1 up_b UP VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter, twice the NMOS for a near-symmetric threshold
+* UP PATH
+XMN1 up_b UP VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; input inverter, 4.5 um of gate is well within the 20 fF the phase detector drives
+XMP1 up_b UP VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; input inverter, twice the NMOS for a near-symmetric threshold
+XMN2 up_even up_b VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; true branch, sized so its delays match the output stage and corner shifts cancel between the two paths
+XMP2 up_even up_b VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; true branch, same ratio as the input inverter
+XMN3 up_odd VDD up_b VSS sg13_hv_nmos w=1.4u l=0.45u ng=1 ; always-on pass gate in place of an inverter, 0.93 of the true branch gives both UP edges the same overlap
+XMP3 up_odd VSS up_b VDD sg13_hv_pmos w=2.8u l=0.45u ng=1 ; pass gate, 15% smaller would put the two UP edges 11 ps apart
+XMN4 up_odd up_even VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 ; cross-coupled pair at half the branch drive, aligns the two branch nodes
+XMP4 up_odd up_even VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1 ; cross-coupled pair, half of XMP2
+XMN5 up_even up_odd VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 ; cross-coupled pair, mirror of XMN4
+XMP5 up_even up_odd VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1 ; cross-coupled pair, mirror of XMP4
+XMN6 SU_B up_even VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; output into the 32 um PMOS switch and 8 fF of wire, NMOS strong so the falling output leads
+XMP6 SU_B up_even VDD VDD sg13_hv_pmos w=4.1u l=0.45u ng=1 ; output, sets the P overlap, 0.1 um more takes about 3 ps off it
+XMN7 SI_B up_odd VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; same as XMN6, so both P switch gates see the same edge
+XMP7 SI_B up_odd VDD VDD sg13_hv_pmos w=4.1u l=0.45u ng=1 ; same as XMP6
 
-* UP PATH, GATE OF XSU
-XMN2 su_nor UP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; NOR of UP and SI_B, so SU_B rises only once SI_B is low and XSI conducts
-XMN3 su_nor SI_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; NOR input from SI_B
-XMP2 su_stack UP VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; series pull-up, three times the NMOS so the NOR rises as fast as it falls
-XMP3 su_nor SI_B su_stack VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; series pull-up
-XMN4 su_mid su_nor VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; buffer, first inverter
-XMP4 su_mid su_nor VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; buffer, first inverter
-XMN5 SU_B su_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; output into the 40 um PMOS switch and 8 fF of wire
-XMP5 SU_B su_mid VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 ; output, twice the NMOS
-
-* UP PATH, GATE OF XSI
-XMN6 sib_nor up_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; NOR of UP_B and SU_B, so SI_B rises only once SU_B is low and XSU conducts
-XMN7 sib_nor SU_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; same as XMN3
-XMP6 sib_stack up_b VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; same as XMP2
-XMP7 sib_nor SU_B sib_stack VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; same as XMP3
-XMN8 sib_mid sib_nor VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; same as XMN4
-XMP8 sib_mid sib_nor VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; same as XMP4
-XMN9 SI_B sib_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; same as XMN5
-XMP9 SI_B sib_mid VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 ; same as XMP5
-
-* DN PATH, INPUT
-XMN10 dn_b DN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; input inverter, as in the UP path
-XMP10 dn_b DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter
-
-* DN PATH, GATE OF XSD
-XMP11 sd_nand dn_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND of DN_B and SI, so SD falls only once SI is high and XSN conducts
-XMP12 sd_nand SI VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND input from SI
-XMN11 sd_nand dn_b sd_stack VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; series pull-down, 1.5 um each so the NAND falls about as fast as it rises
-XMN12 sd_stack SI VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; series pull-down
-XMN13 sd_mid sd_nand VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; buffer, first inverter
-XMP13 sd_mid sd_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; buffer, first inverter
-XMN14 SD sd_mid VSS VSS sg13_hv_nmos w=2.6u l=0.45u ng=1 ; output into the 10 um NMOS switch and 8 fF of wire
-XMP14 SD sd_mid VDD VDD sg13_hv_pmos w=5.2u l=0.45u ng=1 ; output, twice the NMOS
-
-* DN PATH, GATE OF XSN
-XMP15 sn_nand DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND of DN and SD, so SI falls only once SD is high and XSD conducts
-XMP16 sn_nand SD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; same as XMP12
-XMN15 sn_nand DN sn_stack VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; same as XMN11
-XMN16 sn_stack SD VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; same as XMN12
-XMN17 sn_mid sn_nand VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; same as XMN13
-XMP17 sn_mid sn_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; same as XMP13
-XMN18 SI sn_mid VSS VSS sg13_hv_nmos w=2.6u l=0.45u ng=1 ; same as XMN14
-XMP18 SI sn_mid VDD VDD sg13_hv_pmos w=5.2u l=0.45u ng=1 ; same as XMP14
+* DN PATH
+XMN8 dn_b DN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; two thirds of the UP path here and in the branches, as the 8 um NMOS switches load the outputs less
+XMP8 dn_b DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter, scaled with XMN8
+XMN9 dn_even dn_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; true branch, delays matched to the output stage as in the UP path
+XMP9 dn_even dn_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; true branch, same ratio as the input inverter
+XMN10 dn_odd VDD dn_b VSS sg13_hv_nmos w=0.95u l=0.45u ng=1 ; always-on pass gate, 0.95 of the true branch gives both DN edges the same overlap
+XMP10 dn_odd VSS dn_b VDD sg13_hv_pmos w=1.9u l=0.45u ng=1 ; pass gate, scaled with XMN10
+XMN11 dn_odd dn_even VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; cross-coupled pair at half the branch drive
+XMP11 dn_odd dn_even VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; cross-coupled pair, half of XMP9
+XMN12 dn_even dn_odd VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; cross-coupled pair, mirror of XMN11
+XMP12 dn_even dn_odd VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; cross-coupled pair, mirror of XMP11
+XMN13 SI dn_even VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1 ; output into the 8 um NMOS switch and 8 fF of wire, sets the N overlap, 0.05 um less adds about 3 ps
+XMP13 SI dn_even VDD VDD sg13_hv_pmos w=2.4u l=0.45u ng=1 ; output, PMOS strong so the rising output leads
+XMN14 SD dn_odd VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1 ; same as XMN13, so both N switch gates see the same edge
+XMP14 SD dn_odd VDD VDD sg13_hv_pmos w=2.4u l=0.45u ng=1 ; same as XMP13
 .ends switch_drivers
