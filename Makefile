@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
+.PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -25,7 +25,9 @@ typical: netlists layout
 # first and its absence fails the target.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pump_core.gds
+DRAWN := pump_core
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 layout-png: doc/pump_core_layout.png
 
@@ -37,6 +39,10 @@ build/layout/pump_core.gds: layout/pump_core.tcl
 
 doc/pump_core_layout.png: build/layout/pump_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
+
+# Our own measure of LU.b and the wide-metal spacing rules, beside the kit's deck.
+rules: layout
+	$(PYTHON) layout/check_rules.py $(DRAWN:%=build/layout/%.gds)
 
 # SCHEMATICS
 # The leaf schematics are drawn from the device lists in xschem/src/.
@@ -74,7 +80,7 @@ montecarlo: netlists layout
 	signoff sim signoff/brimatch.toml spread --corner tt --samples 300 | tee build/montecarlo/spread.log
 
 # TESTS
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
