@@ -1,4 +1,4 @@
-brimatch source current below the output range with UP alone
+brimatch source current outside the output range with UP alone
 .include ../spice/brimatch.spice
 
 * SUPPLIES
@@ -23,28 +23,43 @@ xdut vdd 0 iref up dn out sense rep idle idle brimatch_open
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
 
-* SWEEPS BELOW THE RANGE
-dc vout 0 0.5 0.01
-let least_zero = vecmin(i(vout)) * 1e6
-alter voffset dc=10m
-dc vout 0 0.5 0.01
-let least_plus = vecmin(i(vout)) * 1e6
-alter voffset dc=-10m
-dc vout 0 0.5 0.01
-let least_minus = vecmin(i(vout)) * 1e6
+* SWEEPS BELOW AND ABOVE THE RANGE
+foreach offset 0 10m -10m
+  alter voffset dc=$offset
+  dc vout 0 0.5 0.01
+  dc vout 2.5 $&supply 0.01
+end
 
 * FIGURES
-let least = dc1.least_zero
-if dc2.least_plus < least
-  let least = dc2.least_plus
+* Plots dc1, dc3 and dc5 lie below the range, dc2, dc4 and dc6 above it.
+let low_min = vecmin(dc1.i(vout))
+let low_max = vecmax(dc1.i(vout))
+let high_max = vecmax(dc2.i(vout))
+if vecmin(dc3.i(vout)) < low_min
+  let low_min = vecmin(dc3.i(vout))
 end
-if dc3.least_minus < least
-  let least = dc3.least_minus
+if vecmin(dc5.i(vout)) < low_min
+  let low_min = vecmin(dc5.i(vout))
 end
-echo "source_min_zero_ua = $&dc1.least_zero"
-echo "source_min_plus_ua = $&dc2.least_plus"
-echo "source_min_minus_ua = $&dc3.least_minus"
-echo "source_min_ua = $&least"
+if vecmax(dc3.i(vout)) > low_max
+  let low_max = vecmax(dc3.i(vout))
+end
+if vecmax(dc5.i(vout)) > low_max
+  let low_max = vecmax(dc5.i(vout))
+end
+if vecmax(dc4.i(vout)) > high_max
+  let high_max = vecmax(dc4.i(vout))
+end
+if vecmax(dc6.i(vout)) > high_max
+  let high_max = vecmax(dc6.i(vout))
+end
+let source_min = low_min * 1e6
+let source_max = low_max * 1e6
+let source_top_max = high_max * 1e6
+echo "source_min_ua = $&source_min"
+echo "source_max_ua = $&source_max"
+echo "source_top_max_ua = $&source_top_max"
 .endc
 .end

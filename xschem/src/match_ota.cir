@@ -1,7 +1,18 @@
 .subckt match_ota VDD VSS INP CC OUT PGATE NBIAS PBIAS STB STB_B
 * SENSE LOW-PASS
-XRS OUT INM VSS rhigh w=0.5u l=147u b=0 ; 435 kOhm with the kit's head and width terms
-XCS INM VSS cap_cmim w=63.2u l=63.2u ; 6 pF, 2.6 us with XRS, 2 us or more at bcs
+XRS1 OUT S1 VSS rhigh w=0.5u l=27.5u b=0 ; 82 kOhm unit, eight give 650 kOhm, 2 us or more at bcs and 125 C
+XRS2 S1 S2 VSS rhigh w=0.5u l=27.5u b=0 ; unit 2 of 8
+XRS3 S2 S3 VSS rhigh w=0.5u l=27.5u b=0 ; unit 3 of 8
+XRS4 S3 S4 VSS rhigh w=0.5u l=27.5u b=0 ; unit 4 of 8
+XRS5 S4 S5 VSS rhigh w=0.5u l=27.5u b=0 ; unit 5 of 8
+XRS6 S5 S6 VSS rhigh w=0.5u l=27.5u b=0 ; unit 6 of 8
+XRS7 S6 S7 VSS rhigh w=0.5u l=27.5u b=0 ; unit 7 of 8
+XRS8 S7 INM VSS rhigh w=0.5u l=27.5u b=0 ; unit 8 of 8
+XCS1 INM VSS cap_cmim w=30u l=30u ; 30 um unit, five give 6.9 pF, near 4.5 us with XRS at tt
+XCS2 INM VSS cap_cmim w=30u l=30u ; unit 2 of 5
+XCS3 INM VSS cap_cmim w=30u l=30u ; unit 3 of 5
+XCS4 INM VSS cap_cmim w=30u l=30u ; unit 4 of 5
+XCS5 INM VSS cap_cmim w=30u l=30u ; unit 5 of 5
 XBN OUT STB INM VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; start-up bypass of XRS
 XBP OUT STB_B INM VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; start-up bypass of XRS
 * NMOS INPUT PAIR
@@ -23,23 +34,39 @@ XM11 D D VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; 6.25 uA, half of XM10
 XM12 A D VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; copies XM11 into A
 XM14a PGATE B VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; output sink, 1:1 with XM10
 * MILLER NETWORK
-XRZ PGATE CX VSS rhigh w=2u l=3.7u b=0 ; 2.5 kOhm, twice 1/gm of the source array
-XCC CX CC cap_cmim w=73u l=73u ; 8 pF, loop GBW near 3 MHz
-* START-UP CLAMP
-XM15 TC PBIAS VDD VDD sg13_hv_pmos w=16u l=2.5u ng=2 ; 4 uA tail, 1/3 of a source unit
-XM16 DC INM TC TC sg13_hv_pmos w=10u l=1u ng=1 ; conducts while the sensed OUT is below VR
-XM17 VSS VR TC TC sg13_hv_pmos w=10u l=1u ng=1 ; same as XM16
-XM18 DC DC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; clamp diode
-XM19 PGATE DC VSS VSS sg13_hv_nmos w=30u l=2u ng=4 ; 15 times XM18, 60 uA pulls PGATE down
-XRU1 VDD VR1 VSS rhigh w=0.5u l=27.5u b=0 ; 82 kOhm unit, VR = VDD/11 tracks no resistor corner
-XRU2 VR1 VR2 VSS rhigh w=0.5u l=27.5u b=0 ; unit 2 of 10
-XRU3 VR2 VR3 VSS rhigh w=0.5u l=27.5u b=0 ; unit 3 of 10
-XRU4 VR3 VR4 VSS rhigh w=0.5u l=27.5u b=0 ; unit 4 of 10
-XRU5 VR4 VR5 VSS rhigh w=0.5u l=27.5u b=0 ; unit 5 of 10
-XRU6 VR5 VR6 VSS rhigh w=0.5u l=27.5u b=0 ; unit 6 of 10
-XRU7 VR6 VR7 VSS rhigh w=0.5u l=27.5u b=0 ; unit 7 of 10
-XRU8 VR7 VR8 VSS rhigh w=0.5u l=27.5u b=0 ; unit 8 of 10
-XRU9 VR8 VR9 VSS rhigh w=0.5u l=27.5u b=0 ; unit 9 of 10
-XRU10 VR9 VR VSS rhigh w=0.5u l=27.5u b=0 ; unit 10 of 10
-XRL VR VSS VSS rhigh w=0.5u l=27.5u b=0 ; lower unit of the VR divider, 3.7 uA
+XRZ PGATE CX VSS rppd w=1u l=14u b=0 ; 3.7 kOhm, three times 1/gm of the replica source, rppd holds it at 125 C
+XCC1 CX CC cap_cmim w=30u l=30u ; 30 um unit, six give 8.3 pF, loop GBW near 3 MHz
+XCC2 CX CC cap_cmim w=30u l=30u ; unit 2 of 6
+XCC3 CX CC cap_cmim w=30u l=30u ; unit 3 of 6
+XCC4 CX CC cap_cmim w=30u l=30u ; unit 4 of 6
+XCC5 CX CC cap_cmim w=30u l=30u ; unit 5 of 6
+XCC6 CX CC cap_cmim w=30u l=30u ; unit 6 of 6
+* FLOOR ON THE SENSED OUT
+XMFL VDD GL INM VSS sg13_hv_nmos w=2u l=1u ng=1 ; follower, a tenth of XMGL, holds INM near VL below the range
+XMGL GL GL VL VSS sg13_hv_nmos w=20u l=1u ng=2 ; divider diode in weak inversion, GL = VL + VGS
+XRL1 VDD FL1 VSS rhigh w=0.5u l=27.5u b=0 ; 82 kOhm unit, VL = (VDD - VGS) / 11, 0.20 to 0.27 V
+XRL2 FL1 FL2 VSS rhigh w=0.5u l=27.5u b=0 ; unit 2 of 10 above GL
+XRL3 FL2 FL3 VSS rhigh w=0.5u l=27.5u b=0 ; unit 3 of 10 above GL
+XRL4 FL3 FL4 VSS rhigh w=0.5u l=27.5u b=0 ; unit 4 of 10 above GL
+XRL5 FL4 FL5 VSS rhigh w=0.5u l=27.5u b=0 ; unit 5 of 10 above GL
+XRL6 FL5 FL6 VSS rhigh w=0.5u l=27.5u b=0 ; unit 6 of 10 above GL
+XRL7 FL6 FL7 VSS rhigh w=0.5u l=27.5u b=0 ; unit 7 of 10 above GL
+XRL8 FL7 FL8 VSS rhigh w=0.5u l=27.5u b=0 ; unit 8 of 10 above GL
+XRL9 FL8 FL9 VSS rhigh w=0.5u l=27.5u b=0 ; unit 9 of 10 above GL
+XRL10 FL9 GL VSS rhigh w=0.5u l=27.5u b=0 ; unit 10 of 10 above GL
+XRL11 VL VSS VSS rhigh w=0.5u l=27.5u b=0 ; unit below the diode
+* CEILING ON THE SENSED OUT
+XMFH VSS GH INM INM sg13_hv_pmos w=2u l=1u ng=1 ; follower in its own well, a tenth of XMGH, holds INM near VH above the range
+XMGH GH GH VH VH sg13_hv_pmos w=20u l=1u ng=2 ; divider diode in its own well, GH = VH - VSG
+XRH11 VDD VH VSS rhigh w=0.5u l=27.5u b=0 ; unit above the diode
+XRH1 GH CH1 VSS rhigh w=0.5u l=27.5u b=0 ; 82 kOhm unit, VDD - VH = (VDD - VSG) / 11
+XRH2 CH1 CH2 VSS rhigh w=0.5u l=27.5u b=0 ; unit 2 of 10 below GH
+XRH3 CH2 CH3 VSS rhigh w=0.5u l=27.5u b=0 ; unit 3 of 10 below GH
+XRH4 CH3 CH4 VSS rhigh w=0.5u l=27.5u b=0 ; unit 4 of 10 below GH
+XRH5 CH4 CH5 VSS rhigh w=0.5u l=27.5u b=0 ; unit 5 of 10 below GH
+XRH6 CH5 CH6 VSS rhigh w=0.5u l=27.5u b=0 ; unit 6 of 10 below GH
+XRH7 CH6 CH7 VSS rhigh w=0.5u l=27.5u b=0 ; unit 7 of 10 below GH
+XRH8 CH7 CH8 VSS rhigh w=0.5u l=27.5u b=0 ; unit 8 of 10 below GH
+XRH9 CH8 CH9 VSS rhigh w=0.5u l=27.5u b=0 ; unit 9 of 10 below GH
+XRH10 CH9 VSS VSS rhigh w=0.5u l=27.5u b=0 ; unit 10 of 10 below GH
 .ends
