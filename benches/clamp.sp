@@ -32,6 +32,15 @@ foreach offset 0 10m -10m
   dc vout 2.5 $&supply 0.01
 end
 
+* SENSED OUT INSIDE THE RANGE
+* INM sits above OUT by whatever the floor or the ceiling still passes
+* through XRS, which the loop copies onto REP.
+alter voffset dc=0
+dc vout 0.5 2.5 0.01
+let shift = (v(xdut.xota.inm) - v(out)) * 1e3
+let shift_max = vecmax(shift)
+let shift_min = vecmin(shift)
+
 * FIGURES
 * Plots dc1, dc3 and dc5 lie below the range, dc2, dc4 and dc6 above it.
 let low_min = vecmin(dc1.i(vout))
@@ -61,5 +70,7 @@ let source_top_max = high_max * 1e6
 echo "source_min_ua = $&source_min"
 echo "source_max_ua = $&source_max"
 echo "source_top_max_ua = $&source_top_max"
+echo "sense_shift_max_mv = $&dc7.shift_max"
+echo "sense_shift_min_mv = $&dc7.shift_min"
 .endc
 .end

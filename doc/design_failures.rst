@@ -100,3 +100,58 @@ Fix: the drivers bench runs with ``rshunt=1e10`` (0.4 nA at 3.6 V), with
 which the plain operating point converges at all three corners and both
 flops come up clear. At slow_cold the figures moved by at most 0.3 ps against
 the earlier run that converged.
+
+Start-up clamp drove the source to milliamps
+--------------------------------------------
+
+With UP alone the clamp bench read up to 4.45 mA at tt (3.60 mA at
+slow_cold, 4.99 mA at fast_hot) for OUT from 0 to about 0.27 V. The clamp
+pulled PGATE to ground through a mirror of gain 15 whenever the sensed OUT
+was below VR. With the reset overlap of every cycle, UP alone then delivered
+3.6 to 5 pC a cycle, more than DN could remove, so below the range the pump
+could only pump up. In the recovery bench the first cycle from 0.1 V with
+DIV 2 ns ahead delivered +4960 fC at tt instead of drawing charge.
+
+Fix: the clamp bounds the OTA's sense input instead of PGATE. An NMOS
+follower (XMFL) keeps INM above VL and a PMOS follower (XMFH) keeps it below
+VH, each biased by a diode in a divider of equal rhigh units. The loop then
+holds REP at the bound and the source at the replica sink's current there.
+The clamp bench reads 93.8 to 99.1 uA for OUT from 0 to 0.5 V and at most
+104.4 uA from 2.5 V to VDD, and every one of the first four recovery cycles
+draws charge from OUT at both rails and all three corners.
+
+Mismatch at the bottom of the range from the clamp's pair
+---------------------------------------------------------
+
+The mismatch at 0.5 V was -0.19% at tt and -0.41% at fast_hot, against under
+0.01% from 1.0 V up. The clamp's PMOS pair, 0.17 V from its switching point
+at fast_hot, still passed a few percent of its tail at 125 C, and the mirror
+multiplied that into PGATE. The OTA cancelled it with REP 30 mV (tt) to
+73 mV (fast_hot) above OUT. The follower clamp leaks with the full thermal
+voltage, and the mismatch at 0.5 V became -0.009% at tt, -0.006% at slow_cold
+and -0.021% at fast_hot.
+
+Passives sized at 27 C
+----------------------
+
+At fast_hot the sense filter's time constant was 1.4 us against 2 us, the
+VBN filter's corner 105 kHz against 100 kHz (filters bench), and Rz had
+fallen to about 1/gm of the source array. rhigh loses about 23% from 27 C to
+125 C and its bcs corner takes more.
+
+Fix: the sense filter is eight 82 kOhm rhigh units with five 30 um MIM units
+(4.9 us at tt, 2.6 us at fast_hot). The VBN filter is four units with eight
+MIM units (35 kHz at tt, 65 kHz at fast_hot). XRZ is a 3.7 kOhm rppd
+resistor, whose temperature coefficient is +170 ppm/K, and the loop's
+phase margin rose from 71.5 to 87 degrees at fast_hot.
+
+Charge-injection dummy on the VBN bypass too large
+--------------------------------------------------
+
+A dummy of half the width of XMBY, driven by STB_B, moved VBN by +185 uV at
+tt and +300 uV at fast_hot when the bypass let go, against -217 and -211 uV
+without it. STB falls slowly through the long-channel inverter, so most of
+XMBY's channel charge returns to the diode's side, while STB_B switches fast
+and the dummy takes all of its charge from VBN. A dummy of a quarter of the
+width (0.5 um) left -22 uV at tt, +39 uV at fast_hot and -39 uV at slow_cold
+in the short VBN deck.
