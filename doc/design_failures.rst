@@ -155,3 +155,19 @@ XMBY's channel charge returns to the diode's side, while STB_B switches fast
 and the dummy takes all of its charge from VBN. A dummy of a quarter of the
 width (0.5 um) left -22 uV at tt, +39 uV at fast_hot and -39 uV at slow_cold
 in the short VBN deck.
+
+Power-on timer runs out during a slow supply ramp
+-------------------------------------------------
+
+With the bounded clamp the start-up bench took 11.7 us at slow_cold, against
+0.57 us with the first cut's clamp, which grounded PGATE. The source now
+carries what the replica sink carries, so it waits for VBN. On the bench's
+2 us ramp the timer starts as soon as PBIAS conducts, near VDD = 1.3 V, and
+STB fell while VDD was still below 2 V. XMBY never conducted well, and VBN
+settled through the VBN filter instead.
+
+Fix, in part: the timer now runs about 0.9 us after a fast ramp (XCT one
+1.4 pF MIM unit, XMT 2.6 uA), which also keeps the VBN bypass on until IDLE
+has settled. The start-up bench reads 7.0 us at tt, 9.0 us at slow_cold and
+4.7 us at fast_hot. On a 2 us ramp at slow_cold the timer still runs out
+before the supply is up, so the margin to the 10 us row is small there.
