@@ -171,3 +171,26 @@ Fix, in part: the timer now runs about 0.9 us after a fast ramp (XCT one
 has settled. The start-up bench reads 7.0 us at tt, 9.0 us at slow_cold and
 4.7 us at fast_hot. On a 2 us ramp at slow_cold the timer still runs out
 before the supply is up, so the margin to the 10 us row is small there.
+
+VBN moved by IDLE and OUT after the bypass let go
+-------------------------------------------------
+
+The cycle averages of VBN moved by 172 uV at tt, 372 uV at slow_cold and
+539 uV at fast_hot across the pump bench's measured cycles. Most of it was
+not the bypass. The VBN bypass let go about 0.45 us into the run, while the
+idle buffer was still slewing IDLE from 0 V to OUT. Node N follows IDLE, and
+the main sink array's gate-drain capacitance carried about 20 fC into the
+filtered VBN, which then decayed with the filter's time constant through the
+whole window.
+
+Fix, in part: the power-on timer now holds the bypass until about 0.9 us,
+after IDLE has settled, and a 0.5 um dummy on STB_B cancels XMBY's charge.
+In the pump bench VBN then starts the measured cycles within 3 uV of the
+reference diode at tt. It still moves by 183 uV at tt, 185 uV at fast_hot
+and 171 uV at slow_cold, against 40 uV. It now follows OUT, which rises by
+about 60 mV across the window, at about 2.4 uV per mV through the gate-drain
+capacitance of both sink arrays. OUT moves that much because the sense
+filter takes about 10 pC from the loop filter when it is joined, which
+returns over about 2 us, and because the phase sweep runs from -5 to +5 ns.
+A VBN filter of 82 kOhm and 40 pF gave 59 uV at tt and 74 uV at fast_hot,
+for 28 pF more MIM, and was not kept.

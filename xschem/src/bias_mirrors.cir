@@ -13,7 +13,7 @@ XRF1 IREF F1 VSS rhigh w=0.5u l=27.5u b=0 ; 82 kOhm unit, four give 330 kOhm, co
 XRF2 F1 F2 VSS rhigh w=0.5u l=27.5u b=0 ; unit 2 of 4
 XRF3 F2 F3 VSS rhigh w=0.5u l=27.5u b=0 ; unit 3 of 4
 XRF4 F3 VBN VSS rhigh w=0.5u l=27.5u b=0 ; unit 4 of 4
-XCF1 VBN VSS cap_cmim w=30u l=30u ; 30 um unit, eight give 11 pF
+XCF1 VBN VSS cap_cmim w=30u l=30u ; 30 um unit, eight give 10.8 pF
 XCF2 VBN VSS cap_cmim w=30u l=30u ; unit 2 of 8
 XCF3 VBN VSS cap_cmim w=30u l=30u ; unit 3 of 8
 XCF4 VBN VSS cap_cmim w=30u l=30u ; unit 4 of 8

@@ -8,7 +8,7 @@ XRS5 S4 S5 VSS rhigh w=0.5u l=27.5u b=0 ; unit 5 of 8
 XRS6 S5 S6 VSS rhigh w=0.5u l=27.5u b=0 ; unit 6 of 8
 XRS7 S6 S7 VSS rhigh w=0.5u l=27.5u b=0 ; unit 7 of 8
 XRS8 S7 INM VSS rhigh w=0.5u l=27.5u b=0 ; unit 8 of 8
-XCS1 INM VSS cap_cmim w=30u l=30u ; 30 um unit, five give 6.9 pF, near 4.5 us with XRS at tt
+XCS1 INM VSS cap_cmim w=30u l=30u ; 30 um unit, five give 6.8 pF, 4.9 us with XRS and the input gates at tt
 XCS2 INM VSS cap_cmim w=30u l=30u ; unit 2 of 5
 XCS3 INM VSS cap_cmim w=30u l=30u ; unit 3 of 5
 XCS4 INM VSS cap_cmim w=30u l=30u ; unit 4 of 5
@@ -35,7 +35,7 @@ XM12 A D VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; copies XM11 into A
 XM14a PGATE B VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; output sink, 1:1 with XM10
 * MILLER NETWORK
 XRZ PGATE CX VSS rppd w=1u l=14u b=0 ; 3.7 kOhm, three times 1/gm of the replica source, rppd holds it at 125 C
-XCC1 CX CC cap_cmim w=30u l=30u ; 30 um unit, six give 8.3 pF, loop GBW near 3 MHz
+XCC1 CX CC cap_cmim w=30u l=30u ; 30 um unit, six give 8.1 pF, loop GBW near 3 MHz
 XCC2 CX CC cap_cmim w=30u l=30u ; unit 2 of 6
 XCC3 CX CC cap_cmim w=30u l=30u ; unit 3 of 6
 XCC4 CX CC cap_cmim w=30u l=30u ; unit 4 of 6
