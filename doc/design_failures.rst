@@ -185,12 +185,15 @@ whole window.
 
 Fix, in part: the power-on timer now holds the bypass until about 0.9 us,
 after IDLE has settled, and a 0.5 um dummy on STB_B cancels XMBY's charge.
-In the pump bench VBN then starts the measured cycles within 3 uV of the
-reference diode at tt. It still moves by 183 uV at tt, 185 uV at fast_hot
+In the pump bench VBN then starts the measured cycles at the reference
+diode's voltage. It still moves by 183 uV at tt, 185 uV at fast_hot
 and 171 uV at slow_cold, against 40 uV. It now follows OUT, which rises by
 about 60 mV across the window, at about 2.4 uV per mV through the gate-drain
 capacitance of both sink arrays. OUT moves that much because the sense
 filter takes about 10 pC from the loop filter when it is joined, which
 returns over about 2 us, and because the phase sweep runs from -5 to +5 ns.
 A VBN filter of 82 kOhm and 40 pF gave 59 uV at tt and 74 uV at fast_hot,
-for 28 pF more MIM, and was not kept.
+for 28 pF more MIM, and was not kept. To meet 40 uV as it is, the bench's
+measured cycles would have to start about 1 us later, once the loop filter
+has taken back the sense filter's charge, and even then the sweep alone
+moves OUT by about 15 mV.
