@@ -12,7 +12,10 @@ rup up_src up 1k
 rdn dn 0 1k
 
 * OUTPUT
-vout out 0 0
+* The sweeps use the DC value. The transient starts with OUT and the sensed
+* OUT settled just below VDD and drops OUT to the bottom of the range, as a
+* synthesizer does when it comes back from the rail.
+vout out 0 dc 0 pwl(0 {vdd - 0.03} 100n {vdd - 0.03} 200n 0.5 8u 0.5)
 
 * OTA OFFSET
 * SENSE sits this far above REP, so the loop holds REP below OUT by as much.
@@ -40,6 +43,12 @@ dc vout 0.5 2.5 0.01
 let shift = (v(xdut.xota.inm) - v(out)) * 1e3
 let shift_max = vecmax(shift)
 let shift_min = vecmin(shift)
+
+* BACK FROM THE TOP RAIL
+tran 2n 8u 0 20n
+let source_return = i(vout) * 1e6
+meas tran return_max max source_return from=0.2u to=8u
+meas tran return_min min source_return from=0.2u to=8u
 
 * FIGURES
 * Plots dc1, dc3 and dc5 lie below the range, dc2, dc4 and dc6 above it.
@@ -70,6 +79,8 @@ let source_top_max = high_max * 1e6
 echo "source_min_ua = $&source_min"
 echo "source_max_ua = $&source_max"
 echo "source_top_max_ua = $&source_top_max"
+echo "source_return_max_ua = $&return_max"
+echo "source_return_min_ua = $&return_min"
 echo "sense_shift_max_mv = $&dc7.shift_max"
 echo "sense_shift_min_mv = $&dc7.shift_min"
 .endc

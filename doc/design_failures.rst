@@ -116,8 +116,9 @@ Fix: the clamp bounds the OTA's sense input instead of PGATE. An NMOS
 follower (XMFL) keeps INM above VL and a PMOS follower (XMFH) keeps it below
 VH, each biased by a diode in a divider of equal rhigh units. The loop then
 holds REP at the bound and the source at the replica sink's current there.
-The clamp bench reads 93.8 to 99.1 uA for OUT from 0 to 0.5 V and at most
-104.4 uA from 2.5 V to VDD, and every one of the first four recovery cycles
+The clamp bench reads 93.8 to 99.1 uA for OUT from 0 to 0.5 V, at most
+104.4 uA from 2.5 V to VDD, and at most 121.8 uA after OUT drops from the top
+rail to 0.5 V (3.8 mA before). Every one of the first four recovery cycles
 draws charge from OUT at both rails and all three corners.
 
 Mismatch at the bottom of the range from the clamp's pair

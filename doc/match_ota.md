@@ -27,6 +27,9 @@ Each follower's gate comes from a diode of the same type in a chain of eleven re
 | least source current, OUT 0 to 0.5 V, OTA offset 0 and +-10 mV (uA) | 95.4 | 93.8 | 96.8 |
 | largest source current, OUT 0 to 0.5 V (uA) | 98.5 | 97.9 | 99.1 |
 | largest source current, OUT 2.5 V to VDD (uA) | 103.9 | 103.0 | 104.4 |
+| largest source current after OUT drops from VDD - 30 mV to 0.5 V (uA) | 116.9 | 105.4 | 121.8 |
+
+The last row covers the way back from the top rail, while the sensed OUT still lags at the ceiling. The first cut's clamp passed 3.1 mA there at tt and 3.8 mA at fast_hot, because the OTA had grounded PGATE while the sensed OUT sat near VDD.
 
 A source bounded this way keeps the sign of the charge after OUT has sat at a rail. benches/recovery.sp holds OUT at 0.1 V or at VDD - 30 mV until the sense filter has settled, then runs cycles with DIV 2 ns ahead of REF. It prints the charge drawn from OUT, so the right sign is a positive figure. The first cut's clamp, which grounded PGATE, instead delivered 4960 fC into OUT in the first cycle from 0.1 V at tt.
 
