@@ -154,8 +154,10 @@ tt and +300 uV at fast_hot when the bypass let go, against -217 and -211 uV
 without it. STB falls slowly through the long-channel inverter, so most of
 XMBY's channel charge returns to the diode's side, while STB_B switches fast
 and the dummy takes all of its charge from VBN. A dummy of a quarter of the
-width (0.5 um) left -22 uV at tt, +39 uV at fast_hot and -39 uV at slow_cold
-in the short VBN deck.
+width (0.5 um) left -22 uV at tt, +39 uV at fast_hot and -39 uV at slow_cold.
+These figures come from a short deck of our own that is not part of the
+project: the supply ramp, the loop filter joined at 1.5 V, UP and DN held
+low, and VBN read against the diode for 2.7 us.
 
 Power-on timer runs out during a slow supply ramp
 -------------------------------------------------
