@@ -6,6 +6,17 @@ match_ota holds the main source at the sink's current over the output range. It 
 
 The OTA compares REP (INP) with a low-passed copy of OUT (INM) and drives PGATE, the gate of both source arrays. The replica source and its load on REP form the second stage, so Cc with Rz from PGATE to CC splits the poles.
 
+| Port | Direction | Description |
+|---|---|---|
+| INP | input | non-inverting input, REP in the top level |
+| CC | inout | Miller terminal, REP in the top level, kept apart so that a bench can break the loop at INP alone |
+| OUT | input | pump output, read through the sense low-pass |
+| PGATE | output | gate of the main and replica source arrays |
+| NBIAS | input | gate of the NMOS tail, the reference diode |
+| PBIAS | input | gate of the PMOS tail |
+| STB, STB_B | input | power-on bypass of the sense low-pass, active while STB is high |
+| VDD, VSS | supply | analog supply and ground |
+
 | Part | Devices | Value at tt | Reason |
 |---|---|---|---|
 | sense low-pass | XRS1 to XRS8 (rhigh), XCS1 to XCS5 (MIM) | 650 kOhm, 6.8 pF, 4.9 us | at least 2 us at bcs and 125 C, where rhigh is about 0.6 of typical |
