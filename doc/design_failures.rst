@@ -196,7 +196,10 @@ capacitance of both sink arrays. OUT moves that much because the sense
 filter takes about 10 pC from the loop filter when it is joined, which
 returns over about 2 us, and because the phase sweep runs from -5 to +5 ns.
 A VBN filter of 82 kOhm and 40 pF gave 59 uV at tt and 74 uV at fast_hot,
-for 28 pF more MIM, and was not kept. To meet 40 uV as it is, the bench's
+for 28 pF more MIM, and was not kept. With 60 pF the 100 uA reference and
+XMBY had not charged VBN when the measured cycles began (800.6 mV against
+801.6 mV at 1.1 us at tt), and the drift grew to 1041 uV at tt and 456 uV
+at fast_hot. To meet 40 uV as it is, the bench's
 measured cycles would have to start about 1 us later, once the loop filter
 has taken back the sense filter's charge, and even then the sweep alone
 moves OUT by about 15 mV.
