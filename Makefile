@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 CELLS := pump_core match_ota idle_buffer bias_mirrors switch_drivers
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step
+BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
