@@ -25,9 +25,9 @@ typical: netlists layout
 # first and its absence fails the target.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pump_core.gds
+layout: build/layout/pump_core.gds build/layout/match_ota.gds
 
-layout-png: doc/pump_core_layout.png
+layout-png: doc/pump_core_layout.png doc/match_ota_layout.png
 
 build/layout/pump_core.gds: layout/pump_core.tcl
 	@mkdir -p $(@D)
@@ -35,7 +35,16 @@ build/layout/pump_core.gds: layout/pump_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-doc/pump_core_layout.png: build/layout/pump_core.gds layout/plot_layout.py
+# Magic writes rhigh and rppd without the layers that make them resistors to
+# LVS, so they are added before anything reads the GDS.
+build/layout/match_ota.gds: layout/match_ota.tcl layout/mark_resistors.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/match_ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/match_ota.log; exit 1; }
+	$(PYTHON) layout/mark_resistors.py $@ || { rm -f $@; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
 
 # SCHEMATICS
