@@ -74,11 +74,11 @@ proc trunk_x {net} {
     expr {-3.0 - $index * $trunk_pitch}
 }
 
-proc tap {net x y1 y2} {
+proc tap {net x y1 y2 {level 2}} {
     global trunk_span
     set xt [trunk_x $net]
-    rect m2 [expr {$xt - 0.3}] $y1 $x $y2
-    via 2 [expr {$xt - 0.15}] [expr {$y1 + 0.05}] [expr {$xt + 0.15}] [expr {$y2 - 0.05}]
+    rect m$level [expr {$xt - 0.3}] $y1 $x $y2
+    via [expr {min($level, 3)}] [expr {$xt - 0.15}] [expr {$y1 + 0.05}] [expr {$xt + 0.15}] [expr {$y2 - 0.05}]
     if {[dict exists $trunk_span $net]} {
         lassign [dict get $trunk_span $net] low high
         dict set trunk_span $net [list [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
@@ -265,42 +265,36 @@ proc series {first last} {
     return $links
 }
 
-# MIM ARRAY
-# The generator draws the units apart. Metal5 joins the bottom plates and
-# TopMetal1 strips join the top plates. The top plate drops to Metal2 beside
-# the array through a TopVia1 island clear of the bottom plate.
-proc mim_array {name x y side count top_net bottom_net} {
+# MIM COLUMN
+# The generator stacks the units and joins their plates. The top plate drops
+# to Metal4 above the column through a TopVia1 island clear of the bottom
+# plate, and the bottom plate to Metal4 below it. Both run to their trunks on
+# Metal4, which nothing else uses, so they may cross the blocks.
+proc mim_column {name x y side count top_net bottom_net} {
     set pitch [expr {$side + 1.8}]
-    device $name cap_cmim $x $y [list w $side l $side nx $count ny 1 doports 0]
-    set plate [expr {$side / 2.0 + 0.6}]
-    set x1 [expr {$x - $count * $pitch / 2.0 + 0.3}]
-    set x2 [expr {$x + $count * $pitch / 2.0 - 0.3}]
-    rect m5 $x1 [expr {$y - $plate}] $x2 [expr {$y + $plate}]
-    for {set i 1} {$i < $count} {incr i} {
-        set xb [expr {$x1 - 0.3 + $i * $pitch}]
-        rect m6 [expr {$xb - 1.3}] [expr {$y - 1.5}] [expr {$xb + 1.3}] [expr {$y + 1.5}]
-    }
+    device $name cap_cmim $x $y [list w $side l $side nx 1 ny $count doports 0]
+    set x1 [expr {$x - $side / 2.0 - 0.6}]
 
     set xt [expr {$x1 + 0.8}]
-    set top [expr {$y + $plate}]
+    set top [expr {$y + $count * $pitch / 2.0 - 0.3}]
     rect m6 $xt [expr {$top - 1.5}] [expr {$xt + 3.2}] [expr {$top + 4.6}]
     landing [expr {$xt + 0.2}] [expr {$top + 1.2}] [expr {$xt + 3.0}] [expr {$top + 4.4}] 6
-    tap $top_net [expr {$xt + 0.2}] [expr {$top + 2.5}] [expr {$top + 3.1}]
+    tap $top_net [expr {$xt + 0.2}] [expr {$top + 2.5}] [expr {$top + 3.1}] 4
 
-    set bottom [expr {$y - $plate}]
+    set bottom [expr {$y - $count * $pitch / 2.0 + 0.3}]
     rect m5 $x1 [expr {$bottom - 3.0}] [expr {$x1 + 3.0}] $bottom
     landing [expr {$x1 + 0.2}] [expr {$bottom - 2.8}] [expr {$x1 + 2.8}] [expr {$bottom - 0.2}] 5
-    tap $bottom_net [expr {$x1 + 0.2}] [expr {$bottom - 1.8}] [expr {$bottom - 1.2}]
+    tap $bottom_net [expr {$x1 + 0.2}] [expr {$bottom - 1.8}] [expr {$bottom - 1.2}] 4
 }
 
-# Metal2 up to the given metal over one pad. Magic keeps one contact a plane,
+# Metal4 up to the given metal over one pad. Magic keeps one contact a plane,
 # so the cuts alternate between the pad's two halves and never stack.
 proc landing {x1 y1 x2 y2 top} {
-    for {set level 2} {$level <= $top} {incr level} {
+    for {set level 4} {$level <= $top} {incr level} {
         rect m$level $x1 $y1 $x2 $y2
     }
     set xm [expr {($x1 + $x2) / 2.0}]
-    for {set level 2} {$level < $top} {incr level} {
+    for {set level 4} {$level < $top} {incr level} {
         if {($top - 1 - $level) % 2 == 0} {
             rect via$level [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$xm - 0.2}] [expr {$y2 - 0.4}]
         } else {
@@ -324,19 +318,12 @@ foreach net {VSS VDD INM INP OUT PGATE CC NBIAS PBIAS STB STB_B} {
     trunk_x $net
 }
 
-# CAPACITOR ARRAYS
-set mim_pitch [expr {$mim_side + 1.8}]
-mim_array miller [expr {$row_left + 2.0 + $miller_units * $mim_pitch / 2.0}] 20.0 \
-    $mim_side $miller_units CX CC
-mim_array sense [expr {$row_left + 2.0 + $sense_units * $mim_pitch / 2.0}] 62.0 \
-    $mim_side $sense_units INM VSS
-
 # RESISTOR ARRAYS
 # Left to right: XRZ, the sense string XRS1 to XRS8, the floor string
 # (XRL1 to XRL10, then XRL11) and the ceiling string (XRH11, then XRH1 to
 # XRH10).
 set rhigh_pitch [expr {$rhigh_width + 0.48}]
-set resistor_y 115.0
+set resistor_y [expr {$rhigh_length / 2.0 + 7.0}]
 set xrz [expr {$row_left + 2.0}]
 resistor_array rppd_zero rppd $xrz $resistor_y $rz_width $rz_length 1 {} \
     {{0 top PGATE} {0 bottom CX}}
@@ -383,6 +370,15 @@ set y [mos_row xmfh pmos [expr {$y + 5.0}] $follower_width $clamp_length 1 X INM
     {X {VSS GH}} nwell INM]
 set y [mos_row xmgh pmos [expr {$y + 5.0}] $diode_finger $clamp_length 2 X VH \
     {X {GH GH}} nwell VH]
+
+# CAPACITOR COLUMNS
+# Right of the blocks, centred on them. The taller Miller column stands
+# outside, so its lines pass above and below the sense column.
+set mim_pitch [expr {$mim_side + 1.8}]
+set mim_y [expr {$y / 2.0}]
+set xcs [expr {$xrh + 11 * $rhigh_pitch / 2.0 + 6.0 + $mim_pitch / 2.0}]
+mim_column sense $xcs $mim_y $mim_side $sense_units INM VSS
+mim_column miller [expr {$xcs + $mim_pitch + 2.0}] $mim_y $mim_side $miller_units CX CC
 
 draw_trunks
 
