@@ -91,8 +91,8 @@ proc draw_trunks {} {
     global trunk_span
     dict for {net span} $trunk_span {
         set xt [trunk_x $net]
-        rect m3 [expr {$xt - 0.3}] [expr {[lindex $span 0] - 0.1}] \
-            [expr {$xt + 0.3}] [expr {[lindex $span 1] + 0.1}]
+        rect m3 [expr {$xt - 0.3}] [expr {[lindex $span 0] - 1.0}] \
+            [expr {$xt + 0.3}] [expr {[lindex $span 1] + 1.0}]
     }
 }
 
@@ -383,11 +383,11 @@ mim_column miller [expr {$xcs + $mim_pitch + 2.0}] $mim_y $mim_side $miller_unit
 draw_trunks
 
 # PORTS
+# Each label sits on its trunk's Metal3 below the lowest tap.
 set ports {VDD VSS INP CC OUT PGATE NBIAS PBIAS STB STB_B}
 for {set i 0} {$i < [llength $ports]} {incr i} {
     set net [lindex $ports $i]
-    lassign [dict get $trunk_span $net] low high
-    pin $net [trunk_x $net] [expr {($low + $high) / 2.0}] [expr {$i + 1}]
+    pin $net [trunk_x $net] [expr {[lindex [dict get $trunk_span $net] 0] - 0.5}] [expr {$i + 1}]
 }
 
 # OUTPUT
