@@ -31,7 +31,16 @@ vinp_mid inp_mid 0 1.5
 vinp_high inp_high 0 2.5
 
 * PGATE LOAD
-* The gates of the main and replica source arrays.
+* A diode-connected source unit at 12.5 uA holds PGATE at its level in the
+* closed loop. Left open, PGATE would swing between the rails on the step,
+* and its wiring would couple that swing back into INM. The capacitors stand
+* for the gates of the source arrays.
+ipgate_low pgate_low 0 12.5u
+ipgate_mid pgate_mid 0 12.5u
+ipgate_high pgate_high 0 12.5u
+xpgate_low pgate_low pgate_low vdd vdd sg13_hv_pmos w=48u l=2.5u ng=4
+xpgate_mid pgate_mid pgate_mid vdd vdd sg13_hv_pmos w=48u l=2.5u ng=4
+xpgate_high pgate_high pgate_high vdd vdd sg13_hv_pmos w=48u l=2.5u ng=4
 cpgate_low pgate_low vdd 1p
 cpgate_mid pgate_mid vdd 1p
 cpgate_high pgate_high vdd 1p
