@@ -220,3 +220,38 @@ Fix, in part: the timer now runs about 0.9 us after a fast ramp (XCT one
 has settled. The start-up bench reads 7.0 us at tt, 9.0 us at slow_cold and
 4.7 us at fast_hot. On a 2 us ramp at slow_cold the timer still runs out
 before the supply is up, so the margin to the 10 us row is small there.
+
+Via1 areas with no cut in the drawn match_ota
+----------------------------------------------
+
+The first LVS of the drawn match_ota found 122 nets in the layout against 22
+in the schematic, with every drain and source column of the MOS rows a net of
+its own. The columns reached their Metal2 bands through Via1 areas 0.16 um
+wide, and the resistor heads through areas 0.19 um tall. Magic writes no cut
+into such an area, so the GDS held the metals and no via, and DRC had nothing
+to flag.
+
+Fix: every Via1 area in layout/match_ota.tcl is at least 0.2 by 0.2 um.
+
+Open MIM top plate through a stacked landing
+--------------------------------------------
+
+The top plates of the MIM columns first dropped to Metal2 through one pad with
+TopVia1, Via4, Via3 and Via2 all painted over the same area, and LVS found the
+top plate on a net of its own. We did not find which cut Magic dropped, as a
+stack of three painted in a test cell came out whole.
+
+Fix: the landing pads alternate their cuts between the pad's two halves, so
+no two cuts stack, and the columns now reach their trunks on Metal4.
+
+Open PGATE in the sense filter bench
+------------------------------------
+
+With PGATE left open on 1 pF, the ota_filter bench read 5.28 us for the step
+up and 5.06 us for the step down at tt, 1.5 V, on the extracted block, and
+the step at INM came back 9.95 mV of 10. The OTA had no feedback, so the
+10 mV step at INM swung PGATE between the rails, and the wiring of PGATE and
+CX coupled that swing back into INM.
+
+Fix: a diode-connected source unit at 12.5 uA holds PGATE at its level in the
+closed loop. Both steps then read 4.99 us at tt, and the step returns whole.
