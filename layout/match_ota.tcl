@@ -1,6 +1,6 @@
 # DEVICE SIZES
-# Finger widths are the schematic's total width over its fingers, and the
-# per-unit finger counts make every unit an even number of fingers.
+# A finger is the schematic's width over the drawn fingers. Units of a
+# matched row have two fingers each, so that neighbours share a source column.
 set nmos_pair_finger 5.0
 set nmos_pair_length 1.0
 set nmos_tail_finger 7.0
@@ -74,6 +74,7 @@ proc trunk_x {net} {
     expr {-3.0 - $index * $trunk_pitch}
 }
 
+# A Metal2 line meets its trunk through Via2, a Metal4 line through Via3.
 proc tap {net x y1 y2 {level 2}} {
     global trunk_span
     set xt [trunk_x $net]
@@ -287,8 +288,8 @@ proc mim_column {name x y side count top_net bottom_net} {
     tap $bottom_net [expr {$x1 + 0.2}] [expr {$bottom - 1.8}] [expr {$bottom - 1.2}] 4
 }
 
-# Metal4 up to the given metal over one pad. Magic keeps one contact a plane,
-# so the cuts alternate between the pad's two halves and never stack.
+# Metal4 up to the given metal over one pad. A pad with all its cuts stacked
+# left the top plate open, so the cuts alternate between the pad's halves.
 proc landing {x1 y1 x2 y2 top} {
     for {set level 4} {$level <= $top} {incr level} {
         rect m$level $x1 $y1 $x2 $y2
@@ -313,7 +314,7 @@ drc off
 load match_ota
 box 0um 0um 0um 0um
 
-# Supply trunks come first, nearest the blocks.
+# The supplies and the ports take the trunks nearest the blocks.
 foreach net {VSS VDD INM INP OUT PGATE CC NBIAS PBIAS STB STB_B} {
     trunk_x $net
 }
