@@ -92,7 +92,7 @@ layout = "build/layout/match_ota.gds"
 netlist = ""
 ```
 
-With that key added to a copy of the tree, `signoff sim signoff/brimatch.toml loop --corner tt` and `... mismatch --corner tt` give the figures below. The schematic's figures come from the same commands without the key. pump_core is extracted in both.
+With that key added to a copy of the tree, `signoff sim signoff/brimatch.toml BENCH --corner tt` for the loop, mismatch, filters and clamp benches gives the figures below. The schematic's figures come from the same commands without the key. pump_core is extracted in both.
 
 | Figure at tt | Extracted match_ota | Schematic match_ota |
 |---|---|---|
@@ -101,8 +101,12 @@ With that key added to a copy of the tree, `signoff sim signoff/brimatch.toml lo
 | Loop crossover at 1.5 V (MHz) | 4.53 | 4.50 |
 | Worst mismatch over 0.5 to 2.5 V (%) | 0.0093 | 0.0090 |
 | Mismatch at 1.5 V (%) | 0.0061 | 0.0059 |
+| Sense filter time constant in place, filters bench (us) | 4.92 | 4.88 |
+| Source current for OUT from 0 to 0.5 V, clamp bench (uA) | 95.4 to 98.4 | 95.4 to 98.4 |
+| Source current above the range, greatest (uA) | 103.9 | 103.9 |
+| INM minus OUT inside the range, clamp bench (mV) | -0.053 to 0.011 | -0.042 to 0.014 |
 
-The wiring of the extracted block costs about 1 to 2 degrees of phase margin and moves the mismatch by less than 0.001 percentage points.
+The wiring of the extracted block costs about 1 to 2 degrees of phase margin and moves the mismatch by less than 0.001 percentage points. The benches that probe the OTA read its INM net, which keeps its name in the extraction.
 
 ## Verification
 
