@@ -35,7 +35,7 @@ Each MOS row is one multi-finger device. Its drains and sources drop on Metal1 s
 ## Matching
 
 - Each input pair is one device of twelve fingers in six units of two, ordered DABBAD. Both devices of a pair have their centroid at the row's centre, and the dummies give the outer units the same neighbours as the inner ones.
-- Each mirror row holds both of its mirrors side by side between dummies. The 1:1 output devices interleave with their diodes (a p p a, b q q b), and the 1:1 copies of XM8 and XM11 sit next to them as single units.
+- Each mirror row holds both of its mirrors side by side between dummies. The output devices interleave with the diodes they copy 1:1 (a p p a, b q q b). XM8 with its copy XM9, and XM11 with its copy XM12, sit beside them as one unit each.
 - A dummy's gate, drain and source go to the row's source net, so LVS drops it. The schematic needs no dummies.
 - The units of each resistor string stand side by side at a pitch of 0.98 um in one array with the kit's guard ring. Series links join neighbouring heads on Metal1, alternately at the top and the bottom.
 - The MIM units stand in two columns, the five of XCS and the six of XCC, each drawn by the generator with its plates joined.
