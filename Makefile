@@ -25,11 +25,11 @@ typical: netlists layout
 # first and its absence fails the target.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := pump_core
+DRAWN := pump_core match_ota
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-layout-png: doc/pump_core_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
 build/layout/pump_core.gds: layout/pump_core.tcl
 	@mkdir -p $(@D)
@@ -37,7 +37,16 @@ build/layout/pump_core.gds: layout/pump_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-doc/pump_core_layout.png: build/layout/pump_core.gds layout/plot_layout.py
+# Magic writes rhigh and rppd without the layers that make them resistors to
+# LVS, so they are added before anything reads the GDS.
+build/layout/match_ota.gds: layout/match_ota.tcl layout/mark_resistors.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/match_ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/match_ota.log; exit 1; }
+	$(PYTHON) layout/mark_resistors.py $@ || { rm -f $@; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
 
 # Our own measure of LU.b and the wide-metal spacing rules, beside the kit's deck.

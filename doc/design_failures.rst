@@ -104,6 +104,8 @@ the earlier run that converged.
 Layout devices drawn on top of each other
 -----------------------------------------
 
+
+
 The first run of layout/pump_core.tcl placed every transistor at the origin,
 and ``signoff run signoff/pump_core.toml --only drc,lvs`` reported 16 DRC
 rules and VSS shorted to VBN. The kit's Magic generators reset the box to the
@@ -143,6 +145,115 @@ slow_cold and 6.75 fF at fast_hot. C_P grows by 6.4% from tt to fast_hot and
 the padding gate by 4%, so no length keeps all three corners within 3 fF.
 Drain-junction paddings and a PMOS gate in inversion track less well on the
 schematic.
+
+Fix: none yet. XCPAD is 6.8 um long, the least worst case (3.26 fF at tt,
+2.96 fF at slow_cold, 3.32 fF at fast_hot), and the row stands in
+signoff/pending. With the extracted core in the whole circuit, the pump
+bench's worst INL is 0.212% at fast_hot with this padding and 0.243% with the
+first cut's 2 um.
+
+Start-up clamp drove the source to milliamps
+--------------------------------------------
+
+With UP alone the clamp bench read up to 4.45 mA at tt (3.60 mA at
+slow_cold, 4.99 mA at fast_hot) for OUT from 0 to about 0.27 V. The clamp
+pulled PGATE to ground through a mirror of gain 15 whenever the sensed OUT
+was below VR. With the reset overlap of every cycle, UP alone then delivered
+3.6 to 5 pC a cycle, more than DN could remove, so below the range the pump
+could only pump up. In the recovery bench the first cycle from 0.1 V with
+DIV 2 ns ahead delivered +4960 fC at tt instead of drawing charge.
+
+Fix: the clamp bounds the OTA's sense input instead of PGATE. An NMOS
+follower (XMFL) keeps INM above VL and a PMOS follower (XMFH) keeps it below
+VH, each biased by a diode in a divider of equal rhigh units. The loop then
+holds REP at the bound and the source at the replica sink's current there.
+The clamp bench reads 93.8 to 99.1 uA for OUT from 0 to 0.5 V and at most
+104.4 uA from 2.5 V to VDD, and every one of the first four recovery cycles
+draws charge from OUT at both rails and all three corners.
+
+Mismatch at the bottom of the range from the clamp's pair
+---------------------------------------------------------
+
+The mismatch at 0.5 V was -0.19% at tt and -0.41% at fast_hot, against under
+0.01% from 1.0 V up. The clamp's PMOS pair, 0.17 V from its switching point
+at fast_hot, still passed a few percent of its tail at 125 C, and the mirror
+multiplied that into PGATE. The OTA cancelled it with REP 30 mV (tt) to
+73 mV (fast_hot) above OUT. The follower clamp leaks with the full thermal
+voltage, and the mismatch at 0.5 V became -0.009% at tt, -0.006% at slow_cold
+and -0.021% at fast_hot.
+
+Passives sized at 27 C
+----------------------
+
+At fast_hot the sense filter's time constant was 1.4 us against 2 us, the
+VBN filter's corner 105 kHz against 100 kHz (filters bench), and Rz had
+fallen to about 1/gm of the source array. rhigh loses about 23% from 27 C to
+125 C and its bcs corner takes more.
+
+Fix: the sense filter is eight 82 kOhm rhigh units with five 30 um MIM units
+(4.9 us at tt, 2.6 us at fast_hot). The VBN filter is four units with eight
+MIM units (35 kHz at tt, 65 kHz at fast_hot). XRZ is a 3.7 kOhm rppd
+resistor, whose temperature coefficient is +170 ppm/K, and the loop's
+phase margin rose from 71.5 to 87 degrees at fast_hot.
+
+Charge-injection dummy on the VBN bypass too large
+--------------------------------------------------
+
+A dummy of half the width of XMBY, driven by STB_B, moved VBN by +185 uV at
+tt and +300 uV at fast_hot when the bypass let go, against -217 and -211 uV
+without it. STB falls slowly through the long-channel inverter, so most of
+XMBY's channel charge returns to the diode's side, while STB_B switches fast
+and the dummy takes all of its charge from VBN. A dummy of a quarter of the
+width (0.5 um) left -22 uV at tt, +39 uV at fast_hot and -39 uV at slow_cold
+in the short VBN deck.
+
+Power-on timer runs out during a slow supply ramp
+-------------------------------------------------
+
+With the bounded clamp the start-up bench took 11.7 us at slow_cold, against
+0.57 us with the first cut's clamp, which grounded PGATE. The source now
+carries what the replica sink carries, so it waits for VBN. On the bench's
+2 us ramp the timer starts as soon as PBIAS conducts, near VDD = 1.3 V, and
+STB fell while VDD was still below 2 V. XMBY never conducted well, and VBN
+settled through the VBN filter instead.
+
+Fix, in part: the timer now runs about 0.9 us after a fast ramp (XCT one
+1.4 pF MIM unit, XMT 2.6 uA), which also keeps the VBN bypass on until IDLE
+has settled. The start-up bench reads 7.0 us at tt, 9.0 us at slow_cold and
+4.7 us at fast_hot. On a 2 us ramp at slow_cold the timer still runs out
+before the supply is up, so the margin to the 10 us row is small there.
+
+Via1 areas with no cut in the drawn match_ota
+----------------------------------------------
+
+The first LVS of the drawn match_ota found 122 nets in the layout against 22
+in the schematic, with every drain and source column of the MOS rows a net of
+its own. The columns reached their Metal2 bands through Via1 areas 0.16 um
+wide, and the resistor heads through areas 0.19 um tall. Magic writes no cut
+into such an area, so the GDS held the metals and no via, and DRC had nothing
+to flag.
+
+Fix: every Via1 area in layout/match_ota.tcl is at least 0.2 by 0.2 um.
+
+Open MIM top plate through a stacked landing
+--------------------------------------------
+
+The top plates of the MIM columns first dropped to Metal2 through one pad with
+TopVia1, Via4, Via3 and Via2 all painted over the same area, and LVS found the
+top plate on a net of its own. We did not find which cut Magic dropped, as a
+stack of three painted in a test cell came out whole.
+
+Fix: the landing pads alternate their cuts between the pad's two halves, so
+no two cuts stack, and the columns now reach their trunks on Metal4.
+
+Open PGATE in the sense filter bench
+------------------------------------
+
+With PGATE left open on 1 pF, the ota_filter bench read 5.28 us for the step
+up and 5.06 us for the step down at tt, 1.5 V, on the extracted block, and
+the step at INM came back 9.95 mV of 10. The OTA had no feedback, so the
+10 mV step at INM swung PGATE between the rails, and the wiring of PGATE and
+CX coupled that swing back into INM.
 
 Fix: none yet. XCPAD is 6.8 um long, the least worst case (3.26 fF at tt,
 2.96 fF at slow_cold, 3.32 fF at fast_hot), and the row stands in
@@ -252,3 +363,6 @@ at fast_hot. To meet 40 uV as it is, the bench's
 measured cycles would have to start about 1 us later, once the loop filter
 has taken back the sense filter's charge, and even then the sweep alone
 moves OUT by about 15 mV.
+
+Fix: a diode-connected source unit at 12.5 uA holds PGATE at its level in the
+closed loop. Both steps then read 4.99 us at tt, and the step returns whole.
