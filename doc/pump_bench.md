@@ -4,21 +4,23 @@ The pump bench (benches/pump.sp) runs the whole circuit with the bench phase det
 
 ## Sequence
 
-Both supplies ramp up in 200 ns. The loop filter starts at 1.5 V through the kit capacitors' own initial condition and is joined to OUT by a bench NMOS switch at 250 ns, once the supply is up. Joined from the start, it lost about 0.45 V into VDD through the drain junctions of the source switches during the ramp, and the measurement ran near 1.4 V. The IP's power-on timer bypasses the VBN filter and the OTA's sense filter for about 0.4 us. REF and DIV start at 0.1 us with zero phase error, so the phase detector is reset while the IP settles.
+Both supplies ramp up in 200 ns. The loop filter starts at 1.5 V through the kit capacitors' own initial condition and is joined to OUT by a bench NMOS switch at 250 ns, once the supply is up. Joined from the start, it lost about 0.45 V into VDD through the drain junctions of the source switches during the ramp, and the measurement ran near 1.4 V. From the join until 0.9 us a second bench switch also holds OUT at a 1.5 V source, while the IP's power-on timer bypasses the VBN filter and the OTA's sense filter (about 0.9 us) and IDLE catches up with OUT. Without this hold, the changeovers of the first cycles, with IDLE still far from OUT, left OUT near 1.45 V when the window opened. REF and DIV start at 0.1 us with zero phase error, so the phase detector is reset while the IP settles.
 
 | Part | Cycles |
 |---|---|
 | settling, zero error, from 0.1 us | 36 |
-| phase sweep, -5 to +5 ns, each after four zero-error cycles | 55 |
+| phase sweep, 15 points, each after four zero-error cycles | 75 |
 | +5 ns after a +5 ns cycle, after four zero-error cycles | 6 |
 | +5 ns after a -5 ns cycle, after four zero-error cycles | 6 |
 | trailing zero-error cycles | 2 |
 
-The first measured window opens at 1.0 us and the run stops at 2.725 us. benches/pump_sequence.py holds the sequence and writes the clock stimulus. benches/pump_post.py integrates the ammeter current over each 25 ns window centred on the reference edge and subtracts from each measured cycle the zero-error cycle before it (for the history pair, the zero-error cycle before the conditioning cycle).
+The sweep takes 0, -0.25, +0.25, -0.5, +0.5, -1, +1 and then every ns up to -5 and +5, in that order. The points inside 1 ns resolve the kink where the reset pulse overlaps UP and DN. The signs alternate, so that no net current flows through the loop filter's 10 kOhm for long. Run in order of phase, the sweep had moved OUT by 40 mV, most of it the drop across that resistor. The first measured window opens at 1.0 us and the run stops at 3.225 us. benches/pump_sequence.py holds the sequence and writes the clock stimulus. benches/pump_post.py integrates the ammeter current over each 25 ns window centred on the reference edge and subtracts from each measured cycle the zero-error cycle before it (for the history pair, the zero-error cycle before the conditioning cycle). It prints the mean of OUT over the measured windows (out_mean_v, a row of 1.49 to 1.51 V) and its extremes. A 5 ns pulse alone steps OUT by 10.6 mV on the 47 pF shunt, which the extremes include.
+
+A least-squares line through the 15 points turns a kink d at zero phase into an INL of 0.29 d.
 
 ## Run time
 
-All runs below are the schematic at tt on this machine, one ngspice thread each.
+The runs in the table below are the schematic at tt on this machine, one ngspice thread each, and were made on the first cut's 11-point sweep. With 15 points and the extracted core, `signoff sim signoff/brimatch.toml pump --corner tt` took 13 minutes with other runs sharing the cores.
 
 | Run | Simulated | Settings | Time points | Run time |
 |---|---|---|---|---|

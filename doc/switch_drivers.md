@@ -12,7 +12,7 @@ UP and DN each feed one path of the same structure.
 
 Each complementary pair must cross with a short overlap, so that the source or sink always has a path (make before break). The output inverters are skewed to give it. In the P pair the NMOS is strong against the PMOS, so the falling output, the switch that turns on, crosses VDD/2 first. In the N pair the PMOS is strong, so the rising output leads.
 
-The P outputs drive the gates of XSU and XSI (sg13_hv_pmos, 32 um, 4 fingers) and the N outputs those of XSD and XSN (sg13_hv_nmos, 8 um, 2 fingers), each with 8 fF of wire. The P gates are the heavier load, so the UP path is 1.5 times the DN path before the output stage.
+The P outputs drive the gates of XSU and XSI (sg13_hv_pmos, 40 um, 4 fingers) and the N outputs those of XSD and XSN (sg13_hv_nmos, 10 um, 2 fingers), each with 8 fF of wire. The sizing below was set when the switches were 32 and 8 um. The P gates are the heavier load, so the UP path is 1.5 times the DN path before the output stage.
 
 The branches are sized so that their delays are close to those of the output stage, about 100 to 160 ps at tt. Each overlap is the difference between two paths, one with a rising branch edge and a falling output edge, the other the reverse. With similar stage delays, a shift of PMOS against NMOS strength moves both paths alike and the overlap stays put. The earlier sizing, with branches at two thirds of these and smaller outputs, was tuned for 15 to 20 fF. With the real switch loads it gives P overlaps of 35 to 46 ps and N overlaps of 22 to 31 ps at tt and slow_cold, and P and N up to 24 ps apart.
 
@@ -43,63 +43,49 @@ Three sizes are trims, and each moves the overlaps by a few ps.
 
 Resize them only together with a rerun at all corners.
 
-## Measurement
+## Hand-over in current
 
-benches/drivers.sp runs the whole circuit, brimatch from spice/brimatch.spice with the cells netlisted from the schematics and the wire loads given there.
+Each complementary pair must hand over make before break in current: on every edge both switches carry more than 1% of I (1 uA) for a short time. A crossing of the gate voltages at VDD/2 says nothing about this, because P and N sit near OUT. With OUT at 1.5 V a PMOS switch conducts only with its gate below about 0.6 V, and an NMOS switch only with its gate above about 2.4 V. The thresholds move with OUT, by about 1.3 V across the range.
+
+benches/drivers.sp runs the whole circuit, with pump_core extracted, at OUT = 0.5, 1.5 and 2.5 V.
 
 - UP and DN come from the bench phase detector in benches/pfd.spice. REF and DIV are PWL sources with 150 ps edges at 40 MHz, each through 1 kOhm.
-- OUT is held at 1.5 V by a voltage source, and IREF is 100 uA.
-- After a first cycle at 0 ns, which is left out, come two cycles each at +5 ns, -5 ns and 0 ns of phase error. Each cycle gives one pulse on each output, and the bench stops with an error if any gate crosses VDD/2 more or fewer times.
-- The flops of the phase detector start clear. The bench stops with an error if UP or DN is high at the operating point.
+- After a first cycle at 0 ns, which is left out, come two cycles each at +5 ns, -5 ns and 0 ns of phase error.
+- After the transient the deck sweeps a bench copy of each switch in DC, gate from 0.2 V below ground to 0.2 V above the supply and source within 1.2 V of OUT, drain at OUT. The circuit's supplies are off for these sweeps, which keeps them to about 30 s.
+- benches/drivers_post.py reads each switch's channel current off its table at the gate, P or N, and OUT or IDLE voltages of every time point. The drain is brought to the table's OUT by moving all three terminals together, which leaves out only the body effect of the shift (IDLE stays within 50 mV of OUT).
+- The overlap of a changeover runs from the instant the switch that turns on passes 1 uA to the instant the switch that turns off falls below it. A negative overlap is a break. The post script also prints the largest excursion of P and N at a changeover and the slowest 10 to 90% gate edge. It stops with an error if a gate does not cross VDD/2 twice in each cycle, if the switches do not hand over within the window, or if a voltage leaves the tables.
 
-Crossings are taken at VDD/2 on the switch gates and edges from 10% to 90%. The P overlap is the time from the falling output's crossing to the rising output's crossing, and the N overlap the time from the rising output's crossing to the falling one's, so a positive overlap is make before break. The P and N overlaps are compared on corresponding edges, the rising edge of UP with the rising edge of DN and likewise for the falling edges.
-
-| Figure | Meaning | Limit |
+| Figure | Meaning | Row |
 |---|---|---|
-| p_overlap_min_ps, p_overlap_max_ps | overlap of SU_B and SI_B over all edges | 0 to 20 ps |
-| n_overlap_min_ps, n_overlap_max_ps | overlap of SD and SI over all edges | 0 to 20 ps |
-| pn_difference_ps | largest difference of P and N overlap on corresponding edges | 10 ps |
-| edge_ps | slowest 10-90% edge at the four gates | about 100 to 250 ps |
-
-The driver power budget is 150 uW at 40 MHz.
-
-In a check on the earlier sizing, the overlaps came within 0.5 ps of a run with a 5 ps maximum time step and reltol 1e-4, and the edges within 2.5 ps. A run takes about 30 s.
+| p_overlap_min_ps, p_overlap_max_ps | hand-over of XSU and XSI in current, every edge of UP | switch_make_p, at least 0 |
+| n_overlap_min_ps, n_overlap_max_ps | hand-over of XSD and XSN in current, every edge of DN | switch_make_n, at least 0 |
+| pn_difference_ps | largest difference of P and N overlap on corresponding edges | |
+| p_excursion_mv, n_excursion_mv | largest step of P and N at a changeover | |
+| edge_ps | slowest 10 to 90% edge at the four gates | |
 
 ## Results
 
-The figures below are schematic figures, from the runs `signoff sim signoff/brimatch.toml drivers --corner tt`, `--corner slow_cold` and `--corner fast_hot`.
+The drivers are the first cut's, skewed at VDD/2 for 10 ps of overlap in voltage. In current they break on most edges. The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`, with pump_core extracted and the other cells schematic.
 
-| Figure | tt, 3.3 V, 27 C | slow_cold, 3.0 V, -40 C | fast_hot, 3.6 V, 125 C |
+| Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
+|---|---|---|---|---|---|---|---|---|---|
+| P overlap, least (ps) | -120.6 | -88.2 | 85.7 | -130.2 | -99.9 | 114.7 | -119.1 | -83.0 | 78.3 |
+| N overlap, least (ps) | 45.0 | -34.8 | -143.6 | 53.7 | -80.2 | -157.1 | 51.9 | -0.7 | -120.8 |
+| P excursion (mV) | 118.7 | 126.9 | 57.1 | 114.7 | 121.9 | 57.0 | 136.8 | 143.7 | 72.0 |
+| N excursion (mV) | 40.9 | 97.4 | 160.1 | 42.1 | 124.1 | 166.7 | 44.2 | 87.4 | 156.0 |
+
+Both make-before-break rows are missed and stand in signoff/pending. During a break the source or sink charges its own node by up to 170 mV, and that charge goes to OUT or IDLE when the next switch closes. It is the same on every edge, so it shifts the charge per cycle by a constant and leaves the charge curve straight.
+
+## Attempts at make before break
+
+| Attempt | Drivers | Hand-over | Pump bench at tt |
 |---|---|---|---|
-| p_overlap_min_ps | 9.0 | 8.6 | 10.8 |
-| p_overlap_max_ps | 12.0 | 12.8 | 13.1 |
-| n_overlap_min_ps | 9.6 | 5.5 | 13.9 |
-| n_overlap_max_ps | 11.0 | 6.7 | 16.0 |
-| pn_difference_ps | 2.1 | 7.2 | 5.2 |
-| edge_ps | 199.5 | 229.3 | 198.1 |
-| driver power (uW) | 141 | 112 | 178 |
+| 1 | each gate from a NOR (P pair) or NAND (N pair) of its request and the other gate, two inverters after it, so a switch lets go only once its partner conducts | make before break at all three OUT and all three corners, least 32 ps, most 566 ps (OUT at 2.5 V, slow_cold) | inl_pct 0.22, history_fc 22.8 |
+| 2 | attempt 1 with output stages twice as strong, edges of 150 ps, and the ten-to-one idle buffer | least 56 ps at tt, most 390 ps | inl_pct 0.46, full_scale_fc 479.8 |
+| first cut, for comparison | skewed at VDD/2 | breaks of up to 157 ps | inl_pct 0.16, full_scale_fc 493.9, with the ten-to-one idle buffer |
 
-All limits hold at the three corners. The power comes from our own run of the same deck with the drivers on a separate supply, averaged over five cycles. It meets the budget at tt, and fast_hot draws 178 uW.
+The pump bench figures of this table are schematic runs (pump_core not yet extracted) of `signoff sim signoff/brimatch.toml pump --corner tt` on scratch copies of the tree. A guaranteed hand-over needs the switch that turns off to wait until its partner conducts. Because the conduction threshold moves by 1.3 V with OUT, the overlap that this costs grows to several hundred ps near the top of the range for the P pair and near the bottom for the N pair. During the overlap OUT and IDLE are joined through the two switches, while IDLE sits up to 38 mV from OUT at the end of a 5 ns pulse. The charge that flows between them grows with the pulse, which bent the charge curve (inl_pct 0.46% against 0.3% at tt) and took 4% off its slope. We keep the first cut's drivers. A third attempt would keep the overlap short, for example by sensing the partner's conduction with a small replica of its switch instead of its gate voltage.
 
-In our runs with the overlaps of every edge printed, each pair repeats within 0.3 ps from cycle to cycle on the falling edges and within 2.7 ps on the rising edges. The delay from UP or DN to the switch gates is 310 to 410 ps at tt.
+## Power
 
-## Crossing corners
-
-We ran the same deck by hand at two crossings of process and temperature that are not signoff corners. Both miss.
-
-| Figure | ff, 3.6 V, -40 C | ss, 3.0 V, 125 C |
-|---|---|---|
-| p_overlap_min_ps | 0.05 | 17.1 |
-| p_overlap_max_ps | 5.0 | 33.0 |
-| n_overlap_min_ps | 11.0 | -1.9 |
-| n_overlap_max_ps | 16.9 | 8.4 |
-| pn_difference_ps | 16.8 | 34.8 |
-| edge_ps | 136.1 | 322.0 |
-
-The miss at ff 3.6 V -40 C that the previous sizing had, 10.6 ps apart, still holds and is larger now. The P overlap falls to nearly zero and the N overlap rises. At ss 3.0 V 125 C the P overlap reaches 33 ps, the N overlap turns negative on the rising edges and the edges reach 322 ps. The previous sizing passed there with its lighter assumed loads.
-
-At these crossings PMOS and NMOS strength shift against each other much more than at the signoff corners, where process and temperature partly cancel. The two output stages are skewed in opposite senses, so such a shift moves the P and N overlaps in opposite directions. Matching the branch delays to the output stage removes this only to first order.
-
-## Switch thresholds
-
-The overlap at VDD/2 describes the timing of the gate signals. The switches themselves conduct at other levels. With OUT at 1.5 V, P rests near 1.61 V, so a PMOS switch turns on well below VDD/2, and N rests near 1.46 V, so an NMOS switch turns on well above it. At the transitions P rises by up to 0.2 V and N falls by up to 0.2 V, at all three corners.
+The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and 178 uW at fast_hot, from our own run of the same deck with the drivers on a separate supply, averaged over five cycles (32 um switches, before they were widened to 40 um).
