@@ -7,10 +7,11 @@ keep the fix and the test or run that covers it, and say whether that test has
 run. R9 and R10 came from a second reading of the plan and were checked
 against the first cut by simulation.
 
-All figures here are from the schematic (kind models, netlists from xschem),
-from ``signoff run signoff/brimatch.toml`` or from ``signoff sim
-signoff/brimatch.toml BENCH --corner CORNER`` where a single bench was rerun
-after a fix.
+The figures of R1 to R10 are the first cut's, from the schematic (kind
+models, netlists from xschem), from ``signoff run signoff/brimatch.toml`` on
+commit 1bf0893 or from ``signoff sim signoff/brimatch.toml BENCH --corner
+CORNER`` where a single bench was rerun after a fix. Where a later finding
+replaced a fix, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,8 @@ after a fix.
        stays at 0 V.
      - high
      - A clamp in match_ota (XM15 to XM19) compares OUT with VR = VDD/11
-       and pulls PGATE down below about 0.3 V.
+       and pulls PGATE down below about 0.3 V. Replaced by the bounded
+       floor and ceiling of R12.
      - startup bench (rise_us, timed on the 470 pF capacitor) and the clamp
        bench (least source current for OUT from 0 to 0.5 V with the OTA
        offset at 0 and at +-10 mV, row startup_clamp), every corner.
@@ -74,7 +76,8 @@ after a fix.
      - OUT ripple reaches the main source through the OTA within the cycle.
      - high
      - match_ota reads OUT through XRS (435 kOhm) and XCS (6 pF), 2.6 us
-       at typical and above 2 us at the low resistor corner.
+       at typical and above 2 us at the low resistor corner. Resized for
+       the resistor's temperature coefficient in R15.
      - Pump bench at tt, inl_pct within the 0.3% row.
      - Run at all three corners. inl_pct is 0.012% at tt, 0.086% at
        slow_cold and 0.206% at fast_hot.
@@ -93,7 +96,8 @@ after a fix.
        at 1 MHz.
      - medium
      - The VBN filter is XRF (216 kOhm) with 10 pF, a 67 kHz corner, and a
-       start-up bypass XMBY released by a power-on timer.
+       start-up bypass XMBY released by a power-on timer. Resized in R15,
+       bypass release reworked in R13.
      - The noise bench prints every device's contribution at 1 MHz
        (benches/noise_post.py). The pump bench prints vbn_drift_uv.
      - Noise run at all three corners, 6.9 to 7.9 pA/rtHz. The cycle
@@ -122,7 +126,8 @@ after a fix.
        69.8 uA at tt and 55.3 uA at slow_cold, with +10 mV of offset. The
        loop alone holds the source on at OUT = 0 V in this design, so the
        lock-up of the case does not occur, and the row alone does not catch
-       a removed clamp.
+       a removed clamp. The clamp of R12 adds rows on the largest current
+       and on the sign of the first cycles' charge.
      - Held for the plan, covered. Run at all three corners.
    * - R10
      - Four zero-error cycles leave a residue in the sense filter and loop
