@@ -25,6 +25,11 @@ vtest test 0 dc 0 ac 1
 
 xdut vdd 0 iref up dn out sense rep idle idle brimatch_open
 
+* At slow_cold with OUT at 2.5 V the operating point failed without a start
+* near the closed loop's own, and its transient fallback never settled
+* through the break.
+.nodeset v(rep)={vout} v(sense)={vout} v(xdut.pgate)={vdd-1}
+
 .control
 set num_threads=1
 

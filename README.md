@@ -3,53 +3,63 @@
 brimatch is a current-matched charge pump for the fractional-N synthesizer of a sub-GHz transceiver, in IHP SG13G2 with sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V, -40 to 125 C). A 100 uA NMOS sink and a 100 uA PMOS source are steered between the loop-filter output OUT and an idle node IDLE. A replica branch and a matching OTA set the source's gate so that the source current equals the sink current at the output voltage, and a unity-gain buffer holds IDLE at OUT. Its main figure is the linearity of delivered charge against phase error.
 
 ```
- IREF 100u -->[bias_mirrors]--VBN (RC filtered)----------------+
-                 |  tail bias, start-up timer                  |
- UP, DN ------>[switch_drivers]--SU_B SI_B SD SI-------->[pump_core]--OUT--> loop filter
-                                                         |  ^     |  \
-                                                  REP(INP,CC)|PGATE|   IDLE (20 pF)
-                                                         v  |     |    ^
-                                OUT --RC low-pass-->[match_ota]    |    |
-                                OUT ------------------------->[idle_buffer]
+ IREF 100u -->[bias_mirrors]--VBN (RC filtered)---------------------------+
+                 |   |                                                     |
+                 |   +--STB, STB_B (power-on bypass)--+                    |
+                 +--PBIAS, IREF (tails)--+            |                    v
+                                         |            |              +-----------+
+ UP, DN -->[switch_drivers]--SU_B, SI_B, SD, SI--------------------->| pump_core |--OUT--> loop filter
+                                         |            |              |  (drawn)  |
+                                         |            v              |           |
+            OUT --sense RC-->[ match_ota (drawn) ]<--SENSE, CC = REP-| REP       |
+                                         |            |--PGATE------>| PGATE     |
+                                         |                           |      IDLE |
+                                         v                           +-----------+
+            OUT --------------->[ idle_buffer ]--IDLE--------------------------^
+                                  ^          |
+                                  +---FB-----+
 ```
+
+| Net | From | To |
+|---|---|---|
+| SU_B, SI_B, SD, SI | switch_drivers | gates of the steering switches in pump_core |
+| VBN | bias_mirrors, through its RC filter | gates of the sink arrays in pump_core |
+| PBIAS, IREF | bias_mirrors | PMOS and NMOS tails of match_ota and idle_buffer |
+| STB, STB_B | bias_mirrors, power-on timer | bypass of the sense filter in match_ota |
+| REP | replica branch of pump_core | match_ota's sense input INP (SENSE in brimatch_open) and its Miller terminal CC |
+| PGATE | match_ota | gates of the source arrays in pump_core |
+| IDLE | idle_buffer | idle switches of pump_core, and the buffer's own feedback input FB |
+| OUT | pump_core | loop filter, match_ota's sense filter, idle_buffer's input |
 
 ## Results
 
-All figures are from the schematic: leaf cells netlisted by xschem, the hand-written top level with estimated wire loads, and no layout yet. They come from one whole `signoff run signoff/brimatch.toml` (run A) and, for the drivers bench after its last change, from `signoff sim signoff/brimatch.toml drivers --corner X` (run B). Rows not met, and parts not built, are listed in `signoff/pending`.
-
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.19 | 0.043 | 0.41 | A |
-| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.007 | A |
-| mismatch sigma, 30 samples (%) | at most 1.5 | 0.47 | | | A |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.012 | 0.086 | 0.206 | A |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 500.7 | 504.6 | 497.6 | A |
-| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.88 | 7.88 | A |
-| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 88.0 | 98.8 | 71.5 | A |
-| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 82.1 | 83.1 | 81.5 | A |
-| power at 40 MHz (mW) | at most 2.1 at tt | 1.65 | 1.48 | 1.84 | A |
-| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 0.33 | 0.57 | 0.36 | A |
-| model against circuit (percentage points) | at most 0.5 | not built | | | |
-| least source current, OUT 0 to 0.5 V (uA) | at least 50 | 98.4 | 97.5 | 99.3 | A |
-| V_DS - V_DSAT, main sink at 0.5 V (V) | at least 0.1 | 0.27 | 0.29 | 0.23 | A |
-| V_SD - V_SDSAT, main source at 2.5 V (V) | at least 0.1 | 0.59 | 0.32 | 0.85 | A |
-| switch overlap, P and N pairs (ps) | 0 to 20 | 9.0 to 12.0 | 5.5 to 12.5 | 10.9 to 16.1 | B |
-| switch overlap, P against N (ps) | at most 10 | 2.1 | 6.9 | 5.2 | B |
-
-The stretch row (mismatch at most 1% over the range) is met at every corner. Power and the mismatch sigma are rows at tt alone; the other corners' power is printed for reference.
+RESULTS_TABLE
 
 ## Use
 
 ```
-make          # netlists, then every bench of the whole circuit at typical
-make test     # pytest, then signoff run on each configuration in signoff/
+make          # netlists and layouts, then every bench of the whole circuit at typical
+make test     # pytest, our own layout rule script, then signoff run on each configuration in signoff/
 ```
 
-`make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets: `make gmid` writes the gm/ID tables into build/gmid, `make schematics` redraws the leaf schematics from their device lists, and `make stimulus` rewrites the pump bench's clock stimulus.
+`make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | runs the Magic scripts in layout/ and writes build/layout/pump_core.gds and match_ota.gds |
+| `make layout-png` | redraws doc/pump_core_layout.png and doc/match_ota_layout.png from the built layouts |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/check_rules.py |
+| `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (doc/crossings.md) |
+| `make montecarlo` | runs the spread bench with 300 fixed-seed samples at tt on the drawn core, outside CI |
+| `make gmid` | writes the gm/ID tables into build/gmid |
+| `make schematics` | redraws the leaf schematics from their device lists |
+| `make stimulus` | rewrites the pump bench's clock stimulus |
+
+The machine must hold ngspice, xschem, Magic, netgen, KLayout with its Python module, signoff and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). `signoff run signoff/brimatch.toml` runs every bench at the corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). `signoff run signoff/brimatch.toml` runs every bench of the whole circuit at the corners of the locked limits file, with pump_core and match_ota simulated from their extracted layouts, and holds each figure to the specification. `signoff run signoff/pump_core.toml` and `signoff run signoff/match_ota.toml` run DRC, LVS and extraction on the two drawn cells, each with one row on the block alone. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the sources
 
@@ -57,11 +67,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | xschem/src/ | hand-written device lists of the five leaf cells, with the reason for each size |
 | xschem/ | leaf schematics and symbols, drawn from the device lists by xschem/draw.py |
-| spice/ | brimatch.spice, the hand-written top level with its wire-load estimates |
+| layout/ | hand-written Magic scripts of pump_core and match_ota, the resistor marking, our own rule script and the layout plot |
+| spice/ | brimatch.spice, the hand-written top level with its wire-load estimates between blocks |
 | benches/ | ngspice decks, the bench phase detector, the loop filter and the post scripts |
 | model/ | gm/ID table sweep and the pump bench's measurement code |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | design review, design failures, block notes |
+| signoff/ | the configurations, the copied limits, the crossing corners and the pending list |
+| doc/ | design review, design failures, block and layout notes, crossing record |
 
-The leaf schematics are generated: edit the device list in xschem/src/ and run `make schematics`, never the .sch by hand. A test fails when a committed schematic differs from what draw.py writes. benches/pump_stimulus.inc is generated by benches/pump_sequence.py in the same way.
+The leaf schematics are generated: edit the device list in xschem/src/ and run `make schematics`, never the .sch by hand. A test fails when a committed schematic differs from what draw.py writes. benches/pump_stimulus.inc and benches/acquisition_stimulus.inc are generated by their sequence scripts in benches/ in the same way, and the two layout pictures in doc/ by layout/plot_layout.py.
