@@ -142,3 +142,184 @@ replaced a fix, the row says so.
        corners. In a 1.26 us run at tt the zero-error cycles carried about
        -9.6 fC, and the first one after a -5 ns cycle 2 fC less in size,
        a residue that the subtraction removes (the pump bench notes).
+
+Review of the first cut
+-----------------------
+
+A review of the first cut's netlists and waveforms found eight faults. Each
+came with a failing case, and each has a row or a run now. Figures are from
+the whole circuit with pump_core and match_ota extracted unless the row says
+schematic, and the run that made them is named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 26 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - IDLE is not restored within a cycle. At tt the +5 ns charge was
+       497.0 fC after a +5 ns cycle and 505.0 fC after a -5 ns cycle, and
+       IDLE returned with a time constant near 30 ns. The buffer gave at
+       most 50 uA, 25 uA at the range ends.
+     - high
+     - R11_FIX
+     - pump.history_fc (row history, at most 2.5 fC), the acquisition bench
+       (rows acquisition_idle_error and acquisition_settle at 0.5 and
+       2.5 V), the buffer bench's peak output current, and core_caps in
+       signoff/pump_core.toml for C_N against C_P.
+     - R11_STATUS
+   * - R12
+     - The start-up clamp drove the source to 4.45 mA at tt (3.60 mA at
+       slow_cold, 4.99 mA at fast_hot) with OUT below 0.27 V, so UP alone
+       outweighed DN in every cycle until the sensed OUT passed VR.
+     - high
+     - The clamp bounds the voltage that the OTA compares with. An NMOS
+       follower holds the sensed OUT above VL and a PMOS follower below VH,
+       each biased from a weak-inversion diode in a chain of eleven equal
+       rhigh units (doc/match_ota.md).
+     - Clamp bench rows startup_clamp (at least 50 uA), startup_clamp_max,
+       ceiling_clamp_max and ceiling_return_max (at most 200 uA). Recovery
+       bench rows recovery_first and recovery_first_cycles, from OUT at
+       0.1 V and at VDD - 30 mV with DIV 2 ns ahead of REF.
+     - R12_STATUS
+   * - R13
+     - VBN was still settling in the pump window, its cycle averages moving
+       by 172 to 539 uV, 0.14 to 0.43% of the sink current.
+     - medium
+     - The power-on timer holds the bypass to about 0.9 us and a half-size
+       dummy switch on STB_B takes back the bypass's charge. The pump bench
+       holds OUT at 1.5 V until 0.9 us and alternates the sweep's signs.
+     - Row vbn_drift (pump.vbn_drift_uv, at most 40 uV), every corner.
+     - R13_STATUS
+   * - R14
+     - The overlap rows measured at VDD/2, where no switch conducts. In
+       current the first cut's drivers break for up to 157 ps.
+     - medium
+     - The drivers bench reads each switch's channel current off DC tables
+       of a bench copy of the switch, at OUT = 0.5, 1.5 and 2.5 V, and
+       prints the excursion of P and N at each changeover (doc/switch_drivers.md).
+       Two sets of make-before-break drivers met the hand-over but bent
+       the charge curve, so the first cut's drivers stay.
+     - Rows switch_make_p and switch_make_n (least overlap in current at
+       least 0 ps), every OUT and corner. tests/test_drivers_post.py.
+     - R14_STATUS
+   * - R15
+     - At ss, 3.0 V, 125 C the switch drops were 33.0 and 33.3 mV against
+       30 mV. At fast_hot the sense filter gave 1.4 us against 2 us, the
+       VBN corner sat near 120 kHz against 100 kHz, and Rz fell to about
+       1/gm of the source array.
+     - medium
+     - Switches widened to 40 um (PMOS) and 10 um (NMOS). Sense filter
+       650 kOhm with 6.8 pF, VBN filter 330 kOhm with 11 pF, both sized for
+       rhigh at bcs and 125 C. Rz is a 3.7 kOhm rppd resistor, which moves
+       little with temperature.
+     - Filters bench rows sense_filter_tau (at least 2 us) and
+       vbn_filter_corner (at most 100 kHz), headroom rows, every corner.
+       Crossing run (doc/crossings.md).
+     - R15_STATUS
+   * - R16
+     - OUT sat near 1.45 V when the window opened and reached 1.5 V only at
+       its end.
+     - low
+     - The pump bench holds OUT at 1.5 V through a bench switch until
+       0.9 us, and the sweep alternates signs so that no net current flows
+       through the loop filter's resistor for long (doc/pump_bench.md).
+     - Row out_mean (pump.out_mean_v, 1.49 to 1.51 V), every corner. The
+       bench also prints the extremes of OUT in the window.
+     - R16_STATUS
+   * - R17
+     - The sweep stepped by 1 ns, so a kink inside +-1 ns rested on three
+       points.
+     - low
+     - The sweep adds +-0.25 and +-0.5 ns, fifteen points in all.
+     - Pump bench, every corner. tests/test_measure.py checks that a 1%
+       kink at zero gives an INL of 0.29% through the fifteen points.
+     - R17_STATUS
+   * - R18
+     - The mismatch rose at 0.5 V to -0.19% at tt and -0.41% at fast_hot,
+       against under 0.01% from 1.0 V up.
+     - low
+     - Cause: the first cut's clamp pair still conducted at 0.5 V when hot
+       and held REP 30 to 73 mV above OUT. The bounded clamp of R12 acts
+       through a follower's source and leaves the sensed OUT within
+       0.9 mV of OUT.
+     - Mismatch bench, every corner. Written up in doc/match_ota.md.
+     - R18_STATUS
+
+Review of the repaired design
+-----------------------------
+
+The repaired design (the clamp, filters and drivers above, the buffer with
+its ten-to-one output mirrors, and both drawn cells) was read by a reviewer
+who had no part in it and had only the specification and the design, hunting
+faults at the limits and mode changes. The figures in the failing cases are
+the reviewer's, from ``signoff sim`` runs of the benches and of short decks
+of its own at the corners named, on the schematic of idle_buffer and the
+extracted pump_core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 26 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R19
+     - With OUT held at a range end, ten 21 ns pulses move IDLE - OUT to
+       75.2 mV at 0.5 V and -66.7 mV at 2.5 V at tt, 89.9 mV at ss, 3.0 V,
+       125 C. The buffer's Gm at the range ends is 1.0 to 1.35 mS, where
+       the 50 mV row needs about 2.5 mS.
+     - medium
+     - R19_FIX
+     - The acquisition bench, rows acquisition_idle_error at 0.5 and
+       2.5 V, every corner.
+     - R19_STATUS
+   * - R20
+     - IDLE sits 8 to 11 mV from OUT at the range ends with no pulse
+       (+9.4 mV at 0.5 V, -9.7 mV at 2.5 V, tt), a third of the 25 mV
+       excursion budget. buffer_break_dc reads across the break inductor,
+       which is a short at DC, so it cannot see this.
+     - low
+     - R20_FIX
+     - The buffer bench prints idle_offset_mv, IDLE - OUT at its operating
+       point, at every OUT and corner.
+     - R20_STATUS
+   * - R21
+     - The residue one cycle after a 6 ns pulse is 0.39 mV at 1.5 V but
+       4.8 mV at 0.5 V (tt) and 7.9 mV at ss, 3.0 V, 125 C. Its charge
+       cost is 0.48 fC at 0.5 V, well inside the history row.
+     - low
+     - Covered by the history row at 1.5 V. The architecture's claim of a
+       restore within one cycle holds at mid-range.
+     - Reviewer's runs of single pulses at 0.5 and 2.5 V. The history row
+       holds the charge at 1.5 V.
+     - Held, no change.
+   * - R22
+     - At slow_cold with OUT at 2.5 V the loop bench's operating point
+       failed (gmin and source stepping), and the transient fallback left
+       REP - SENSE at 2.9 V with no crossover, so loop_phase_margin was not
+       measured. The circuit itself converges there.
+     - high
+     - benches/loop.sp starts the operating point near the closed loop's
+       (nodeset on REP, SENSE and PGATE).
+     - Loop bench, every OUT and corner. loop_break_dc still fails a run
+       whose operating point falls back.
+     - Fixed. ``signoff sim signoff/brimatch.toml loop --corner
+       slow_cold`` gives 99.2 degrees at 2.5 V, 98.8 to 107.6 over the
+       range.
+   * - R23
+     - At ss, 3.0 V, 125 C the loop crossover is 1.70 MHz at 0.5 V,
+       below the 2 MHz of the plan's stability budget. The phase margin is
+       at least 90.5 degrees.
+     - low
+     - None. No row depends on the crossover, and the margin is large.
+     - Crossing run of the loop bench (doc/crossings.md).
+     - Held.
