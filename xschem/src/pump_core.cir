@@ -44,7 +44,7 @@ XSN IDLE SI N VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; same as XSD
 XRSP REP VSS PR VDD sg13_hv_pmos w=40u l=0.45u ng=4 ; always on, copies XSU
 XRSN REP VDD NR VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; always on, copies XSD
 * PADDING ON N
-XCPAD VSS N VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; gate capacitance, set from extracted C_P and C_N
+XCPAD VSS N VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; 107 fF at 1.5 V brings C_N to C_P (174 fF), .op at tt, until extracted
 * DUMMIES
 XDN1 VSS VSS VSS VSS sg13_hv_nmos w=14u l=2.5u ng=2 ; array end dummy
 XDN2 VSS VSS VSS VSS sg13_hv_nmos w=14u l=2.5u ng=2 ; array end dummy
