@@ -22,6 +22,14 @@ lbreak idle feedback 1e6
 cbreak feedback test 1
 vtest test 0 dc 0 ac 1
 
+* OUTPUT CURRENT PROBE
+* A source holds IDLE for the overdriven operating points at the end. Its
+* 1 TOhm link leaves the loop-gain run untouched.
+vhold hold 0 {vout}
+rhold hold idle 1e12
+.csparam idle_low = {vout - 0.1}
+.csparam idle_high = {vout + 0.1}
+
 xdut vdd 0 iref up dn out rep rep feedback idle brimatch_open
 
 .control
@@ -45,5 +53,21 @@ let margin = 180 + phase_at
 let crossover_mhz = crossover / 1e6
 echo "pm_deg = $&margin"
 echo "crossover_mhz = $&crossover_mhz"
+
+* OUTPUT CURRENT AT 100 MV OF ERROR
+* IDLE, and through the break the feedback input with it, is held 100 mV below
+* and then above OUT, twice the error that a run of long pulses may leave.
+* Moving OUT instead would bring in the other input pair at the range ends.
+* UP and DN are high, so the pump's currents flow in OUT and the holding
+* source reads the buffer alone.
+alter rhold = 1
+alter vhold dc = $&idle_low
+op
+let source_ua = i(vhold) * 1e6
+echo "source_100mv_ua = $&source_ua"
+alter vhold dc = $&idle_high
+op
+let sink_ua = -i(vhold) * 1e6
+echo "sink_100mv_ua = $&sink_ua"
 .endc
 .end

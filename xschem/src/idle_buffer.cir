@@ -8,17 +8,15 @@ XM3 B INP TP TP sg13_hv_pmos w=40u l=1u ng=4 ; gm/ID 15 at 6.25 uA, L=1u, tt, ow
 XM4 D FB TP TP sg13_hv_pmos w=40u l=1u ng=4 ; same as XM3
 XM6 TP PBIAS VDD VDD sg13_hv_pmos w=48u l=2.5u ng=4 ; one source unit, 12.5 uA tail
 * PMOS MIRRORS
-XM7 A A VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; 12.5 uA, gm/ID 8 at L=2u, tt
-XM8 C C VDD VDD sg13_hv_pmos w=20u l=2u ng=2 ; 6.25 uA, half of XM7
-XM9 B C VDD VDD sg13_hv_pmos w=20u l=2u ng=2 ; copies XM8 into B
-XM13a IDLE A VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; output source, 2:1 with XM7
-XM13b IDLE A VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; output source
+XM7 A A VDD VDD sg13_hv_pmos w=16u l=1u ng=2 ; 12.5 uA, L=1u puts the pole of A near 4 times the 15 MHz crossover
+XM8 C C VDD VDD sg13_hv_pmos w=12u l=1.5u ng=2 ; 6.25 uA, L=1.5u trades the offset of XM9 against the pole of C
+XM9 B C VDD VDD sg13_hv_pmos w=12u l=1.5u ng=2 ; copies XM8 into B
+XM13 IDLE A VDD VDD sg13_hv_pmos w=160u l=1u ng=20 ; output source, 10 times XM7, ratio held by the 2.1 mW row
 * NMOS MIRRORS
-XM10 B B VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; 12.5 uA, gm/ID 8.4 at L=2u, tt
-XM11 D D VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; 6.25 uA, half of XM10
-XM12 A D VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; copies XM11 into A
-XM14a IDLE B VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; output sink, 2:1 with XM10
-XM14b IDLE B VSS VSS sg13_hv_nmos w=12u l=2u ng=2 ; output sink
+XM10 B B VSS VSS sg13_hv_nmos w=8u l=1u ng=2 ; 12.5 uA, L=1u as XM7
+XM11 D D VSS VSS sg13_hv_nmos w=4u l=1.5u ng=1 ; 6.25 uA, L=1.5u as XM8
+XM12 A D VSS VSS sg13_hv_nmos w=4u l=1.5u ng=1 ; copies XM11 into A
+XM14 IDLE B VSS VSS sg13_hv_nmos w=80u l=1u ng=20 ; output sink, 10 times XM10
 * IDLE HOLD
 XCI1 IDLE VSS cap_cmim w=57.7u l=57.7u ; 5 pF, four units give 20 pF
 XCI2 IDLE VSS cap_cmim w=57.7u l=57.7u ; unit 2 of 4
