@@ -24,12 +24,20 @@ xpfd ref div up dn vbench 0 pfd
 * LOOP FILTER
 * The filter starts 0.2 V inside the range, which the two runs of pulses
 * overshoot by about as much on their way back, so that lock returns near vout.
-* It is joined once the supply is up, as in the charge-per-cycle bench.
 .param vstart = {up_first ? vout + 0.2 : vout - 0.2}
-vjoin join 0 pwl(0 0 250n 0 251n {vdd})
-xjoin out join meter 0 sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
-vmeter meter out_filter 0
 xfilter out_filter 0 loop_filter vinit={vstart}
+
+* JOIN
+* As in the charge-per-cycle bench, OUT is joined to the precharged filter
+* once the supply is up. An NMOS alone stops passing near 2.3 V, so a PMOS
+* joins as well. Its well sits on a steady source of its own, because a well
+* on the ramping supply would discharge the filter through the drain junction.
+vwell well 0 {vdd}
+vjoin join 0 pwl(0 0 250n 0 251n {vdd})
+vjoin_b join_b 0 pwl(0 {vdd} 250n {vdd} 251n 0)
+xjoin out join meter 0 sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+xjoin_p out join_b meter well sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+vmeter meter out_filter 0
 
 xdut vdd 0 iref up dn out brimatch
 
