@@ -18,15 +18,15 @@ XRD1 VDD VRH VSS rhigh w=0.5u l=186u b=0 ; 550 kOhm unit, a ratio of equal units
 XRD2 VRH VRL VSS rhigh w=0.5u l=186u b=0 ; unit 2 of 3
 XRD3 VRL VSS VSS rhigh w=0.5u l=186u b=0 ; unit 3 of 3
 * PMOS MIRRORS
-XM7 A A VDD VDD sg13_hv_pmos w=16u l=1u ng=2 ; 12.5 uA, L=1u puts the pole of A near 4 times the 15 MHz crossover
+XM7 A A VDD VDD sg13_hv_pmos w=16u l=1u ng=2 ; 12.5 uA, L=1u keeps the pole of A well above the crossover
 XM8 C C VDD VDD sg13_hv_pmos w=12u l=1.5u ng=2 ; 6.25 uA, L=1.5u trades the offset of XM9 against the pole of C
 XM9 B C VDD VDD sg13_hv_pmos w=12u l=1.5u ng=2 ; copies XM8 into B
-XM13 IDLE A VDD VDD sg13_hv_pmos w=160u l=1u ng=20 ; output source, 10 times XM7, ratio held by the 2.1 mW row
+XM13 IDLE A VDD VDD sg13_hv_pmos w=128u l=1u ng=16 ; output source, 8 times XM7, ratios of 10 and 12 left a larger charge history
 * NMOS MIRRORS
 XM10 B B VSS VSS sg13_hv_nmos w=8u l=1u ng=2 ; 12.5 uA, L=1u as XM7
 XM11 D D VSS VSS sg13_hv_nmos w=4u l=1.5u ng=1 ; 6.25 uA, L=1.5u as XM8
 XM12 A D VSS VSS sg13_hv_nmos w=4u l=1.5u ng=1 ; copies XM11 into A
-XM14 IDLE B VSS VSS sg13_hv_nmos w=80u l=1u ng=20 ; output sink, 10 times XM10
+XM14 IDLE B VSS VSS sg13_hv_nmos w=64u l=1u ng=16 ; output sink, 8 times XM10
 * IDLE HOLD
 XCI1 IDLE VSS cap_cmim w=57.7u l=57.7u ; 5 pF, four units give 20 pF
 XCI2 IDLE VSS cap_cmim w=57.7u l=57.7u ; unit 2 of 4
