@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 CELLS := pump_core match_ota idle_buffer bias_mirrors switch_drivers
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery
+BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery acquisition
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
@@ -69,6 +69,7 @@ gmid:
 
 stimulus:
 	$(PYTHON) benches/pump_sequence.py
+	$(PYTHON) benches/acquisition_sequence.py
 
 # RECORDS
 # Both run outside CI. Their logs land in build/ and their figures are
