@@ -42,6 +42,11 @@ op
 let offset = abs(v(idle) - v(feedback)) * 1e3
 echo "break_offset_mv = $&offset"
 
+* IDLE AGAINST OUT
+* The break is a short at DC, so this is the closed buffer's own offset.
+let idle_offset = (v(idle) - v(out)) * 1e3
+echo "idle_offset_mv = $&idle_offset"
+
 * OPEN LOOP
 ac dec 40 1k 1g
 let gain = -v(idle) / v(feedback)
