@@ -1,0 +1,55 @@
+# Crossing corners
+
+The sign-off corners pair slow devices with cold and a low supply, and fast devices with hot and a high supply, so process and temperature partly cancel. We run the shortest bench of each block once at the crossings that the specification's ranges allow, outside CI:
+
+| Crossing | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_3v0_125c | ss | 3.0 V | 125 C | typical |
+| ff_3v0_125c | ff | 3.0 V | 125 C | typical |
+| ff_3v6_m40c | ff | 3.6 V | -40 C | typical |
+| tt_wcs | tt | 3.3 V | 27 C | wcs |
+| tt_bcs | tt | 3.3 V | 27 C | bcs |
+
+signoff/crossings/brimatch_crossings.toml includes signoff/brimatch.toml and adds these corners, so every bench runs with pump_core and match_ota extracted and is held to the same rows. `make crossings` runs each of the benches below at each crossing with `signoff sim signoff/crossings/brimatch_crossings.toml BENCH --corner CROSSING` and keeps the logs in build/crossings/.
+
+| Block | Bench |
+|---|---|
+| pump_core | headroom, mismatch |
+| match_ota | loop, clamp |
+| idle_buffer | buffer |
+| bias_mirrors | filters |
+| switch_drivers | drivers |
+
+## Results
+
+All figures are from the whole circuit with pump_core and match_ota extracted. The buffer rows come from `signoff sim signoff/crossings/brimatch_crossings.toml buffer --corner X` on commit 328c201, which holds the eight-to-one idle buffer. The other rows come from `make crossings` on commit f33352f, whose cells differ from 328c201 only in idle_buffer.
+
+| Figure | Row | ss_3v0_125c | ff_3v0_125c | ff_3v6_m40c | tt_wcs | tt_bcs |
+|---|---|---|---|---|---|---|
+| V_DS - V_DSAT, main sink, OUT 0.5 V (V) | at least 0.1 | 0.222 | 0.231 | 0.305 | 0.275 | 0.275 |
+| V_DS - V_DSAT, main sink, OUT 2.5 V (V) | | 1.493 | 1.637 | 2.193 | 1.867 | 1.867 |
+| V_SD - V_SDSAT, main source, OUT 2.5 V (V) | at least 0.1 | 0.248 | 0.258 | 0.929 | 0.597 | 0.597 |
+| V_SD - V_SDSAT, main source, OUT 0.5 V (V) | | 1.336 | 1.468 | 1.953 | 1.637 | 1.637 |
+| sink switch drop, OUT 0.5 V (mV) | at most 30 | 26.3 | 22.7 | 10.9 | 15.9 | 15.9 |
+| source switch drop, OUT 2.5 V (mV) | at most 30 | 26.8 | 19.6 | 17.1 | 20.7 | 20.7 |
+| mismatch, worst over 0.5 to 2.5 V (%) | at most 3 | 0.010 | 0.014 | 0.012 | 0.009 | 0.009 |
+| mismatch at 1.5 V (%) | at most 1.5 | 0.0045 | 0.0057 | 0.0080 | 0.0061 | 0.0061 |
+| loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 88.9 | 90.0 | 96.7 | 96.2 | 90.1 |
+| loop crossover, least (MHz) | | 1.70 | 2.25 | 2.44 | 1.82 | 2.17 |
+| buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 71.3 | 70.4 | 69.5 | 72.2 | 68.8 |
+| IDLE - OUT at 0.5 V and 2.5 V (mV) | | 8.4, -9.8 | 8.3, -10.5 | 10.2, -8.0 | 9.4, -9.7 | 9.4, -9.7 |
+| source current, OUT 0 to 0.5 V, least and largest (uA) | 50 to 200 | 92.6, 98.7 | 94.2, 99.0 | 96.3, 98.3 | 95.4, 98.4 | 95.5, 98.5 |
+| source current, OUT 2.5 V to VDD, largest (uA) | at most 200 | 102.5 | 103.2 | 105.5 | 103.9 | 103.9 |
+| source current on the way back from VDD, largest (uA) | at most 200 | 110.5 | 108.2 | 117.8 | 108.3 | 108.8 |
+| sense filter time constant (us) | at least 2 | 3.91 | 3.91 | 5.73 | 6.75 | 3.33 |
+| VBN filter corner (kHz) | at most 100 | 44.5 | 44.2 | 30.0 | 26.0 | 51.2 |
+| PMOS switch hand-over in current, least (ps) | at least 0 | -146 | -115 | -99 | -119 | -114 |
+| NMOS switch hand-over in current, least (ps) | at least 0 | -160 | -135 | -113 | -148 | -133 |
+
+## Failures
+
+- The make-before-break rows (switch_make_p and switch_make_n) are missed at every crossing, as at the sign-off corners. The first cut's drivers break in current, and doc/switch_drivers.md records the attempts. They stand in signoff/pending.
+- The gm/ID rows (at least 8) are rows at 27 C, where the cells are sized. At 125 C the cells read 6.6 to 7.0, as the T^0.75 growth of V_DSAT predicts, and V_DS - V_DSAT stays at 0.22 V or more.
+- At ss_3v0_125c the loop crosses over at 1.70 MHz with OUT at 0.5 V, below the 2 MHz of the stability budget, with 88.9 degrees of margin. No row depends on the crossover.
+
+Every other row holds at every crossing. The drivers bench prints three OUT values each, and the table gives the worst.
