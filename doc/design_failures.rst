@@ -578,3 +578,81 @@ output current is not bounded by the tail, for example adaptive biasing of
 the tails from the difference of the two output currents. The ratio 12 and 10
 rows above ran with the filter joined through the NMOS alone, which holds OUT
 at 0.5 V.
+
+Make-before-break drivers bent the charge curve
+-----------------------------------------------
+
+Measured in current, the first cut's drivers break on most edges, by up to
+157 ps. We replaced them with drivers in which each switch gate comes from a
+NOR (P pair) or NAND (N pair) of its request and the partner's gate, so that
+a switch lets go only once its partner has turned on. The hand-over then
+held at every OUT and corner, but the pump bench at tt gave an INL of 0.22%
+(0.46% with stronger output stages and the eight-to-one idle buffer) against
+0.16% with the first cut's drivers, and took 4% off the charge per ns.
+
+Cause: the overlap that a guaranteed hand-over needs grows to several hundred
+ps near the ends of the range, since the switches' thresholds move with OUT.
+While both switches of a pair conduct, OUT and IDLE are joined through them,
+and at the end of a 5 ns pulse IDLE sits up to 38 mV from OUT. The charge that
+flows between them grows with the pulse width.
+
+Fix: none yet. The first cut's drivers stay, and the make-before-break rows
+stand in signoff/pending (doc/switch_drivers.md).
+
+Switch tables swept with the whole circuit
+------------------------------------------
+
+The first version of the drivers bench swept its bench copies of the switches
+in DC with the whole circuit still powered, so ngspice solved every node of
+the circuit at each of the 166,000 points, and the bench took 9 minutes.
+
+Fix: the deck turns the circuit's supplies and reference off before the
+sweeps and sweeps the gate and source in one two-dimensional run per switch
+with the drain at OUT. The bench takes about 80 s.
+
+Output level moved by the sweep order
+-------------------------------------
+
+With the near-zero points added, the pump bench's OUT drifted from 1.499 V
+down to 1.481 V and up to 1.528 V through the sweep, far more than the
+sweep's net charge on 517 pF explains.
+
+Cause: the sweep ran in order of phase, so for about a microsecond every
+measured pulse had the same sign, and the mean current through the loop
+filter's 10 kOhm added its drop to OUT.
+
+Fix: the sweep alternates signs (0, -0.25, +0.25, ..., -5, +5 ns). At tt
+OUT's mean over the window became 1.5007 V.
+
+A schematic fault no longer reached the benches
+-----------------------------------------------
+
+The replica_sink_short fault removed one replica sink unit from the device
+list of pump_core. Once the benches simulate the extracted core, that patch
+changes nothing that is simulated, and the fault would go uncaught.
+
+Fix: the fault now patches the layout script, so that one replica unit of
+the sink array is strapped to the main sink node N, and its build remakes
+the layout. A test copy read a mismatch of 25% at tt, against 1.5%.
+
+Device probes on an extracted core
+----------------------------------
+
+The headroom bench read V_DSAT and gm/ID through probes such as
+@n.xdut.xopen.xcore.xmn1.nsg13_hv_nmos[vdss], which name schematic devices.
+The extraction renumbers them, and the bench stopped.
+
+Fix: the bench holds bench copies of one sink and one source unit whose
+terminals follow the circuit's nodes through unity-gain sources, and reads
+the copies. On the schematic both ways gave the same figures to five digits.
+
+Loop bench operating point at slow_cold and 2.5 V
+-------------------------------------------------
+
+With the bounded clamp in, the loop bench's operating point failed at
+slow_cold with OUT at 2.5 V. The transient fallback left REP 2.9 V from
+SENSE across the break, and no crossover was found, so the phase margin row
+was not measured.
+
+Fix: the bench sets nodesets on REP, SENSE and PGATE near the closed loop's
+own operating point. It then gives 99.2 degrees there.
