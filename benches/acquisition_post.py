@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acquisition_sequence as seq
-from model.measure import MeasureError, cycle_charges, read_wrdata, run_folder
+from model.measure import MeasureError, cycle_charges, find_vectors, read_wrdata, run_folder
 
 DATA_FILE = "acquisition.dat"
 
@@ -23,17 +23,6 @@ VECTORS = {
 # out the slow return of OUT through the loop filter and the OTA's sense filter,
 # which would otherwise be counted as settling of IDLE.
 STEADY_CYCLES = range(4, seq.ZERO_CYCLES)
-
-
-def find_vectors(table, path):
-    names = {name.lower(): name for name in table}
-    vectors = {"time": table[next(iter(table))]}
-    for key, spellings in VECTORS.items():
-        found = [names[spelling] for spelling in spellings if spelling in names]
-        if not found:
-            raise MeasureError(f"{path}: no vector {spellings[0]} among {', '.join(table)}")
-        vectors[key] = table[found[0]]
-    return vectors
 
 
 def idle_error(vectors, start, stop):
@@ -87,7 +76,7 @@ def figures(vectors):
 def main():
     try:
         path = run_folder() / DATA_FILE
-        vectors = find_vectors(read_wrdata(path), path)
+        vectors = find_vectors(read_wrdata(path), path, VECTORS)
         results = figures(vectors)
     except MeasureError as error:
         print(f"acquisition_post: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasureError, read_table, read_wrdata, run_folder
+from model.measure import MeasureError, find_vectors, read_table, read_wrdata, run_folder
 
 DATA_FILE = "drivers.dat"
 TABLE_FILES = {"p": "probe_p.dat", "n": "probe_n.dat"}
@@ -98,16 +98,6 @@ def read_switch_table(path, kind):
 
 
 # WAVEFORMS
-
-def find_vectors(table, path):
-    names = {name.lower(): name for name in table}
-    vectors = {"time": table[next(iter(table))]}
-    for key, spellings in VECTORS.items():
-        found = [names[spelling] for spelling in spellings if spelling in names]
-        if not found:
-            raise MeasureError(f"{path}: no vector {spellings[0]}")
-        vectors[key] = table[found[0]]
-    return vectors
 
 
 def crossings(time, values, level, rising):
@@ -246,7 +236,7 @@ def main():
     try:
         folder = run_folder()
         path = folder / DATA_FILE
-        vectors = find_vectors(read_wrdata(path), path)
+        vectors = find_vectors(read_wrdata(path), path, VECTORS)
         tables = {kind: read_switch_table(folder / name, kind) for kind, name in TABLE_FILES.items()}
         results = figures(vectors, tables)
     except MeasureError as error:

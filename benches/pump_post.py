@@ -7,9 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pump_sequence as seq
-from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, run_folder, time_average,
-                           window_averages)
+from model.measure import (MeasureError, best_line_inl, cycle_charges, find_vectors, half_slopes,
+                           largest_magnitude, read_wrdata, run_folder, time_average, window_averages)
 
 DATA_FILE = "pump.dat"
 
@@ -21,17 +20,6 @@ VECTORS = {
     "vbn": ("v(vbn)", "vbn"),
     "power": ("power",),
 }
-
-
-def find_vectors(table, path):
-    names = {name.lower(): name for name in table}
-    vectors = {"time": table[next(iter(table))]}
-    for key, spellings in VECTORS.items():
-        found = [names[spelling] for spelling in spellings if spelling in names]
-        if not found:
-            raise MeasureError(f"{path}: no vector {spellings[0]} among {', '.join(table)}")
-        vectors[key] = table[found[0]]
-    return vectors
 
 
 def samples_in(vectors, name, start, stop):
@@ -126,7 +114,7 @@ def average_power(vectors, start, stop):
 def main():
     try:
         path = run_folder() / DATA_FILE
-        vectors = find_vectors(read_wrdata(path), path)
+        vectors = find_vectors(read_wrdata(path), path, VECTORS)
         results = figures(vectors)
     except MeasureError as error:
         print(f"pump_post: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasureError, cycle_charges, read_wrdata, run_folder
+from model.measure import MeasureError, cycle_charges, find_vectors, read_wrdata, run_folder
 
 DATA_FILE = "recovery.dat"
 CYCLES = 4
@@ -16,17 +16,6 @@ VECTORS = {
     "meter": ("i(vmeter)", "vmeter#branch"),
     "ref": ("v(ref)", "ref"),
 }
-
-
-def find_vectors(table, path):
-    names = {name.lower(): name for name in table}
-    vectors = {"time": table[next(iter(table))]}
-    for key, spellings in VECTORS.items():
-        found = [names[spelling] for spelling in spellings if spelling in names]
-        if not found:
-            raise MeasureError(f"{path}: no vector {spellings[0]} among {', '.join(table)}")
-        vectors[key] = table[found[0]]
-    return vectors
 
 
 def rising_edges(time, clock):
@@ -80,7 +69,7 @@ def figures(vectors, count=CYCLES):
 def main():
     folder = run_folder()
     path = folder / DATA_FILE
-    vectors = find_vectors(read_wrdata(path), path)
+    vectors = find_vectors(read_wrdata(path), path, VECTORS)
     for name, value in figures(vectors).items():
         print(f"{name} = {value:.6g}")
 

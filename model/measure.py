@@ -64,6 +64,18 @@ def read_wrdata(path):
     return table
 
 
+def find_vectors(table, path, spellings):
+    """The scale as "time" and each named vector, by the first of its spellings that the table holds."""
+    names = {name.lower(): name for name in table}
+    vectors = {"time": table[next(iter(table))]}
+    for key, choices in spellings.items():
+        found = [names[choice] for choice in choices if choice in names]
+        if not found:
+            raise MeasureError(f"{path}: no vector {choices[0]} among {', '.join(table)}")
+        vectors[key] = table[found[0]]
+    return vectors
+
+
 # CHECKS
 
 def _vector(values, what):
