@@ -167,12 +167,20 @@ schematic, and the run that made them is named in the row.
        IDLE returned with a time constant near 30 ns. The buffer gave at
        most 50 uA, 25 uA at the range ends.
      - high
-     - R11_FIX
+     - idle_buffer's output mirrors are eight to one (L = 1 um), and two
+       tail switches give the active input pair both tails at the range
+       ends. XCPAD is a 2 by 6.8 um gate on N, set from the extracted C_P
+       and C_N.
      - pump.history_fc (row history, at most 2.5 fC), the acquisition bench
        (rows acquisition_idle_error and acquisition_settle at 0.5 and
        2.5 V), the buffer bench's peak output current, and core_caps in
        signoff/pump_core.toml for C_N against C_P.
-     - R11_STATUS
+     - History met: 1.30 fC (tt), 0.70 fC (fast_hot) in run A of the
+       README, slow_cold in its run B. The acquisition rows miss IDLE -
+       OUT (103.7 to 152.6 mV against 50 mV) and meet the settling (at most
+       1.82 fC). The buffer gives 83 to 160 uA with IDLE 100 mV off OUT,
+       not the 150 uA of the plan at every corner. C_N against C_P misses by
+       0.3 fF. All listed in signoff/pending.
    * - R12
      - The start-up clamp drove the source to 4.45 mA at tt (3.60 mA at
        slow_cold, 4.99 mA at fast_hot) with OUT below 0.27 V, so UP alone
@@ -186,7 +194,9 @@ schematic, and the run that made them is named in the row.
        ceiling_clamp_max and ceiling_return_max (at most 200 uA). Recovery
        bench rows recovery_first and recovery_first_cycles, from OUT at
        0.1 V and at VDD - 30 mV with DIV 2 ns ahead of REF.
-     - R12_STATUS
+     - Met at every corner in run A: 93.8 to 99.1 uA below the range,
+       at most 104.3 uA above it and 116.9 uA on the way back, and the first
+       cycle draws 66.5 fC or more from OUT after either rail.
    * - R13
      - VBN was still settling in the pump window, its cycle averages moving
        by 172 to 539 uV, 0.14 to 0.43% of the sink current.
@@ -195,7 +205,10 @@ schematic, and the run that made them is named in the row.
        dummy switch on STB_B takes back the bypass's charge. The pump bench
        holds OUT at 1.5 V until 0.9 us and alternates the sweep's signs.
      - Row vbn_drift (pump.vbn_drift_uv, at most 40 uV), every corner.
-     - R13_STATUS
+     - Missed, listed: 94.8 uV at tt and 150.2 uV at fast_hot in run A.
+       VBN now starts the window settled and follows OUT's steps through
+       the sink arrays' gate-drain capacitance. Three attempts are recorded
+       in doc/design_failures.rst.
    * - R14
      - The overlap rows measured at VDD/2, where no switch conducts. In
        current the first cut's drivers break for up to 157 ps.
@@ -207,7 +220,9 @@ schematic, and the run that made them is named in the row.
        the charge curve, so the first cut's drivers stay.
      - Rows switch_make_p and switch_make_n (least overlap in current at
        least 0 ps), every OUT and corner. tests/test_drivers_post.py.
-     - R14_STATUS
+     - Missed, listed: the P pair breaks by up to 130.6 ps and the N
+       pair by up to 160.5 ps (slow_cold, run A). doc/switch_drivers.md
+       records the two attempts.
    * - R15
      - At ss, 3.0 V, 125 C the switch drops were 33.0 and 33.3 mV against
        30 mV. At fast_hot the sense filter gave 1.4 us against 2 us, the
@@ -221,7 +236,9 @@ schematic, and the run that made them is named in the row.
      - Filters bench rows sense_filter_tau (at least 2 us) and
        vbn_filter_corner (at most 100 kHz), headroom rows, every corner.
        Crossing run (doc/crossings.md).
-     - R15_STATUS
+     - Met at every corner and crossing: switch drops at most 26.8 mV
+       (ss, 3.0 V, 125 C), sense filter at least 2.65 us and VBN corner at
+       most 64.4 kHz (fast_hot, run A), loop margin at least 85.2 degrees.
    * - R16
      - OUT sat near 1.45 V when the window opened and reached 1.5 V only at
        its end.
@@ -231,7 +248,9 @@ schematic, and the run that made them is named in the row.
        through the loop filter's resistor for long (doc/pump_bench.md).
      - Row out_mean (pump.out_mean_v, 1.49 to 1.51 V), every corner. The
        bench also prints the extremes of OUT in the window.
-     - R16_STATUS
+     - Met: 1.5007 V at tt and 1.5006 V at fast_hot in run A. The
+       extremes, 1.488 to 1.528 V, include the 10.6 mV step that a 5 ns
+       pulse leaves on the 47 pF shunt.
    * - R17
      - The sweep stepped by 1 ns, so a kink inside +-1 ns rested on three
        points.
@@ -239,7 +258,8 @@ schematic, and the run that made them is named in the row.
      - The sweep adds +-0.25 and +-0.5 ns, fifteen points in all.
      - Pump bench, every corner. tests/test_measure.py checks that a 1%
        kink at zero gives an INL of 0.29% through the fifteen points.
-     - R17_STATUS
+     - Run at every corner. inl_pct is 0.102% at tt and 0.119% at
+       fast_hot with the fifteen points (run A).
    * - R18
      - The mismatch rose at 0.5 V to -0.19% at tt and -0.41% at fast_hot,
        against under 0.01% from 1.0 V up.
@@ -249,7 +269,8 @@ schematic, and the run that made them is named in the row.
        through a follower's source and leaves the sensed OUT within
        0.9 mV of OUT.
      - Mismatch bench, every corner. Written up in doc/match_ota.md.
-     - R18_STATUS
+     - Met: the worst mismatch over the range is 0.009% (tt), 0.007%
+       (slow_cold) and 0.023% (fast_hot) in run A.
 
 Review of the repaired design
 -----------------------------
@@ -278,20 +299,24 @@ extracted pump_core.
        125 C. The buffer's Gm at the range ends is 1.0 to 1.35 mS, where
        the 50 mV row needs about 2.5 mS.
      - medium
-     - R19_FIX
+     - None yet. Seven attempts on the output mirrors and tails are
+       recorded in doc/design_failures.rst. What remains is a class AB
+       output whose current is not bounded by the tails.
      - The acquisition bench, rows acquisition_idle_error at 0.5 and
        2.5 V, every corner.
-     - R19_STATUS
+     - Missed, listed (acquisition_idle_error).
    * - R20
      - IDLE sits 8 to 11 mV from OUT at the range ends with no pulse
        (+9.4 mV at 0.5 V, -9.7 mV at 2.5 V, tt), a third of the 25 mV
        excursion budget. buffer_break_dc reads across the break inductor,
        which is a short at DC, so it cannot see this.
      - low
-     - R20_FIX
+     - None yet. The offset follows the output mirrors' V_DS at the
+       range ends.
      - The buffer bench prints idle_offset_mv, IDLE - OUT at its operating
        point, at every OUT and corner.
-     - R20_STATUS
+     - Printed at every corner and crossing (8.0 to 10.8 mV at the
+       range ends), listed as idle_offset in signoff/pending.
    * - R21
      - The residue one cycle after a 6 ns pulse is 0.39 mV at 1.5 V but
        4.8 mV at 0.5 V (tt) and 7.9 mV at ss, 3.0 V, 125 C. Its charge
