@@ -41,17 +41,17 @@ Every figure below is from the whole circuit with pump_core and match_ota extrac
 | mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.008 | A |
 | mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.617 | | | A |
 | mismatch sigma, 300 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.537 | | | C |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | PUMP_SC_INL | 0.119 | A, B |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | PUMP_SC_FS | 493.8 | A, B |
+| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 | A, B |
+| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 | A, B |
 | output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 | A |
 | matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 | A |
 | idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 | A |
-| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | PUMP_SC_POWER | 2.15 | A, B |
+| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 | A, B |
 | start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 | A |
 | model against circuit (percentage points) | at most 0.5 | not built | | | |
-| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | PUMP_SC_HIST | 0.70 | A, B |
-| mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | PUMP_SC_OUT | 1.5006 | A, B |
-| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | PUMP_SC_VBN | 150.2 | A, B |
+| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | 1.53 | 0.70 | A, B |
+| mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | 1.5010 | 1.5006 | A, B |
+| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 | A, B |
 | source current, OUT 0 to 0.5 V, least and largest (uA) | 50 to 200 | 95.4, 98.4 | 93.8, 97.9 | 96.8, 99.1 | A |
 | source current, OUT 2.5 V to VDD, largest (uA) | at most 200 | 103.9 | 103.0 | 104.3 | A |
 | source current on the way back from VDD - 30 mV, largest (uA) | at most 200 | 113.1 | 109.6 | 116.9 | A |
