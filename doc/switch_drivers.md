@@ -65,7 +65,7 @@ benches/drivers.sp runs the whole circuit, with pump_core extracted, at OUT = 0.
 
 ## Results
 
-The drivers are the first cut's, skewed at VDD/2 for 10 ps of overlap in voltage. In current they break on most edges. The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`, with pump_core extracted and the other cells schematic.
+The drivers are the first cut's, skewed at VDD/2 for 10 ps of overlap in voltage. In current they break on most edges. The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`, on commit 26eeb60, with pump_core extracted and the other cells schematic. Run A of the README, with match_ota extracted too, gives the same figures within 6 ps.
 
 | Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
 |---|---|---|---|---|---|---|---|---|---|
