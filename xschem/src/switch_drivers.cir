@@ -1,61 +1,33 @@
 .subckt switch_drivers UP DN SU_B SI_B SD SI VDD VSS
-* UP TAPS
-XMN1 up_b UP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; input inverter, 3 um of gate for the phase detector
-XMP1 up_b UP VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter
-XMN2 up_true up_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; early tap of the SU_B gate
-XMP2 up_true up_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; early tap
-XMN3 up_late_b up_true VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; its falling delay is the lead of the switch that turns on, on both UP edges
-XMP3 up_late_b up_true VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 ; delay stage
-XMN4 up_late up_late_b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; same as XMN3, sets the lead on the falling UP edge
-XMP4 up_late up_late_b VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 ; delay stage
+* UP PATH
+XMN1 up_b UP VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; input inverter, 4.5 um of gate is well within the 20 fF the phase detector drives
+XMP1 up_b UP VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; input inverter, twice the NMOS for a near-symmetric threshold
+XMN2 up_even up_b VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; true branch, sized so its delays match the output stage and corner shifts cancel between the two paths
+XMP2 up_even up_b VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; true branch, same ratio as the input inverter
+XMN3 up_odd VDD up_b VSS sg13_hv_nmos w=1.4u l=0.45u ng=1 ; always-on pass gate in place of an inverter, 0.93 of the true branch gives both UP edges the same overlap
+XMP3 up_odd VSS up_b VDD sg13_hv_pmos w=2.8u l=0.45u ng=1 ; pass gate, 15% smaller would put the two UP edges 11 ps apart
+XMN4 up_odd up_even VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 ; cross-coupled pair at half the branch drive, aligns the two branch nodes
+XMP4 up_odd up_even VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1 ; cross-coupled pair, half of XMP2
+XMN5 up_even up_odd VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 ; cross-coupled pair, mirror of XMN4
+XMP5 up_even up_odd VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1 ; cross-coupled pair, mirror of XMP4
+XMN6 SU_B up_even VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; output into the 32 um PMOS switch and 8 fF of wire, NMOS strong so the falling output leads
+XMP6 SU_B up_even VDD VDD sg13_hv_pmos w=4.1u l=0.45u ng=1 ; output, sets the P overlap, 0.1 um more takes about 3 ps off it
+XMN7 SI_B up_odd VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; same as XMN6, so both P switch gates see the same edge
+XMP7 SI_B up_odd VDD VDD sg13_hv_pmos w=4.1u l=0.45u ng=1 ; same as XMP6
 
-* SU_B GATE
-XMN5 su_nor up_true VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; NOR of the early and late taps, low while either is high
-XMN6 su_nor up_late VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; NOR, late input
-XMP5 su_stack up_true VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; NOR pull-up stack
-XMP6 su_nor up_late su_stack VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; NOR pull-up stack
-XMN7 su_mid su_nor VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; predriver, fanout 3
-XMP7 su_mid su_nor VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; predriver
-XMN8 SU_B su_mid VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 ; output into the 40 um PMOS switch and 8 fF of wire
-XMP8 SU_B su_mid VDD VDD sg13_hv_pmos w=12u l=0.45u ng=1 ; output
-
-* SI_B GATE
-* A NOR with one input held low matches the SU_B path's delays.
-XMN9 sib_nor up_late_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; inverts the middle tap
-XMN10 sib_nor VSS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; held off, matches the NOR's drain load
-XMP9 sib_stack VSS VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; held on, matches the NOR's stack
-XMP10 sib_nor up_late_b sib_stack VDD sg13_hv_pmos w=3u l=0.45u ng=1 ; pull-up stack
-XMN11 sib_mid sib_nor VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; predriver, same as XMN7
-XMP11 sib_mid sib_nor VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; predriver
-XMN12 SI_B sib_mid VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 ; output, same as XMN8
-XMP12 SI_B sib_mid VDD VDD sg13_hv_pmos w=12u l=0.45u ng=1 ; output
-
-* DN TAPS
-XMN13 dn_b DN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; input inverter, early tap of the SD gate
-XMP13 dn_b DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter
-XMN14 dn_true dn_b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; delay stage
-XMP14 dn_true dn_b VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; its rising delay is the lead of the switch that turns on, on both DN edges
-XMN15 dn_late_b dn_true VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; delay stage
-XMP15 dn_late_b dn_true VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 ; sets the lead on the falling DN edge, half of XMP14 as its load is lighter
-
-* SD GATE
-XMP16 sd_nand dn_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND of the early and late taps, high while either is low
-XMP17 sd_nand dn_late_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND, late input
-XMN16 sd_nand dn_b sd_stack VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; NAND pull-down stack
-XMN17 sd_stack dn_late_b VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; NAND pull-down stack
-XMN18 sd_mid sd_nand VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; predriver, fanout 3
-XMP18 sd_mid sd_nand VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; predriver
-XMN19 SD sd_mid VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 ; output into the 10 um NMOS switch and 8 fF of wire
-XMP19 SD sd_mid VDD VDD sg13_hv_pmos w=6u l=0.45u ng=1 ; output
-
-* SI GATE
-* A NAND with one input held high matches the SD path's delays.
-XMP20 si_nand dn_true VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; inverts the middle tap
-XMP21 si_nand VDD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; held off, matches the NAND's drain load
-XMN20 si_nand dn_true si_stack VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; pull-down stack
-XMN21 si_stack VDD VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 ; held on, matches the NAND's stack
-XMN22 si_mid si_nand VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; predriver, same as XMN18
-XMP22 si_mid si_nand VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; predriver
-XMN23 SI si_mid VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 ; output, same as XMN19
-XMP23 SI si_mid VDD VDD sg13_hv_pmos w=6u l=0.45u ng=1 ; output
+* DN PATH
+XMN8 dn_b DN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; two thirds of the UP path here and in the branches, as the 8 um NMOS switches load the outputs less
+XMP8 dn_b DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; input inverter, scaled with XMN8
+XMN9 dn_even dn_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; true branch, delays matched to the output stage as in the UP path
+XMP9 dn_even dn_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; true branch, same ratio as the input inverter
+XMN10 dn_odd VDD dn_b VSS sg13_hv_nmos w=0.95u l=0.45u ng=1 ; always-on pass gate, 0.95 of the true branch gives both DN edges the same overlap
+XMP10 dn_odd VSS dn_b VDD sg13_hv_pmos w=1.9u l=0.45u ng=1 ; pass gate, scaled with XMN10
+XMN11 dn_odd dn_even VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; cross-coupled pair at half the branch drive
+XMP11 dn_odd dn_even VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; cross-coupled pair, half of XMP9
+XMN12 dn_even dn_odd VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; cross-coupled pair, mirror of XMN11
+XMP12 dn_even dn_odd VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; cross-coupled pair, mirror of XMP11
+XMN13 SI dn_even VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1 ; output into the 8 um NMOS switch and 8 fF of wire, sets the N overlap, 0.05 um less adds about 3 ps
+XMP13 SI dn_even VDD VDD sg13_hv_pmos w=2.4u l=0.45u ng=1 ; output, PMOS strong so the rising output leads
+XMN14 SD dn_odd VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1 ; same as XMN13, so both N switch gates see the same edge
+XMP14 SD dn_odd VDD VDD sg13_hv_pmos w=2.4u l=0.45u ng=1 ; same as XMP13
 .ends switch_drivers

@@ -89,3 +89,62 @@ The pump bench figures of this table are schematic runs (pump_core not yet extra
 ## Power
 
 The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and 178 uW at fast_hot, from our own run of the same deck with the drivers on a separate supply, averaged over five cycles (32 um switches, before they were widened to 40 um).
+
+## Third attempt: a tapped delay line
+
+The third attempt times the hand-over open loop from a short delay line on each request, and drives the gates three times harder than the first cut. Its netlist is commit 8d6d9f8 of xschem/src/switch_drivers.cir.
+
+- UP passes through four inverters. SU_B comes from a NOR of the second and fourth taps, so it falls with the second tap and rises only with the fourth. SI_B comes from the third tap through a NOR of the same size with its other input held low.
+- DN passes through three inverters. SD comes from a NAND of the first and third taps, SI from the second tap through a NAND with its other input held high.
+- Each NOR or NAND is followed by a predriver at fanout 3 and the output inverter.
+
+On every edge the switch that turns on therefore starts one delay stage ahead of the switch that turns off, and the two paths after the taps are alike. In the UP line the lead is the falling delay of the third and fourth inverters, in the DN line the rising delay of the second and third. The stage that sets the lead of the falling DN edge has the lighter load, so its PMOS is 0.6 um against 1 um for the other.
+
+| Stage | UP path, NMOS / PMOS (um) | DN path, NMOS / PMOS (um) |
+|---|---|---|
+| input inverter | 1 / 2 | 1 / 2 |
+| second inverter | 1 / 2 | 0.6 / 1 |
+| later delay inverters | 0.6 / 1.2 | 0.6 / 0.6 |
+| NOR or NAND, each device | 1 / 3 | 1.5 / 2 |
+| predriver | 2 / 4 | 1 / 2 |
+| output inverter | 6 / 12 | 3 / 6 |
+
+A first version had 1.2 um PMOS in both DN delay stages. Its falling DN edges broke by 2.1 ps at OUT = 2.5 V and tt, with the rising DN edges at 21 to 33 ps.
+
+### Hand-over
+
+The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5` on the whole circuit, with pump_core and match_ota extracted. Overlaps are the least and the most over the twelve changeovers of each pair.
+
+| Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
+|---|---|---|---|---|---|---|---|---|---|
+| P overlap, least (ps) | 28.0 | 47.3 | 58.4 | 36.2 | 51.5 | 74.7 | 24.0 | 48.2 | 52.8 |
+| P overlap, most (ps) | 33.4 | 56.9 | 158.2 | 44.1 | 60.3 | 181.1 | 30.5 | 59.2 | 151.5 |
+| N overlap, least (ps) | 78.2 | 52.4 | 39.0 | 82.0 | 58.2 | 23.9 | 85.8 | 63.3 | 54.9 |
+| N overlap, most (ps) | 215.8 | 137.7 | 60.9 | 215.6 | 121.9 | 58.7 | 243.3 | 171.9 | 88.6 |
+| P excursion (mV) | 51.6 | 44.6 | 77.0 | 46.5 | 45.7 | 68.7 | 55.3 | 42.4 | 83.5 |
+| N excursion (mV) | 45.5 | 44.2 | 57.3 | 36.0 | 37.7 | 54.8 | 55.9 | 53.9 | 54.6 |
+| slowest edge (ps) | 132.5 | 113.4 | 116.6 | 143.4 | 117.9 | 132.1 | 135.9 | 120.3 | 120.1 |
+
+Both pairs make before break on every edge, at all three OUT and all three corners. The least overlap is 24 ps (P, fast_hot, 0.5 V) and the most 243 ps (N, fast_hot, 0.5 V).
+
+On the P pair the overlap grows from about 30 ps at OUT = 0.5 V to 60 ps at 2.5 V on most edges, where the first cut's moved by 209 ps across the range. The spread that is left comes from the end of the range where a pair works in triode, the P pair at 2.5 V and the N pair at 0.5 V. There some edges take 140 to 240 ps, while others in the same run stay near the least value. We have not traced which edges take long, or why.
+
+### Pump bench
+
+One run of `signoff sim signoff/brimatch.toml pump --corner tt` on this tree, with pump_core and match_ota extracted, compares as follows with the first cut on the same tree.
+
+| Figure | First cut | Third attempt |
+|---|---|---|
+| inl_pct | 0.102 | 0.213 |
+| full_scale_fc | 495.7 | 490.4 |
+| history_fc | 1.30 | 1.14 |
+
+The bench holds OUT at 1.5 V, where the overlaps are 47 to 57 ps (P) and 52 to 138 ps (N). With these overlaps the INL doubles, and its rise of 0.11% is more than twice what the error budget allows for switch overlap, skew and injection together. We did not separate the share of the overlap from that of the faster edges. The rows still pass (linearity_typical at most 0.3%). The other figures of the run are power_mw 1.99 and vbn_drift_uv 93.2, the latter near the first cut's pending 94.8 uV. We did not run the pump bench at slow_cold or fast_hot.
+
+### Power
+
+The three times stronger outputs cost power. In a deck of the drivers alone, loaded by copies of the four switches with 8 fF each and their terminals on sources (OUT and IDLE at 1.5 V), with UP and DN pulsing for 1 ns every 25 ns, the drivers draw 223 uW at tt against 151 uW for the first cut in the same deck. With outputs, predrivers and the NOR and NAND gates scaled to two thirds they draw 174 uW there. Their edges slow to 142 to 170 ps, the fixed lead no longer covers them, and at tt the least overlaps fall to 3.3 ps (P, 0.5 V) and -3.0 ps (N, 2.5 V).
+
+### Conclusion
+
+A fixed lead with faster edges gives make before break in current on every edge at all OUT and corners, with 24 to 243 ps of overlap, shorter than attempt 1's 32 to 566 ps. It is not short enough for the charge curve. With 50 to 140 ps of overlap at OUT = 1.5 V the INL at tt doubles, and the drivers are about 50% over their power budget. Shorter overlaps across the whole range need either still faster gate edges, which the power budget does not allow, or a sense of the partner's conduction. A replica of the partner switch needs P and N, which are not ports of switch_drivers, so that route means a port change. We keep the first cut's drivers.
