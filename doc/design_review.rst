@@ -175,8 +175,8 @@ schematic, and the run that made them is named in the row.
        (rows acquisition_idle_error and acquisition_settle at 0.5 and
        2.5 V), the buffer bench's peak output current, and core_caps in
        signoff/pump_core.toml for C_N against C_P.
-     - History met: 1.30 fC (tt) and 0.70 fC (fast_hot) in run A of the
-       README, 1.53 fC (slow_cold) in its run B. The acquisition rows miss IDLE -
+     - History met: 1.30 fC (tt), 1.53 fC (slow_cold) and 0.70 fC
+       (fast_hot) in run A of the README. The acquisition rows miss IDLE -
        OUT (103.7 to 152.6 mV against 50 mV) and meet the settling (at most
        1.82 fC). The buffer gives 83 to 160 uA with IDLE 100 mV off OUT,
        not the 150 uA of the plan at every corner. C_N against C_P misses by
@@ -205,8 +205,8 @@ schematic, and the run that made them is named in the row.
        dummy switch on STB_B takes back the bypass's charge. The pump bench
        holds OUT at 1.5 V until 0.9 us and alternates the sweep's signs.
      - Row vbn_drift (pump.vbn_drift_uv, at most 40 uV), every corner.
-     - Missed, listed: 94.8 uV at tt and 150.2 uV at fast_hot in run A,
-       67.6 uV at slow_cold in run B.
+     - Missed, listed: 94.8 uV at tt, 67.6 uV at slow_cold and 150.2 uV
+       at fast_hot in run A.
        VBN now starts the window settled and follows OUT's steps through
        the sink arrays' gate-drain capacitance. Three attempts are recorded
        in doc/design_failures.rst.
@@ -249,8 +249,8 @@ schematic, and the run that made them is named in the row.
        through the loop filter's resistor for long (doc/pump_bench.md).
      - Row out_mean (pump.out_mean_v, 1.49 to 1.51 V), every corner. The
        bench also prints the extremes of OUT in the window.
-     - Met: 1.5007 V at tt and 1.5006 V at fast_hot in run A, 1.5010 V
-       at slow_cold in run B. The
+     - Met: 1.5007 V at tt, 1.5010 V at slow_cold and 1.5006 V at
+       fast_hot in run A. The
        extremes, 1.488 to 1.528 V, include the 10.6 mV step that a 5 ns
        pulse leaves on the 47 pF shunt.
    * - R17
@@ -260,9 +260,8 @@ schematic, and the run that made them is named in the row.
      - The sweep adds +-0.25 and +-0.5 ns, fifteen points in all.
      - Pump bench, every corner. tests/test_measure.py checks that a 1%
        kink at zero gives an INL of 0.29% through the fifteen points.
-     - Run at every corner. inl_pct is 0.102% at tt and 0.119% at
-       fast_hot (run A) and 0.096% at slow_cold (run B) with the fifteen
-       points.
+     - Run at every corner. inl_pct is 0.102% at tt, 0.096% at
+       slow_cold and 0.119% at fast_hot with the fifteen points (run A).
    * - R18
      - The mismatch rose at 0.5 V to -0.19% at tt and -0.41% at fast_hot,
        against under 0.01% from 1.0 V up.

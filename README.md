@@ -33,7 +33,7 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit 328c201, whose `signoff run signoff/brimatch.toml` ran every bench at the three corners. Its pump bench at slow_cold ran past the 30 minutes then allowed on a machine shared with other runs, so that column comes from run B, `signoff sim signoff/brimatch.toml pump --corner slow_cold` on the same commit. Run C is `make montecarlo` on commit cfa0690, whose cells equal 328c201's but for idle_buffer, which the spread bench's operating points do not depend on. Rows not met, and parts not built, are listed in `signoff/pending`.
+Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -41,17 +41,17 @@ Every figure below is from the whole circuit with pump_core and match_ota extrac
 | mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.008 | A |
 | mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.617 | | | A |
 | mismatch sigma, 300 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.537 | | | C |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 | A, B |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 | A, B |
+| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 | A |
+| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 | A |
 | output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 | A |
 | matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 | A |
 | idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 | A |
-| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 | A, B |
+| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 | A |
 | start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 | A |
 | model against circuit (percentage points) | at most 0.5 | not built | | | |
-| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | 1.53 | 0.70 | A, B |
-| mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | 1.5010 | 1.5006 | A, B |
-| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 | A, B |
+| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | 1.53 | 0.70 | A |
+| mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | 1.5010 | 1.5006 | A |
+| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 | A |
 | source current, OUT 0 to 0.5 V, least and largest (uA) | 50 to 200 | 95.4, 98.4 | 93.8, 97.9 | 96.8, 99.1 | A |
 | source current, OUT 2.5 V to VDD, largest (uA) | at most 200 | 103.9 | 103.0 | 104.3 | A |
 | source current on the way back from VDD - 30 mV, largest (uA) | at most 200 | 113.1 | 109.6 | 116.9 | A |

@@ -84,7 +84,7 @@ Both make-before-break rows are missed and stand in signoff/pending. During a br
 | 2 | attempt 1 with output stages twice as strong, edges of 150 ps, and the ten-to-one idle buffer | least 56 ps at tt, most 390 ps | inl_pct 0.46, full_scale_fc 479.8 |
 | first cut, for comparison | skewed at VDD/2 | breaks of up to 157 ps | inl_pct 0.16, full_scale_fc 493.9, with the ten-to-one idle buffer |
 
-The pump bench figures of this table are schematic runs (pump_core not yet extracted) of `signoff sim signoff/brimatch.toml pump --corner tt` on scratch copies of the tree. A guaranteed hand-over needs the switch that turns off to wait until its partner conducts. Because the conduction threshold moves by 1.3 V with OUT, the overlap that this costs grows to several hundred ps near the top of the range for the P pair and near the bottom for the N pair. During the overlap OUT and IDLE are joined through the two switches, while IDLE sits up to 38 mV from OUT at the end of a 5 ns pulse. The charge that flows between them grows with the pulse, which bent the charge curve (inl_pct 0.46% against 0.3% at tt) and took 4% off its slope. We keep the first cut's drivers. A third attempt would keep the overlap short, for example by sensing the partner's conduction with a small replica of its switch instead of its gate voltage.
+The pump bench figures of this table are schematic runs (pump_core not yet extracted) of `signoff sim signoff/brimatch.toml pump --corner tt` on scratch copies of the tree. A guaranteed hand-over needs the switch that turns off to wait until its partner conducts. Because the conduction threshold moves by 1.3 V with OUT, the overlap that this costs grows to several hundred ps near the top of the range for the P pair and near the bottom for the N pair. During the overlap OUT and IDLE are joined through the two switches, while IDLE sits up to 38 mV from OUT at the end of a 5 ns pulse. The charge that flows between them grows with the pulse, which bent the charge curve (inl_pct 0.46% against 0.3% at tt) and took 4% off its slope. We keep the first cut's drivers. The third attempt, below, kept the overlap shorter with a fixed lead and faster edges.
 
 ## Power
 
