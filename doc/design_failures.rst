@@ -596,6 +596,10 @@ While both switches of a pair conduct, OUT and IDLE are joined through them,
 and at the end of a 5 ns pulse IDLE sits up to 38 mV from OUT. The charge that
 flows between them grows with the pulse width.
 
+A third set timed the hand-over by a fixed lead from a short delay line, with
+edges three times faster. It held the hand-over with 24 to 243 ps of overlap,
+and the INL at tt still doubled, to 0.21%.
+
 Fix: none yet. The first cut's drivers stay, and the make-before-break rows
 stand in signoff/pending (doc/switch_drivers.md).
 

@@ -217,13 +217,13 @@ schematic, and the run that made them is named in the row.
      - The drivers bench reads each switch's channel current off DC tables
        of a bench copy of the switch, at OUT = 0.5, 1.5 and 2.5 V, and
        prints the excursion of P and N at each changeover (doc/switch_drivers.md).
-       Two sets of make-before-break drivers met the hand-over but bent
+       Three sets of make-before-break drivers met the hand-over but bent
        the charge curve, so the first cut's drivers stay.
      - Rows switch_make_p and switch_make_n (least overlap in current at
        least 0 ps), every OUT and corner. tests/test_drivers_post.py.
      - Missed, listed: the P pair breaks by up to 130.6 ps and the N
        pair by up to 160.5 ps (slow_cold, run A). doc/switch_drivers.md
-       records the two attempts.
+       records the three attempts.
    * - R15
      - At ss, 3.0 V, 125 C the switch drops were 33.0 and 33.3 mV against
        30 mV. At fast_hot the sense filter gave 1.4 us against 2 us, the
