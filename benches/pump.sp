@@ -28,7 +28,7 @@ xfilter out_filter 0 loop_filter vinit=1.5
 
 * OUT HELD UNTIL THE WINDOW
 * A 1.5 V bench source holds OUT through a second switch while IDLE and the
-* bias settle, and lets go 100 ns before the first measured window. Without
+* bias settle, and lets go at 0.9 us, before the windows begin at 0.99 us. Without
 * it the changeovers of the first cycles, with IDLE still far from OUT, left
 * OUT near 1.45 V when the window opened.
 vhold hold_src 0 1.5

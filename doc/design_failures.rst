@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives a failure met while building the first cut, its cause and the
-fix. Figures are from the schematic, run with ``signoff sim`` or with plain
-ngspice on the same netlists.
+Each note gives a failure met while building and repairing the design, its
+cause and the fix. Figures are from the schematic, run with ``signoff sim`` or
+with plain ngspice on the same netlists, unless a note says that pump_core or
+match_ota was extracted.
 
 Clamp reference from a poly resistor
 ------------------------------------
@@ -625,8 +626,10 @@ Cause: the sweep ran in order of phase, so for about a microsecond every
 measured pulse had the same sign, and the mean current through the loop
 filter's 10 kOhm added its drop to OUT.
 
-Fix: the sweep alternates signs (0, -0.25, +0.25, ..., -5, +5 ns). At tt
-OUT's mean over the window became 1.5007 V.
+Fix: the sweep alternates signs (0, -0.25, +0.25, ..., -5, +5 ns). The drift
+above is from a schematic run at tt. With the alternating sweep and both
+drawn cells extracted, OUT's mean over the window is 1.5007 V at tt (run A of
+the README).
 
 A schematic fault no longer reached the benches
 -----------------------------------------------
@@ -637,7 +640,7 @@ changes nothing that is simulated, and the fault would go uncaught.
 
 Fix: the fault now patches the layout script, so that one replica unit of
 the sink array is strapped to the main sink node N, and its build remakes
-the layout. A test copy read a mismatch of 25% at tt, against 1.5%.
+the layout. A test copy, with pump_core extracted, read a mismatch of 25% at tt, against 1.5%.
 
 Device probes on an extracted core
 ----------------------------------
@@ -659,4 +662,20 @@ SENSE across the break, and no crossover was found, so the phase margin row
 was not measured.
 
 Fix: the bench sets nodesets on REP, SENSE and PGATE near the closed loop's
-own operating point. It then gives 99.2 degrees there.
+own operating point. It then gives 99.2 degrees there, with pump_core and
+match_ota extracted.
+
+Two driver nodes of one name
+----------------------------
+
+In the first make-before-break drivers the first runs showed SU_B and SI_B
+both in the state of UP high while UP was low, and each pulse of UP gave two
+edges on SU_B instead of four. The UP path named its nodes si_nor, si_stack
+and si_mid, and the DN path si_nand, si_stack and si_mid. SPICE sees one node
+for each repeated name, so the two paths' inverters fought on si_stack and
+si_mid.
+
+Fix: the nodes of each gate's path carry the gate's name (``sib_`` for SI_B, ``sn_``
+for the gate of XSN), and no two cells' paths share a name. The device lists'
+generator does not flag a repeated internal name, since a name used twice is
+also how a net is joined.

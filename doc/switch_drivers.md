@@ -88,7 +88,7 @@ The pump bench figures of this table are schematic runs (pump_core not yet extra
 
 ## Power
 
-The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and 178 uW at fast_hot, from our own run of the same deck with the drivers on a separate supply, averaged over five cycles (32 um switches, before they were widened to 40 um).
+The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and 178 uW at fast_hot on the schematic, from our own run of the same deck with the drivers on a separate supply, averaged over five cycles (32 um switches, before they were widened to 40 um).
 
 ## Third attempt: a tapped delay line
 
@@ -143,7 +143,7 @@ The bench holds OUT at 1.5 V, where the overlaps are 47 to 57 ps (P) and 52 to 1
 
 ### Power
 
-The three times stronger outputs cost power. In a deck of the drivers alone, loaded by copies of the four switches with 8 fF each and their terminals on sources (OUT and IDLE at 1.5 V), with UP and DN pulsing for 1 ns every 25 ns, the drivers draw 223 uW at tt against 151 uW for the first cut in the same deck. With outputs, predrivers and the NOR and NAND gates scaled to two thirds they draw 174 uW there. Their edges slow to 142 to 170 ps, the fixed lead no longer covers them, and at tt the least overlaps fall to 3.3 ps (P, 0.5 V) and -3.0 ps (N, 2.5 V).
+The three times stronger outputs cost power. In a deck of the drivers alone, on the schematic, loaded by copies of the four switches with 8 fF each and their terminals on sources (OUT and IDLE at 1.5 V), with UP and DN pulsing for 1 ns every 25 ns, the drivers draw 223 uW at tt against 151 uW for the first cut in the same deck. With outputs, predrivers and the NOR and NAND gates scaled to two thirds they draw 174 uW there. Their edges slow to 142 to 170 ps, the fixed lead no longer covers them, and at tt the least overlaps fall to 3.3 ps (P, 0.5 V) and -3.0 ps (N, 2.5 V).
 
 ### Conclusion
 
