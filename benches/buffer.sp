@@ -58,6 +58,9 @@ let margin = 180 + phase_at
 let crossover_mhz = crossover / 1e6
 echo "pm_deg = $&margin"
 echo "crossover_mhz = $&crossover_mhz"
+set wr_singlescale
+set wr_vecnames
+wrdata buffer_gain.dat gain_db phase
 
 * OUTPUT CURRENT AT 100 MV OF ERROR
 * IDLE, and through the break the feedback input with it, is held 100 mV below

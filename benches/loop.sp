@@ -51,5 +51,10 @@ let margin = 180 + phase_at
 let crossover_mhz = crossover / 1e6
 echo "pm_deg = $&margin"
 echo "crossover_mhz = $&crossover_mhz"
+
+* CURVES
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat gain_db phase
 .endc
 .end

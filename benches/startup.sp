@@ -41,5 +41,10 @@ end
 echo "rise_us = $&rise"
 echo "out_rise_us = $&out_rise"
 
+* CURVES
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(out) v(xfilter.zero)
+
 .endc
 .end
