@@ -29,11 +29,24 @@ def samples_in(vectors, name, start, stop):
     return vectors[name][inside]
 
 
-def figures(vectors):
-    """Each figure's value, or the MeasureError that kept it from being computed."""
+def net_charges(vectors):
+    """Charge of each measured cycle less that of its zero-error reference, in C."""
     phases, measurements = seq.sequence()
     charges = cycle_charges(vectors["time"], vectors["meter"], seq.window_edges(len(phases)))
-    net = {m: charges[m.cycle] - charges[m.reference] for m in measurements}
+    return {m: charges[m.cycle] - charges[m.reference] for m in measurements}
+
+
+def sweep_charges(vectors):
+    """Phase errors of the sweep in order, and their net charges."""
+    net = net_charges(vectors)
+    sweep = sorted((m for m in net if m.name == "sweep"), key=lambda m: m.phase)
+    return np.array([m.phase for m in sweep]), np.array([net[m] for m in sweep])
+
+
+def figures(vectors):
+    """Each figure's value, or the MeasureError that kept it from being computed."""
+    _, measurements = seq.sequence()
+    net = net_charges(vectors)
     sweep = sorted((m for m in measurements if m.name == "sweep"), key=lambda m: m.phase)
     history = {m.name: m for m in measurements if m.name != "sweep"}
     sweep_phase = np.array([m.phase for m in sweep])
