@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery acquisition
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
+.PHONY: all netlists layout layout-png rules schematic-png typical gmid stimulus crossings montecarlo test pytest signoff clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -54,14 +54,23 @@ rules: layout
 	$(PYTHON) layout/check_rules.py $(DRAWN:%=build/layout/%.gds)
 
 # SCHEMATICS
-# The leaf schematics are drawn from the device lists in xschem/src/.
-schematics:
-	@for cell in $(CELLS); do \
-	  $(PYTHON) xschem/draw.py xschem/src/$$cell.cir --out xschem || exit 1; \
-	done
+# xschem exits 0 when a symbol is missing, and in batch mode speaks only
+# through --pipe, so its messages are kept and searched. Runs that start
+# together need the user folder made first and the undo buffer in memory.
+XSCHEM_COMPLAINTS := error|not found|missing|can.t|cannot|unmatched|shorted
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xschem/symbols/*.sym)
-	$(PYTHON) xschem/draw.py $< --netlist build/xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x -r --pipe --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o $(@D) $< </dev/null >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+	@! grep -iE '$(XSCHEM_COMPLAINTS)' $(@D)/$*.log || { rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+# Pictures for the datasheet, outside CI, since xschem needs an X display
+# (Xvfb) to write PNG.
+schematic-png:
+	$(PYTHON) xschem/plot_schematics.py $(CELLS:%=xschem/%.sch) --out doc/schematics
 
 # TABLES AND STIMULI
 gmid:

@@ -676,6 +676,6 @@ for each repeated name, so the two paths' inverters fought on si_stack and
 si_mid.
 
 Fix: the nodes of each gate's path carry the gate's name (``sib_`` for SI_B, ``sn_``
-for the gate of XSN), and no two cells' paths share a name. The device lists'
-generator does not flag a repeated internal name, since a name used twice is
-also how a net is joined.
+for the gate of XSN), and no two cells' paths share a name. xschem does not
+flag a repeated internal net name, since a label used twice is also how a net
+is joined.

@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
-T {bias_mirrors} 0 -110 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}
-L 4 -80 -60 -60 -60 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
-T {VDD} -55 -66 0 0 0.2 0.2 {}
-L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=VSS dir=inout}
-T {VSS} -55 -46 0 0 0.2 0.2 {}
-L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=IREF dir=inout}
-T {IREF} -55 -26 0 0 0.2 0.2 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VBN dir=inout}
-T {VBN} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=PBIAS dir=inout}
-T {PBIAS} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=STB dir=inout}
-T {STB} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=STB_B dir=inout}
-T {STB_B} -55 54 0 0 0.2 0.2 {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+T {bias_mirrors} 0 -80 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
+T {VDD} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VSS dir=inout}
+T {VSS} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=IREF dir=in}
+T {IREF} -55 4 0 0 0.2 0.2 {}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=VBN dir=out}
+T {VBN} 55 -36 0 1 0.2 0.2 {}
+L 4 80 -10 60 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=PBIAS dir=out}
+T {PBIAS} 55 -16 0 1 0.2 0.2 {}
+L 4 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=STB dir=out}
+T {STB} 55 4 0 1 0.2 0.2 {}
+L 4 80 30 60 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=STB_B dir=out}
+T {STB_B} 55 24 0 1 0.2 0.2 {}

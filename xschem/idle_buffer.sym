@@ -25,12 +25,12 @@ T {INP} -55 -26 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=FB dir=in}
 T {FB} -55 -6 0 0 0.2 0.2 {}
+L 4 80 -20 60 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=IDLE dir=out}
+T {IDLE} 55 -26 0 1 0.2 0.2 {}
 L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=IDLE dir=inout}
-T {IDLE} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=NBIAS dir=in}
+T {NBIAS} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=NBIAS dir=in}
-T {NBIAS} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=PBIAS dir=in}
-T {PBIAS} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=PBIAS dir=in}
+T {PBIAS} -55 34 0 0 0.2 0.2 {}

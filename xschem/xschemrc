@@ -5,9 +5,8 @@ set ::env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # LIBRARY PATH
-set brimatch_xschem [file dirname [file normalize [info script]]]
-append XSCHEM_LIBRARY_PATH :$brimatch_xschem/symbols:$brimatch_xschem
-append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr
+# The cells' own symbols fix the port order of their netlists.
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
 
 # NETLIST
 set netlist_type spice

@@ -1,5 +1,0 @@
-.subckt schematic_bad_model VDD VSS IN OUT
-XMN1 OUT IN VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-XMN2 OUT IN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMP1 OUT IN VDD VDD sg13_hv_pmos w=2u l=1u ng=1
-.ends

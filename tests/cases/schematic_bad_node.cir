@@ -1,4 +1,0 @@
-.subckt schematic_bad_node VDD VSS IN OUT
-XMN1 OUT IN VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-XMP1 OUT IN VDD sg13_hv_pmos w=2u l=1u ng=1
-.ends

@@ -1,6 +1,10 @@
 # Matching OTA
 
-match_ota holds the main source at the sink's current over the output range. It contains the single-stage OTA with complementary input pairs, the low-pass through which the OTA reads OUT, the Miller network of the matching loop, and the floor and ceiling that keep the source on outside the range. It is an xschem leaf cell drawn from the device list xschem/src/match_ota.cir.
+match_ota holds the main source at the sink's current over the output range. It contains the single-stage OTA with complementary input pairs, the low-pass through which the OTA reads OUT, the Miller network of the matching loop, and the floor and ceiling that keep the source on outside the range. Its schematic, xschem/match_ota.sch, is drawn by hand from the kit's symbols, with the OTA and the Miller network in the upper row and the sense low-pass, floor and ceiling in the lower one.
+
+![match_ota schematic](schematics/match_ota.png)
+
+The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py) and committed with its generator.
 
 ## Design
 

@@ -1,6 +1,10 @@
 # Switch drivers
 
-switch_drivers turns UP and DN into the four gate signals of the steering switches in pump_core. It is an xschem leaf cell drawn from the device list xschem/src/switch_drivers.cir. All devices are sg13_hv with L = 0.45 um.
+switch_drivers turns UP and DN into the four gate signals of the steering switches in pump_core. Its schematic, xschem/switch_drivers.sch, is drawn by hand from the kit's symbols, one column for each inverter or pass gate. All devices are sg13_hv with L = 0.45 um.
+
+![switch_drivers schematic](schematics/switch_drivers.png)
+
+The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py) and committed with its generator.
 
 ## Design
 
@@ -92,7 +96,7 @@ The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and
 
 ## Third attempt: a tapped delay line
 
-The third attempt times the hand-over open loop from a short delay line on each request, and drives the gates three times harder than the first cut. Its netlist is commit 8d6d9f8 of xschem/src/switch_drivers.cir.
+The third attempt times the hand-over open loop from a short delay line on each request, and drives the gates three times harder than the first cut. Its netlist is the device list xschem/src/switch_drivers.cir at commit 8d6d9f8, from before the schematics were drawn by hand.
 
 - UP passes through four inverters. SU_B comes from a NOR of the second and fourth taps, so it falls with the second tap and rises only with the fourth. SI_B comes from the third tap through a NOR of the same size with its other input held low.
 - DN passes through three inverters. SD comes from a NAND of the first and third taps, SI from the second tap through a NAND with its other input held high.
