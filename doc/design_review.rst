@@ -350,3 +350,50 @@ extracted pump_core.
      - None. No row depends on the crossover, and the margin is large.
      - Crossing run of the loop bench (doc/crossings.md).
      - Held.
+
+Schematic sources
+-----------------
+
+Opened in xschem, the leaf schematics showed no circuit. R24 records that
+finding and the runs that show the redrawn schematics equal to what they
+replaced. The device comparison and netgen ran on the netlists of commit
+0983bf7 against those of commit 0be7e15, both written by ``make netlists``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 26 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R24
+     - Each .sch was a grid of unconnected symbols written by a script
+       from device lists, 0 wires in all five cells, so no topology could
+       be read.
+     - medium
+     - Hand-drawn from the kit's symbols, wired or labelled at their pins,
+       each array as one instance with a list of names, and the reason
+       for each size beside the device. The schematics are the source of
+       the netlists. The generator, the device lists and our own MOS
+       symbols are removed, so the netlists leave the junction areas to
+       the kit's subcircuits.
+     - Old against new netlist of each cell: device by device, the nodes,
+       model, w, l, ng and b agree for all 43, 62, 27, 32 and 28 devices,
+       and ``netgen -batch lvs``, with a setup that leaves only the
+       junction areas out of the property check, matches each pair
+       uniquely with no property error. ``signoff run
+       signoff/pump_core.toml --only lvs`` (43 devices, 11 ports) and
+       ``signoff run signoff/match_ota.toml --only lvs`` (62 devices, 10
+       ports) pass on commit 0be7e15.
+       tests/test_xschem_netlists.py netlists every schematic and checks
+       the port order.
+     - Fixed. ``signoff sim signoff/brimatch.toml mismatch --corner tt``
+       prints the same figures on both commits (0.00933755% over the
+       range, 0.00608323% at 1.5 V, pump_core and match_ota extracted).
+       The drivers bench at tt moves by at most 0.003 ps (2.5 V), since
+       the junction areas that the kit computes differ from the old
+       explicit ones in the last binary digit, at most 3.6e-16 of the
+       value over all 130 MOS devices.
