@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery acquisition
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
+.PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff export clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -90,7 +90,7 @@ montecarlo: netlists layout
 	signoff sim signoff/brimatch.toml spread --corner tt --samples 300 | tee build/montecarlo/spread.log
 
 # TESTS
-test: pytest rules signoff
+test: pytest rules signoff export
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
@@ -99,6 +99,14 @@ signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# MODEL EXPORT
+# Mismatch and noise against output voltage, and the charge parameters, for
+# each corner, from the model bench's runs of the last signoff run.
+MODEL_RUNS ?= build/signoff/brimatch/spec/model
+
+export:
+	$(PYTHON) -m model.export --runs $(MODEL_RUNS) --out build/export
 
 clean:
 	rm -rf build

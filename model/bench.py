@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import charge, decks, mismatch, netlist, noise, spice
-from model.measure import MeasureError
+from model.measure import MeasureError, largest_magnitude
 
 OUTPUT_VOLTAGE = 1.5
 REFERENCE_PERIOD = 25e-9
@@ -157,9 +157,9 @@ def wire_between(cell, first, seconds):
 def switched_node_capacitance(table, pump_core, core, cells, switches, node, index):
     """C_P or C_N as charge sharing sees it, when the node moves from IDLE's voltage to OUT's.
 
-    The cells and the padding count in full. A switch counts its junction and overlaps only, since the charge
-    of a channel that forms or vanishes does not depend on IDLE - OUT. Capacitance to OUT
-    takes its charge from OUT on both plates and is left out.
+    The cells and the padding count in full. A switch counts its junction and overlaps only,
+    since the charge of a channel that forms or vanishes does not depend on IDLE - OUT.
+    Capacitance to OUT takes its charge from OUT on both plates and is left out.
     """
     total = table.capacitance("pump_core", [core[name] for name in cells], node, index)
     total += table.capacitance("pump_core", [core[name] for name in switches], node, index, intrinsic=False)
@@ -205,7 +205,7 @@ def sweep_voltages(tables, probes, nets):
 
 
 def circuit_mismatch(tables, offset):
-    """The circuit's eps = (Iup - Idn) / I; i(vout) is what the pump drives into OUT."""
+    """The circuit's eps = (Iup - Idn) / I, with i(vout) the current that the pump drives into OUT."""
     def current(state):
         name = decks.sweep_name(state, offset)
         if "i(vout)" not in tables[name]:
@@ -466,7 +466,7 @@ def main():
     model_zero = result.eps[:points]
     model_offset = result.eps[points:]
     rep_circuit = voltages[("pump_core", "rep")] - voltages[("pump_core", "out")]
-    rep_error = np.max(np.abs(result.rep_minus_out - rep_circuit)[:points])
+    rep_error = mismatch.largest_difference(result.rep_minus_out[:points], rep_circuit[:points])
 
     # NOISE
     output_noise, loop, capacitances = noise_model(blocks, table, passives, corner, probes, points)
@@ -512,20 +512,19 @@ def main():
     write_table(corner.folder / TABLE, output_voltage, circuit_zero, model_zero, output_noise.total)
 
     # FIGURES
-    shift_model = np.mean(model_offset - model_zero)
-    shift_circuit = np.mean(circuit_offset - circuit_zero)
-    if shift_circuit == 0:
-        raise MeasureError("the circuit's mismatch did not move with the OTA offset")
+    shift_model, shift_circuit, sign_ratio = mismatch.offset_shift(model_zero, model_offset, circuit_zero,
+                                                                   circuit_offset)
     lines = {
-        "error_pp": 100 * np.max(np.abs(model_zero - circuit_zero)),
-        "worst_pct": 100 * np.max(np.abs(model_zero)),
+        "error_pp": 100 * mismatch.largest_difference(model_zero, circuit_zero),
+        "worst_pct": 100 * abs(largest_magnitude(model_zero)),
+        "worst_signed_pct": 100 * largest_magnitude(model_zero),
         "mid_pct": 100 * abs(model_zero[middle]),
         "mid_signed_pct": 100 * model_zero[middle],
-        "circuit_worst_pct": 100 * np.max(np.abs(circuit_zero)),
+        "circuit_worst_signed_pct": 100 * largest_magnitude(circuit_zero),
         "circuit_mid_signed_pct": 100 * circuit_zero[middle],
         "shift_model_pp": 100 * shift_model,
         "shift_circuit_pp": 100 * shift_circuit,
-        "sign_ratio": shift_model / shift_circuit,
+        "sign_ratio": sign_ratio,
         "rep_error_mv": 1e3 * rep_error,
         "ota_gain_db_min": 20 * np.log10(np.min(gain[:points])),
         "noise_pa": 1e12 * output_noise.total[middle],

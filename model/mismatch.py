@@ -65,6 +65,8 @@ def ota_offset(ota, nodes):
     i_out = i_up - i_down
 
     transconductance = ota_transconductance(ota)
+    if np.any(g_13 + g_14 <= 0):
+        raise MeasureError("the OTA's output conductance is not positive at every point")
     gain = transconductance / (g_13 + g_14)
     return -i_out / transconductance, transconductance, gain
 
@@ -150,3 +152,23 @@ def circuit_mismatch(both, up_alone, down_alone):
     if np.any(mean <= 0):
         raise MeasureError("the mean of the source and sink currents alone is not positive")
     return both / mean
+
+
+# FIGURES
+
+def largest_difference(model, circuit):
+    """max |model - circuit| over the points, the model's error against the circuit."""
+    model = np.asarray(model, dtype=float)
+    circuit = np.asarray(circuit, dtype=float)
+    if model.shape != circuit.shape or model.size == 0:
+        raise MeasureError(f"model has {model.size} points and the circuit {circuit.size}")
+    return float(np.max(np.abs(model - circuit)))
+
+
+def offset_shift(model_zero, model_offset, circuit_zero, circuit_offset):
+    """Mean change of eps that the model and the circuit give for the OTA offset, and their ratio."""
+    model_shift = float(np.mean(np.asarray(model_offset) - np.asarray(model_zero)))
+    circuit_shift = float(np.mean(np.asarray(circuit_offset) - np.asarray(circuit_zero)))
+    if circuit_shift == 0 or not np.isfinite(circuit_shift):
+        raise MeasureError(f"the circuit's mismatch moved by {circuit_shift} with the OTA offset")
+    return model_shift, circuit_shift, model_shift / circuit_shift
