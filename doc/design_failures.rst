@@ -679,3 +679,30 @@ Fix: the nodes of each gate's path carry the gate's name (``sib_`` for SI_B, ``s
 for the gate of XSN), and no two cells' paths share a name. The device lists'
 generator does not flag a repeated internal name, since a name used twice is
 also how a net is joined.
+
+Model read PSP's terminals in the netlist's order
+-------------------------------------------------
+
+The model bench's first run at tt read C_P as 1139 fF and C_N as 411 fF,
+with pump_core extracted. PSP reports its terminal currents and capacitances
+for the terminal that acts as drain, whichever way the netlist names it, and
+the extraction writes half of the source fingers with VDD as drain. The
+bench had taken css of those fingers, the saturated channel's source
+capacitance at VDD, as capacitance at P.
+
+Fix: the bench tells each channel terminal apart by its voltage (the higher
+one of an NMOS and the lower one of a PMOS acts as drain) before it picks
+cdd or css, cjd or cjs and the overlaps. C_P and C_N became 165.7 fF and
+146.1 fF at tt.
+
+Model cells without their avalanche current
+-------------------------------------------
+
+Summed over the devices alone, the channel currents (ids) of the main source
+and main sink gave a mismatch 0.0099% higher than the circuit's at 2.5 V
+(tt, extracted). The sink's drain current there also holds about 10 nA of
+avalanche current into the substrate, which the replica sink carries as well
+and the matching loop copies onto the source.
+
+Fix: the model reads each cell's drain terminal current (ide), channel,
+junction and avalanche together.

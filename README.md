@@ -33,7 +33,7 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Rows not met, and parts not built, are listed in `signoff/pending`.
+Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Run M is `signoff sim signoff/brimatch.toml model --corner CORNER` on commit 3ba854f, which holds the model against the same extracted circuit (doc/model.md). Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -48,7 +48,9 @@ Every figure below is from the whole circuit with pump_core and match_ota extrac
 | idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 | A |
 | power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 | A |
 | start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 | A |
-| model against circuit (percentage points) | at most 0.5 | not built | | | |
+| model against circuit, largest difference over 0.5 to 2.5 V (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 | M |
+| model's change of mismatch for SENSE 10 mV above REP, over the circuit's | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 | M |
+| model's worst mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.008 | 0.006 | 0.022 | M |
 | charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | 1.53 | 0.70 | A |
 | mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | 1.5010 | 1.5006 | A |
 | VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 | A |
@@ -89,10 +91,28 @@ make test     # pytest, our own layout rule script, then signoff run on each con
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (doc/crossings.md) |
 | `make montecarlo` | runs the spread bench with 300 fixed-seed samples at tt on the drawn core, outside CI |
 | `make gmid` | writes the gm/ID tables into build/gmid |
+| `make export` | writes the model's mismatch and noise against output voltage and its charge parameters for each corner into build/export |
 | `make schematics` | redraws the leaf schematics from their device lists |
 | `make stimulus` | rewrites the pump bench's clock stimulus |
 
 The machine must hold ngspice, xschem, Magic, netgen, KLayout with its Python module, signoff and the IHP SG13G2 kit under PDK_ROOT.
+
+## Model
+
+The model (doc/model.md) writes mismatch, charge per cycle and output noise as device-level equations fed by each corner's operating points. `make test` runs `make export` after the sign-off runs, which writes, for each corner, build/export/brimatch_mismatch_CORNER.tsv (signed mismatch (Iup - Idn) / I in % and output noise at 1 MHz against output voltage, 0.5 to 2.5 V in 10 mV steps) and build/export/brimatch_charge_CORNER.json. A synthesizer model reads the mismatch at an output voltage and corner in place of a fixed one:
+
+```
+from model.export import mismatch_at
+eps = mismatch_at(1.2, "slow_cold")     # (Iup - Idn) / I as a fraction
+```
+
+A voltage outside 0.5 to 2.5 V or a corner that was not exported raises ExportError. Long records take the charge of each cycle from the same parameters, with no simulator:
+
+```
+from model.charge import load_parameters, delivered_charge
+parameters = load_parameters("build/export/brimatch_charge_tt.json")
+charge = delivered_charge(parameters, 2e-9, previous_phase=-1e-9)   # coulombs, phases in seconds
+```
 
 ## Sign-off
 
@@ -107,7 +127,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | layout/ | hand-written Magic scripts of pump_core and match_ota, the resistor marking, our own rule script and the layout plot |
 | spice/ | brimatch.spice, the hand-written top level with its wire-load estimates between blocks |
 | benches/ | ngspice decks, the bench phase detector, the loop filter and the post scripts |
-| model/ | gm/ID table sweep and the pump bench's measurement code |
+| model/ | the error and noise model and its bench, the export, the gm/ID table sweep and the pump bench's measurement code |
 | tests/ | pytest, tests/cases/, tests/faults/ |
 | signoff/ | the configurations, the copied limits, the crossing corners and the pending list |
 | doc/ | design review, design failures, block and layout notes, crossing record |
