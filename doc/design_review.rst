@@ -69,9 +69,15 @@ replaced a fix, the row says so.
    * - R4
      - The model's mismatch equation had the wrong sign.
      - high
-     - The sign is corrected in the plan. The model is not built yet.
-     - The model bench against the signed mismatch curve.
-     - Open, listed in signoff/pending.
+     - The model takes eps = +(g_ds,p + g_ds,n) / I (V_REP - V_OUT) with
+       the switch drops (doc/model.md).
+     - The model bench against the circuit's signed curve (row
+       model_agreement), and with SENSE 10 mV above REP (row model_sign,
+       the model's change over the circuit's, 0.8 to 1.2), every corner.
+     - Run at all three corners on commit 3ba854f, extracted core. The
+       model is within 0.0021 percentage points of the circuit, and its
+       change for the offset is 1.001 to 1.003 times the circuit's, both
+       negative.
    * - R5
      - OUT ripple reaches the main source through the OTA within the cycle.
      - high

@@ -279,7 +279,7 @@ def passives_deck(header, resistors, capacitors, frequency):
 PHASE_DETECTOR = ROOT / "benches" / "pfd.spice"
 PERIOD = 25e-9
 EDGE = 150e-12
-TIMED_CYCLE = 3
+TIMED_CYCLE = 2
 
 TIMING = """brimatch model bench, reset overlap and switch edges with REF and DIV together
 .include {header}
@@ -301,10 +301,12 @@ xpfd ref div up dn vdd 0 pfd
 xdrivers up dn su_b si_b sd si vdd 0 switch_drivers
 {loads}
 
+* The edges are read on the second cycle, the first after the operating point
+* being up to 15 ps off. A 10 ps step moves them by at most 2.5 ps against 5 ps.
 .option method=gear
 .control
 set num_threads=1
-tran 1p {stop} 0 5p
+tran 10p {stop} 0 10p
 let half = {vdd_value} / 2
 meas tran up_rise when v(up)=half rise={cycle}
 meas tran up_fall when v(up)=half fall={cycle}
