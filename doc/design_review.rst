@@ -74,7 +74,7 @@ replaced a fix, the row says so.
      - The model bench against the circuit's signed curve (row
        model_agreement), and with SENSE 10 mV above REP (row model_sign,
        the model's change over the circuit's, 0.8 to 1.2), every corner.
-     - Run at all three corners on commit 3ba854f, extracted core. The
+     - Run at all three corners on commit df06841, extracted core. The
        model is within 0.0021 percentage points of the circuit, and its
        change for the offset is 1.001 to 1.003 times the circuit's, both
        negative.

@@ -33,7 +33,7 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Run M is `signoff sim signoff/brimatch.toml model --corner CORNER` on commit 3ba854f, which holds the model against the same extracted circuit (doc/model.md). Rows not met, and parts not built, are listed in `signoff/pending`.
+Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Run M is `signoff sim signoff/brimatch.toml model --corner CORNER` on commit df06841, which holds the model against the same extracted circuit (doc/model.md). Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|

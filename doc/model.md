@@ -58,16 +58,16 @@ Each device's drain current noise is PSP's own at its operating point, S_id = si
 | whole circuit | .dc of OUT 0.5 to 2.5 V in 10 mV steps, both currents on and each alone, SENSE at REP and 10 mV above it | the circuit's eps, every node voltage that a device below needs |
 | devices alone | each MOS device of pump_core, match_ota, idle_buffer and the VBN reference diode, its nets driven from the sweep | I_D, g_m, g_ds, V_TH, V_DSAT, sid, sfl and the capacitances at every point |
 | passives alone | .op and .ac of the sense and VBN filters, Rz, Cc, C_IDLE and the loop filter's shunt | R and C at the corner |
-| timing | benches/pfd.spice and switch_drivers, 100 ns | t_r, delta_up, delta_dn |
+| timing | benches/pfd.spice and switch_drivers, two cycles | t_r, delta_up, delta_dn |
 | noise | .noise of the whole circuit at 1.5 V | the circuit's output noise, for comparison |
 
 Devices are found by what they connect to, since the extraction renumbers them: P is the drain net of the PGATE devices that a PMOS switch on SU_B joins to OUT, PR the one that the always-on PMOS switch joins to REP, and N and NR follow the same way. A device that fits no role stops the bench. PSP reports its terminal currents and capacitances for the terminal that acts as drain, so each cell's current is the drain current I_DE (channel, junction and avalanche), and each capacitance is taken at the terminal that the node voltages say it is.
 
-The bench exits non-zero when a run fails or an output is missing, and writes model_table.tsv (both curves and the noise against V_OUT) and charge_parameters.json in its run folder. A run takes about 45 s at each corner on one ngspice thread.
+The bench exits non-zero when a run fails or an output is missing, and writes model_table.tsv (both curves and the noise against V_OUT) and charge_parameters.json in its run folder. A run took 31 to 34 s of wall time at each corner, one ngspice run at a time on one thread.
 
 ## Results
 
-The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on commit 3ba854f, the model against the whole circuit with pump_core and match_ota extracted. The circuit's figures in the same table come from the bench's own runs.
+The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on commit df06841, the model against the whole circuit with pump_core and match_ota extracted. The circuit's figures in the same table come from the bench's own runs.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on com
 | INL over +-5 ns at 1.5 V, model (% of full scale) | | 0.068 | 0.073 | 0.063 |
 | full scale at +5 ns, model (fC) | | 506.8 | 506.4 | 506.6 |
 | history, +5 ns after +5 ns against after -5 ns, model (fC) | | -3.07 | -2.71 | -3.91 |
-| transistor sweep over model evaluation, same 402 points | | 66,700 | 93,700 | 62,300 |
+| transistor sweep over model evaluation, same 402 points | | 54,300 | 81,300 | 49,100 |
 
 Both put the worst mismatch at the same output voltage, 0.67 V at tt and 0.5 V at the other two corners. The model's noise stays within 7.41 to 7.50 pA/rtHz over the range at tt (6.90 to 7.03 at slow_cold, 7.89 to 7.99 at fast_hot). The noise model puts the four cells at 3.2 to 4.1 pA/rtHz each, the OTA at 0.9 to 1.2 pA/rtHz and VBN below 0.2 pA/rtHz, since the loop gain of about 4 at 1 MHz cancels most of it.
 
@@ -101,7 +101,7 @@ Note that the mismatch and spread benches print (Idn - Iup) / I as their signed 
 
 ## Fault
 
-The fault replica_sink_short_model plants tests/faults/replica_sink_short.patch (a replica sink unit strapped to N, so nine main units against seven) and expects the row model_worst to fail. The model reads the widths from the extracted netlist. In a copy of the tree with the patch and `make netlists layout`, `signoff sim signoff/brimatch.toml model --corner tt` printed worst_pct = 24.98 against the limit of 3%, with the circuit at 24.98% as well.
+The fault replica_sink_short_model plants tests/faults/replica_sink_short.patch (a replica sink unit strapped to N, so nine main units against seven) and expects the row model_worst to fail. The model reads the widths from the extracted netlist. In a copy of the tree at commit df06841 with the patch and `make netlists layout`, `signoff sim signoff/brimatch.toml model --corner tt` printed worst_pct = 24.98 against the limit of 3%, with the circuit at 24.98% as well. We have not run the fault through `signoff run`, whose `--only faults` would run every fault of the configuration.
 
 A replica PMOS switch of half the width does not serve as this fault. The source's g_ds is 0.24 to 0.47 uS at fast_hot, and even twice the whole drop of XRSP (0.94 V at 0.5 V, where the switch acts as a cascode) moves eps by at most 0.23%.
 
