@@ -536,6 +536,8 @@ def main():
         "full_scale_fc": figures["full_scale_fc"],
         "history_fc": figures["history_fc"],
         "reset_width_ns": 1e9 * parameters.reset_width,
+        "source_width_ratio": core["source_main"].width / core["source_replica"].width,
+        "sink_width_ratio": core["sink_main"].width / core["sink_replica"].width,
         "c_p_ff": 1e15 * c_p,
         "c_n_ff": 1e15 * c_n,
         "circuit_sweep_s": circuit_time,
@@ -546,6 +548,7 @@ def main():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
+    print_cells(blocks)
     print_contributions(output_noise, middle)
     return 0
 
@@ -555,6 +558,13 @@ def write_table(path, output_voltage, circuit, model, output_noise):
     rows += [f"{v:.4f}\t{100 * c:.6f}\t{100 * m:.6f}\t{1e12 * n:.4f}"
              for v, c, m, n in zip(output_voltage, circuit, model, output_noise)]
     Path(path).write_text("\n".join(rows) + "\n")
+
+
+def print_cells(blocks):
+    print("current cells read from the netlist, fingers and total width:")
+    for role in ("source_main", "source_replica", "sink_main", "sink_replica"):
+        group = blocks.core[role]
+        print(f"  {role:<16} {group.fingers:4d}  {group.width * 1e6:8.1f} um")
 
 
 def print_contributions(output_noise, index):

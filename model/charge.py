@@ -107,6 +107,7 @@ def idle_error(error, drive, duration, parameters):
         time = -tau * math.log(ratio) if 0 < ratio < 1 else 0.0
         if time >= remaining:
             return target + (error - target) * math.exp(-remaining / tau)
+        # Just past the bound, so that the next pass slews.
         error = edge * (1 + 1e-12)
         remaining -= time
     return error
@@ -141,10 +142,9 @@ def cycle(parameters, phase, error):
     error = idle_error(error, drive, lead, p)
     charge += second * (rest + error)
 
-    overlap_drive = (i_down - i_up) / p.output_capacitance * -1
-    error = idle_error(error, overlap_drive, p.reset_width, p)
-    idle_drive = (i_down - i_up) / p.idle_capacitance
-    error = idle_error(error, idle_drive, p.reference_period - lead - p.reset_width, p)
+    # Both on OUT, then both back on IDLE until the next cycle.
+    error = idle_error(error, (i_up - i_down) / p.output_capacitance, p.reset_width, p)
+    error = idle_error(error, (i_down - i_up) / p.idle_capacitance, p.reference_period - lead - p.reset_width, p)
     return charge, error
 
 

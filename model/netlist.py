@@ -30,7 +30,7 @@ def spice_number(text):
 @dataclass
 class Element:
     name: str
-    kind: str                    # nmos, pmos, resistor, capacitor
+    kind: str                    # nmos, pmos, resistor, capacitor, instance, wire, wire_resistor
     model: str
     nets: tuple
     parameters: dict
@@ -45,14 +45,6 @@ class Element:
         return self.nets[1]
 
     @property
-    def source(self):
-        return self.nets[2]
-
-    @property
-    def bulk(self):
-        return self.nets[3]
-
-    @property
     def channel(self):
         """The two channel terminals, in no order, since extraction may swap them."""
         return frozenset(self.nets[0:3:2])
@@ -62,18 +54,6 @@ class Element:
         """Total channel width, all fingers and copies."""
         return spice_number(self.parameters.get("w", "0")) * spice_number(self.parameters.get("m", "1"))
 
-    @property
-    def length(self):
-        return spice_number(self.parameters.get("l", "0"))
-
-    def other(self, net):
-        """The channel terminal that is not net."""
-        first, second = self.nets[0], self.nets[2]
-        if net == first:
-            return second
-        if net == second:
-            return first
-        raise MeasureError(f"{self.name}: {net} is not a channel terminal")
 
 
 @dataclass
@@ -209,9 +189,6 @@ class Group:
     @property
     def fingers(self):
         return sum(int(spice_number(device.parameters.get("ng", "1"))) for device in self.devices)
-
-    def nets(self):
-        return {net for device in self.devices for net in device.nets}
 
 
 def is_dummy(device, supplies):

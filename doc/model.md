@@ -63,7 +63,7 @@ Each device's drain current noise is PSP's own at its operating point, S_id = si
 
 Devices are found by what they connect to, since the extraction renumbers them: P is the drain net of the PGATE devices that a PMOS switch on SU_B joins to OUT, PR the one that the always-on PMOS switch joins to REP, and N and NR follow the same way. A device that fits no role stops the bench. PSP reports its terminal currents and capacitances for the terminal that acts as drain, so each cell's current is the drain current I_DE (channel, junction and avalanche), and each capacitance is taken at the terminal that the node voltages say it is.
 
-The bench exits non-zero when a run fails or an output is missing, and writes model_table.tsv (both curves and the noise against V_OUT) and charge_parameters.json in its run folder. A run took 31 to 34 s of wall time at each corner, one ngspice run at a time on one thread.
+Besides its figures, the bench prints the fingers and width of each current cell group as it read them, and the width ratios k_p and k_n (source_width_ratio, sink_width_ratio). It exits non-zero when a run fails or an output is missing, and writes model_table.tsv (both curves and the noise against V_OUT) and charge_parameters.json in its run folder. A run took 31 to 34 s of wall time at each corner, one ngspice run at a time on one thread.
 
 ## Results
 
