@@ -78,7 +78,7 @@ pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota pa
 
 ```
 make          # netlists and layouts, then every bench of the whole circuit at typical
-make test     # pytest, our own layout rule script, then signoff run on each configuration in signoff/
+make test     # pytest, our own layout rule script, signoff run on each configuration in signoff/, then the model export
 ```
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets:
