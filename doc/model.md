@@ -20,7 +20,7 @@ The OTA sets V_REP - V_OUT = (V_INM - V_OUT) + v_d - V_os,bench, where V_INM - V
     I_out,0 = k_13 (I_1 + I_12) + g_13 (V_A - V_PGATE) - k_14 (I_3 + I_9) - g_14 (V_PGATE - V_B)
     v_d = -I_out,0 / G_m,   G_m = (k_13 (g_m1 + k_12 g_m4) + k_14 (g_m3 + k_9 g_m2)) / 2
 
-Pairs 1 and 2 (NMOS) and 3 and 4 (PMOS) split their tails with the g_ds of their drain voltage difference, and mirrors 8-9 and 11-12 fold C into B and D into A. The g_13 and g_14 terms are the V_PGATE / A_OTA of the architecture's equation, with A_OTA = G_m / (g_13 + g_14).
+Pairs 1 and 2 (NMOS) and 3 and 4 (PMOS) split their tails with the g_ds of their drain voltage difference, and mirrors 8-9 and 11-12 fold C into B and D into A. The g_13 and g_14 terms give the term V_PGATE / A_OTA of v_d, with A_OTA = G_m / (g_13 + g_14). The rest of v_d is the systematic offset V_os,sys.
 
 ## Charge
 
