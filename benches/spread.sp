@@ -21,8 +21,10 @@ xdut vdd 0 iref up dn out brimatch
 set num_threads=1
 
 * BOTH CURRENTS ON
+* A source current above the sink's leaves OUT through vout, so i(vout)
+* is Iup - Idn.
 op
-let both = -i(vout)
+let both = i(vout)
 
 * SOURCE ALONE
 alter edn gain=0
