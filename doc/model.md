@@ -97,7 +97,7 @@ The charge model does not follow the pump bench. The pump bench gives an INL of 
 
 The model's C_P and C_N count what moves charge when a node goes from IDLE's voltage to OUT's. They are not the core_caps bench's C_P and C_N, which count the closed switch's channel as seen at OUT.
 
-The mismatch and spread benches print the same signed mismatch, (Iup - Idn) / I. Before commit 878f50a they read OUT's current with both on as -i(vout) and so printed its negative, and the signed spread figures of earlier Monte Carlo runs carry that sign.
+The mismatch and spread benches print the same signed mismatch, (Iup - Idn) / I. Before commit 3a530a2 they read OUT's current with both on as -i(vout) and so printed its negative, and the signed spread figures of earlier Monte Carlo runs carry that sign.
 
 ## Fault
 
