@@ -1,24 +1,34 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON ?= python3
+
+# Recipes, and the scripts that signoff starts, find the project's own Python
+# first on PATH.
+VENV := .venv
+PYTHON_ENV := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
 
 CELLS := pump_core match_ota idle_buffer bias_mirrors switch_drivers
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := mismatch spread pump startup clamp headroom drivers noise loop buffer step filters recovery acquisition
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
+.PHONY: all help venv netlists layout layout-png rules schematics typical gmid stimulus crossings montecarlo test pytest signoff clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
+# Every bench of signoff/brimatch.toml at one corner, JOBS at a time, then the
+# table of their rows. BENCHES picks some of them.
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+BENCHES ?=
+STARTED := $(shell date +%s.%N)
+
 all: typical
 
 netlists: $(NETLISTS)
 
-typical: netlists layout
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/brimatch.toml $$bench --corner tt || exit 1; \
-	done
+typical: netlists layout $(PYTHON_ENV)
+	$(PYTHON) benches/typical.py --corner $(CORNER) --jobs $(JOBS) --started $(STARTED) --benches "$(BENCHES)"
 
 # LAYOUT
 # Magic's exit status does not follow a failed script, so the GDS is removed
@@ -92,13 +102,47 @@ montecarlo: netlists layout
 # TESTS
 test: pytest rules signoff
 
-pytest: netlists
+pytest: netlists $(PYTHON_ENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout $(PYTHON_ENV)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 clean:
 	rm -rf build
+
+# PYTHON ENVIRONMENT
+# Made anew whenever requirements.txt changes. The old one is removed first, so
+# that python3 below is the machine's.
+venv: $(PYTHON_ENV)
+
+$(PYTHON_ENV): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(NETLISTS) build/layout/match_ota.gds $(DRAWN:%=doc/%_layout.png): | $(PYTHON_ENV)
+rules schematics gmid stimulus crossings montecarlo: $(PYTHON_ENV)
+
+# HELP
+help:
+	@echo "make               netlists, layouts, every bench at CORNER side by side, then the table of rows"
+	@echo "make test          pytest, the layout rule script, then signoff run on each configuration in signoff/"
+	@echo "make pytest        the Python tests in tests/"
+	@echo "make venv          the Python environment in .venv, from requirements.txt"
+	@echo "make netlists      the leaf netlists in build/xschem"
+	@echo "make layout        the Magic layouts of pump_core and match_ota in build/layout"
+	@echo "make layout-png    redraws the layout pictures in doc/"
+	@echo "make rules         LU.b and the wide-metal spacing rules on both layouts"
+	@echo "make signoff       signoff run on each configuration in signoff/"
+	@echo "make crossings     the shortest bench of each block at the crossing corners, outside CI"
+	@echo "make montecarlo    the spread bench with 300 fixed-seed samples at tt, outside CI"
+	@echo "make gmid          the gm/ID tables in build/gmid"
+	@echo "make schematics    redraws the leaf schematics from their device lists"
+	@echo "make stimulus      rewrites the clock stimuli of the pump and acquisition benches"
+	@echo "make clean         removes build/"
+	@echo
+	@echo "make CORNER=slow_cold (or fast_hot, default tt) JOBS=4 (default: the core count) BENCHES=\"mismatch loop\""

@@ -72,17 +72,28 @@ The stretch row (mismatch at most 1% over the range) is met at every corner. Pow
 
 pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both with SIGNOFF PASS (62 devices, 10 ports, 40,891 um2), in run A. Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
 
+## Set-up
+
+The machine must already hold ngspice, xschem, Magic, netgen, KLayout, signoff, the IHP SG13G2 kit under PDK_ROOT (/opt/pdk unless set) and python3 3.11 or later with its venv module. The first `make` needs access to PyPI. brimatch has no logic, so there is no RTL, Icarus bench or OpenROAD flow to build.
+
+The Makefile makes a Python environment in .venv from requirements.txt (NumPy, pytest, Matplotlib and the klayout module) before anything that runs Python, and makes it anew whenever requirements.txt changes. It puts .venv/bin first on PATH, so the post scripts that signoff starts run there too. `.ci/run` installs make, patch, rsync and, where python3 cannot make a venv, python3-venv from Debian's packages, and stops if a tool or the kit is missing.
+
 ## Use
 
 ```
-make          # netlists and layouts, then every bench of the whole circuit at typical
+make          # netlists and layouts, then every bench of the whole circuit at tt, and the table of its rows
 make test     # pytest, our own layout rule script, then signoff run on each configuration in signoff/
+make help     # every target, one line each
 ```
+
+`make` runs `signoff sim signoff/brimatch.toml BENCH --corner tt -j 1` for every bench of that configuration, JOBS at a time (the core count unless set), and goes on past a bench that fails. It then prints one line for each figure of each row of the locked limits, and of each project row whose bench ran, with a line for each combination of a row's conditions. A line gives the value, the limit and whether the row is met, not met or pending in `signoff/pending`. The benches that failed follow with their logs in build/typical/, and the last line is the time taken. The exit status is non-zero when a bench failed, or when a row has no bench and is not pending. `CORNER=slow_cold` or `CORNER=fast_hot` runs another corner, where a row set for tt alone is printed but not judged, and `BENCHES="mismatch headroom"` runs only those benches.
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets:
 
 | Target | What it does |
 |---|---|
+| `make pytest` | runs the tests in tests/ |
+| `make venv` | makes the Python environment in .venv from requirements.txt |
 | `make layout` | runs the Magic scripts in layout/ and writes build/layout/pump_core.gds and match_ota.gds |
 | `make layout-png` | redraws doc/pump_core_layout.png and doc/match_ota_layout.png from the built layouts |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/check_rules.py |
@@ -91,8 +102,6 @@ make test     # pytest, our own layout rule script, then signoff run on each con
 | `make gmid` | writes the gm/ID tables into build/gmid |
 | `make schematics` | redraws the leaf schematics from their device lists |
 | `make stimulus` | rewrites the pump bench's clock stimulus |
-
-The machine must hold ngspice, xschem, Magic, netgen, KLayout with its Python module, signoff and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
@@ -106,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | xschem/ | leaf schematics and symbols, drawn from the device lists by xschem/draw.py |
 | layout/ | hand-written Magic scripts of pump_core and match_ota, the resistor marking, our own rule script and the layout plot |
 | spice/ | brimatch.spice, the hand-written top level with its wire-load estimates between blocks |
-| benches/ | ngspice decks, the bench phase detector, the loop filter and the post scripts |
+| benches/ | ngspice decks, the bench phase detector, the loop filter, the post scripts and typical.py, which runs the benches for `make` |
 | model/ | gm/ID table sweep and the pump bench's measurement code |
 | tests/ | pytest, tests/cases/, tests/faults/ |
 | signoff/ | the configurations, the copied limits, the crossing corners and the pending list |
