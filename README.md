@@ -74,7 +74,7 @@ pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota pa
 
 ## Set-up
 
-The machine must already hold ngspice, xschem, Magic, netgen, KLayout, signoff, the IHP SG13G2 kit under PDK_ROOT (/opt/pdk unless set) and python3 3.11 or later with its venv module. The first `make` needs access to PyPI. brimatch has no logic, so there is no RTL, Icarus bench or OpenROAD flow to build.
+The machine must already hold ngspice, xschem, Magic, netgen, KLayout, signoff, the IHP SG13G2 kit under PDK_ROOT (/opt/pdk unless set) and python3 3.11 with its venv module. The first `make` needs access to PyPI. brimatch has no logic, so there is no RTL, Icarus bench or OpenROAD flow to build.
 
 The Makefile makes a Python environment in .venv from requirements.txt (NumPy, pytest, Matplotlib and the klayout module) before anything that runs Python, and makes it anew whenever requirements.txt changes. It puts .venv/bin first on PATH, so the post scripts that signoff starts run there too. `.ci/run` installs make, patch, rsync and, where python3 cannot make a venv, python3-venv from Debian's packages, and stops if a tool or the kit is missing.
 
