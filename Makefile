@@ -12,7 +12,7 @@ CELLS := pump_core match_ota idle_buffer bias_mirrors switch_drivers
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all help venv netlists layout layout-png rules schematic-png typical gmid stimulus crossings montecarlo test pytest signoff export clean
+.PHONY: all help venv netlists layout layout-png rules schematic-png typical gmid stimulus crossings montecarlo records-model linearity folding figures montecarlo-figure test pytest signoff export clean
 .DELETE_ON_ERROR:
 
 # MAIN JOB
@@ -108,6 +108,44 @@ montecarlo: netlists layout
 	@mkdir -p build/montecarlo
 	signoff sim signoff/brimatch.toml spread --corner tt --samples 300 | tee build/montecarlo/spread.log
 
+# MODEL RECORDS
+# Outside CI. The model bench runs at the three corners and the pump bench at
+# tt, then the records are written into doc/ with the commit they ran on. The
+# pump bench exits 1 on its pending rows, so its data file is checked instead.
+RECORDS := build/records
+
+records-model: netlists layout | $(PYTHON_ENV)
+	signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot -j 3 --out $(RECORDS)/model
+	$(PYTHON) -m model.export --runs $(RECORDS)/model/spec/model --out $(RECORDS)/export
+
+linearity: records-model
+	signoff sim signoff/brimatch.toml pump --corner tt -j 1 --out $(RECORDS)/pump \
+	  || test -s $(RECORDS)/pump/spec/pump/tt/pump.dat
+	$(PYTHON) -m model.records linearity --parameters $(RECORDS)/export \
+	  --pump-run $(RECORDS)/pump/spec/pump/tt --out doc/linearity.md
+
+folding: records-model
+	$(PYTHON) -m model.records folding --parameters $(RECORDS)/export --out doc/folding.md
+
+# DATASHEET FIGURES
+# Drawn from a whole signoff run's folders (SPEC) and the Monte Carlo run,
+# each figure labelled with RUN, which must name that run.
+SPEC ?= build/signoff/brimatch/spec
+MONTECARLO_SPEC ?= build/signoff/brimatch.sim.spread/spec
+FIGURES := doc/figures
+
+figures: | $(PYTHON_ENV)
+	@test -n "$(RUN)" || { echo "figures: set RUN to the run that made $(SPEC)"; exit 1; }
+	$(PYTHON) plots/mismatch.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/mismatch.png
+	$(PYTHON) plots/loops.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/loops.png
+	$(PYTHON) plots/startup.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/startup.png
+	$(PYTHON) plots/noise.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/noise.png
+	$(PYTHON) plots/charge.py $(SPEC) --run "$(RUN)" --parameters $(RECORDS)/export --out $(FIGURES)/charge.png
+
+montecarlo-figure: | $(PYTHON_ENV)
+	@test -n "$(RUN)" || { echo "montecarlo-figure: set RUN to the run that made $(MONTECARLO_SPEC)"; exit 1; }
+	$(PYTHON) plots/montecarlo.py $(MONTECARLO_SPEC) --run "$(RUN)" --out $(FIGURES)/montecarlo.png
+
 # TESTS
 test: pytest rules signoff export
 
@@ -147,7 +185,7 @@ rules schematic-png gmid stimulus crossings montecarlo export: $(PYTHON_ENV)
 # HELP
 help:
 	@echo "make               netlists, layouts, every bench at CORNER side by side, then the table of rows"
-	@echo "make test          pytest, the layout rule script, then signoff run on each configuration in signoff/"
+	@echo "make test          pytest, the layout rule script, signoff run on each configuration in signoff/, the model export"
 	@echo "make pytest        the Python tests in tests/"
 	@echo "make venv          the Python environment in .venv, from requirements.txt"
 	@echo "make netlists      the leaf netlists in build/xschem"
@@ -160,6 +198,10 @@ help:
 	@echo "make gmid          the gm/ID tables in build/gmid"
 	@echo "make schematic-png redraws the schematic pictures in doc/schematics, outside CI (needs Xvfb)"
 	@echo "make export        the model's mismatch, noise and charge parameters per corner in build/export"
+	@echo "make linearity     charge against phase from the model, checked against the pump bench, into doc/linearity.md"
+	@echo "make folding       in-band noise that the model pump folds from a MASH 1-1-1 at 40 MHz, into doc/folding.md"
+	@echo "make figures       the datasheet curves in doc/figures from a signoff run (SPEC=, RUN=)"
+	@echo "make montecarlo-figure  the Monte Carlo histogram in doc/figures from make montecarlo (RUN=)"
 	@echo "make stimulus      rewrites the clock stimuli of the pump and acquisition benches"
 	@echo "make clean         removes build/"
 	@echo
