@@ -56,9 +56,8 @@ def linearity_figures(values, phases):
     curve = net_curve(values, phases)
     full_scale = charge.delivered_charge(values, FULL_SCALE_PHASE) - charge.delivered_charge(values, 0.0)
     inl, _, _ = best_line_inl(phases, curve, full_scale)
-    after_plus = net_curve(values, phases, FULL_SCALE_PHASE)
-    after_minus = net_curve(values, phases, -FULL_SCALE_PHASE)
-    history = np.max(np.abs(after_plus - after_minus))
+    history = (charge.delivered_charge(values, FULL_SCALE_PHASE, FULL_SCALE_PHASE)
+               - charge.delivered_charge(values, FULL_SCALE_PHASE, -FULL_SCALE_PHASE))
     return {"curve": curve, "full_scale": full_scale, "inl_pct": inl, "history": history}
 
 
@@ -91,7 +90,7 @@ def linearity(folder, pump_run, out):
                 continue
             curves[corner, output_voltage] = figures["curve"]
             rows.append(f"| {corner} | {output_voltage:.1f} | {figures['full_scale'] * 1e15:.1f} "
-                        f"| {figures['inl_pct']:.3f} | {figures['history'] * 1e15:.2f} |")
+                        f"| {figures['inl_pct']:.3f} | {figures['history'] * 1e15:+.2f} |")
 
     checks = []
     try:
@@ -122,8 +121,8 @@ def linearity(folder, pump_run, out):
         f"The model's charge is taken over +-5 ns in {PHASE_STEP * 1e9:.2f} ns steps, each cycle after "
         "steady zero-error cycles and less a zero-error cycle's charge, as the pump bench measures it. "
         "INL is the largest distance from a least-squares line through all points, in % of the charge "
-        "at +5 ns. The history term is the largest change of any point's charge between a preceding "
-        "+5 ns and a preceding -5 ns cycle. All figures in the first table come from the model.",
+        "at +5 ns. The history term is the charge of a +5 ns cycle after a +5 ns cycle less that after a "
+        "-5 ns cycle, as the pump bench takes it. All figures in the first table come from the model.",
         "",
         "| Corner | OUT (V) | full scale (fC) | INL (% of full scale) | history (fC) |",
         "|---|---|---|---|---|",
