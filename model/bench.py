@@ -10,10 +10,11 @@ from model import charge, decks, mismatch, netlist, noise, spice
 from model.measure import MeasureError, largest_magnitude
 
 OUTPUT_VOLTAGE = 1.5
+CHARGE_VOLTAGES = (0.5, 1.5, 2.5)
 REFERENCE_PERIOD = 25e-9
 TIMING_RUNS = 200
 TABLE = "model_table.tsv"
-PARAMETERS = "charge_parameters.json"
+NOISE_TABLE = "noise_contributions.tsv"
 LOOP_FILTER = decks.ROOT / "benches" / "loop_filter.spice"
 
 
@@ -387,7 +388,12 @@ def unity_gain_frequency(loop, point):
     return np.sqrt(low * high)
 
 
-def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node):
+def parameters_file(output_voltage):
+    """Name of the charge parameters at one output voltage in the bench's run folder."""
+    return f"charge_parameters_{output_voltage:.1f}.json"
+
+
+def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node, label="1.5"):
     """Reset overlap and the effective widening of each current pulse by the drivers.
 
     A switch starts to conduct where its gate passes its node's voltage by its threshold,
@@ -408,9 +414,11 @@ def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node
                        ("si", core["switch_down_idle"])):
         loads[net] = (table.capacitance("pump_core", [group], net, middle) + wire_capacitance(pump_core, net)
                       + top_level_load(probes, net))
-    spice.run(corner.folder, "timing", decks.timing_deck(corner.header, corner.netlist, corner.vdd, loads, thresholds),
-              ["timing.txt"])
-    edges = spice.read_prints(corner.folder / "timing.txt", decks.TIMING_NAMES)
+    name = f"timing_{label}"
+    spice.run(corner.folder, name,
+              decks.timing_deck(corner.header, corner.netlist, corner.vdd, loads, thresholds, f"{name}.txt"),
+              [f"{name}.txt"])
+    edges = spice.read_prints(corner.folder / f"{name}.txt", decks.TIMING_NAMES)
 
     def window(on, idle_off, off, idle_on):
         # A break before make leaves the cell's charge on its node, and the switch that
@@ -425,6 +433,47 @@ def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node
     down = window(edges["down_on"], edges["down_idle_off"], edges["down_off"], edges["down_idle_on"])
     return {"reset_width": (up_width + down_width) / 2, "up_width_offset": up - up_width,
             "down_width_offset": down - down_width, "thresholds": thresholds, "edges": edges}
+
+
+@dataclass
+class ChargeAtVoltage:
+    parameters: charge.ChargeParameters
+    source_node: float
+    sink_node: float
+
+
+def charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point):
+    """The charge model's parameters at one point of the sweep."""
+    nets = blocks.core_nets
+    core = blocks.core
+    pump_core = blocks.subcircuits["pump_core"]
+    output_voltage = float(voltages[("pump_core", "out")][point])
+    timing = timing_figures(corner, blocks, table, probes, point,
+                            float(voltages[("pump_core", nets["p"])][point]),
+                            float(voltages[("pump_core", nets["n"])][point]), f"{output_voltage:.1f}")
+    c_p = switched_node_capacitance(table, pump_core, core, ("source_main",), ("switch_up", "switch_up_idle"),
+                                    nets["p"], point)
+    c_n = switched_node_capacitance(table, pump_core, core, ("sink_main", "padding"),
+                                    ("switch_down", "switch_down_idle"), nets["n"], point)
+    idle_offset = (voltages[("pump_core", "idle")] - voltages[("pump_core", "out")])[point]
+    parameters = charge.ChargeParameters(
+        corner=corner.name,
+        output_voltage=output_voltage,
+        source_current=float(result.source_current[point]),
+        sink_current=float(result.sink_current[point]),
+        reset_width=float(timing["reset_width"]),
+        up_width_offset=float(timing["up_width_offset"]),
+        down_width_offset=float(timing["down_width_offset"]),
+        source_node_capacitance=float(c_p),
+        sink_node_capacitance=float(c_n),
+        idle_capacitance=passives["c_idle"],
+        idle_offset=float(idle_offset),
+        idle_transconductance=float(mismatch.ota_transconductance(buffer)[point]),
+        idle_current_limit=float(mismatch.ota_current_limit(buffer)[point]),
+        output_capacitance=passives["c_shunt"],
+        reference_period=REFERENCE_PERIOD,
+    )
+    return ChargeAtVoltage(parameters, c_p, c_n)
 
 
 # MAIN
@@ -476,40 +525,21 @@ def main():
     loop_gain = abs(loop.loop_gain(noise.FREQUENCY)[middle])
 
     # CHARGE
-    timing = timing_figures(corner, blocks, table, probes, middle,
-                            float(voltages[("pump_core", blocks.core_nets["p"])][middle]),
-                            float(voltages[("pump_core", blocks.core_nets["n"])][middle]))
-    nets_core = blocks.core_nets
-    core = blocks.core
-    pump_core = blocks.subcircuits["pump_core"]
-    c_p = switched_node_capacitance(table, pump_core, core, ("source_main",), ("switch_up", "switch_up_idle"),
-                                    nets_core["p"], middle)
-    c_n = switched_node_capacitance(table, pump_core, core, ("sink_main", "padding"),
-                                    ("switch_down", "switch_down_idle"), nets_core["n"], middle)
     buffer = {role: table.cell("idle_buffer", group) for role, group in blocks.buffer.items()}
-    idle_offset = (voltages[("pump_core", "idle")] - voltages[("pump_core", "out")])[middle]
-    parameters = charge.ChargeParameters(
-        corner=corner.name,
-        output_voltage=float(output_voltage[middle]),
-        source_current=float(result.source_current[middle]),
-        sink_current=float(result.sink_current[middle]),
-        reset_width=float(timing["reset_width"]),
-        up_width_offset=float(timing["up_width_offset"]),
-        down_width_offset=float(timing["down_width_offset"]),
-        source_node_capacitance=float(c_p),
-        sink_node_capacitance=float(c_n),
-        idle_capacitance=passives["c_idle"],
-        idle_offset=float(idle_offset),
-        idle_transconductance=float(mismatch.ota_transconductance(buffer)[middle]),
-        idle_current_limit=float(mismatch.ota_current_limit(buffer)[middle]),
-        output_capacitance=passives["c_shunt"],
-        reference_period=REFERENCE_PERIOD,
-    )
-    charge.save_parameters(parameters, corner.folder / PARAMETERS)
+    charges = {}
+    for level in CHARGE_VOLTAGES:
+        point = int(np.argmin(np.abs(output_voltage - level)))
+        if abs(output_voltage[point] - level) > 1e-6:
+            raise MeasureError(f"the sweep has no point at {level} V")
+        charges[level] = charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point)
+        charge.save_parameters(charges[level].parameters, corner.folder / parameters_file(level))
+    parameters = charges[OUTPUT_VOLTAGE].parameters
+    c_p, c_n = charges[OUTPUT_VOLTAGE].source_node, charges[OUTPUT_VOLTAGE].sink_node
     figures = charge.bench_figures(parameters)
 
-    # TABLE
+    # TABLES
     write_table(corner.folder / TABLE, output_voltage, circuit_zero, model_zero, output_noise.total)
+    noise.write_contributions(corner.folder / NOISE_TABLE, noise.group_contributions(output_noise.contributions, middle))
 
     # FIGURES
     shift_model, shift_circuit, sign_ratio = mismatch.offset_shift(model_zero, model_offset, circuit_zero,
@@ -536,8 +566,8 @@ def main():
         "full_scale_fc": figures["full_scale_fc"],
         "history_fc": figures["history_fc"],
         "reset_width_ns": 1e9 * parameters.reset_width,
-        "source_width_ratio": core["source_main"].width / core["source_replica"].width,
-        "sink_width_ratio": core["sink_main"].width / core["sink_replica"].width,
+        "source_width_ratio": blocks.core["source_main"].width / blocks.core["source_replica"].width,
+        "sink_width_ratio": blocks.core["sink_main"].width / blocks.core["sink_replica"].width,
         "c_p_ff": 1e15 * c_p,
         "c_n_ff": 1e15 * c_n,
         "circuit_sweep_s": circuit_time,

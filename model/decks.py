@@ -320,7 +320,7 @@ meas tran down_on when v(sd)={sd_threshold} rise={cycle}
 meas tran down_off when v(sd)={sd_threshold} fall={cycle}
 meas tran down_idle_off when v(si)={sn_threshold} fall={cycle}
 meas tran down_idle_on when v(si)={sn_threshold} rise={cycle}
-print up_rise up_fall down_rise down_fall up_on up_off up_idle_off up_idle_on down_on down_off down_idle_off down_idle_on > timing.txt
+print up_rise up_fall down_rise down_fall up_on up_off up_idle_off up_idle_on down_on down_off down_idle_off down_idle_on > {output}
 .endc
 .end
 """
@@ -328,12 +328,12 @@ TIMING_NAMES = ("up_rise", "up_fall", "down_rise", "down_fall", "up_on", "up_off
                 "up_idle_on", "down_on", "down_off", "down_idle_off", "down_idle_on")
 
 
-def timing_deck(header, netlist_path, vdd, loads, thresholds):
+def timing_deck(header, netlist_path, vdd, loads, thresholds, output="timing.txt"):
     """loads: {net: farads} on the drivers' outputs; thresholds: gate voltage at which each switch
     (su, si, sd, sn) starts to conduct."""
     lines = [f"cload_{net} {net} 0 {value:.6g}" for net, value in loads.items()]
     return TIMING.format(header=header, netlist=netlist_path, detector=PHASE_DETECTOR, delay=PERIOD / 2,
                          edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, loads="\n".join(lines),
-                         stop=(TIMED_CYCLE + 0.9) * PERIOD, vdd_value=vdd, cycle=TIMED_CYCLE,
+                         stop=(TIMED_CYCLE + 0.9) * PERIOD, vdd_value=vdd, cycle=TIMED_CYCLE, output=output,
                          su_threshold=f"{thresholds['su']:.6g}", si_threshold=f"{thresholds['si']:.6g}",
                          sd_threshold=f"{thresholds['sd']:.6g}", sn_threshold=f"{thresholds['sn']:.6g}")

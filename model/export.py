@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model import charge
-from model.bench import PARAMETERS, TABLE
+from model.bench import CHARGE_VOLTAGES, TABLE, parameters_file
 from model.measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,8 +36,15 @@ def mismatch_path(folder, corner):
     return Path(folder) / f"brimatch_mismatch_{corner}.tsv"
 
 
-def parameters_path(folder, corner):
-    return Path(folder) / f"brimatch_charge_{corner}.json"
+def parameters_path(folder, corner, output_voltage):
+    """The exported charge parameters of a corner at one of the output voltages 0.5, 1.5 and 2.5 V."""
+    if isinstance(output_voltage, bool) or not isinstance(output_voltage, (int, float)):
+        raise ExportError(f"output voltage {output_voltage!r} is not a number")
+    matches = [voltage for voltage in CHARGE_VOLTAGES if abs(voltage - output_voltage) < 1e-9]
+    if not matches:
+        known = ", ".join(f"{voltage:.1f}" for voltage in CHARGE_VOLTAGES)
+        raise ExportError(f"no charge parameters at {output_voltage} V, only at {known} V")
+    return Path(folder) / f"brimatch_charge_{corner}_{matches[0]:.1f}.json"
 
 
 # WRITING
@@ -63,15 +70,23 @@ def export(runs, out):
     for corner in corners():
         folder = Path(runs) / corner
         table = read_run(folder)
-        parameters = charge.load_parameters(folder / PARAMETERS)
-        if parameters.corner != corner:
-            raise MeasureError(f"{folder / PARAMETERS}: parameters of {parameters.corner}, not {corner}")
+        charges = {}
+        for output_voltage in CHARGE_VOLTAGES:
+            path = folder / parameters_file(output_voltage)
+            parameters = charge.load_parameters(path)
+            if parameters.corner != corner:
+                raise MeasureError(f"{path}: parameters of {parameters.corner}, not {corner}")
+            if abs(parameters.output_voltage - output_voltage) > 1e-3:
+                raise MeasureError(f"{path}: parameters at {parameters.output_voltage} V, not {output_voltage} V")
+            charges[output_voltage] = parameters
         rows = ["vout_v\tmismatch_pct\tnoise_pa_rthz"]
         rows += [f"{v:.2f}\t{m:+.6f}\t{n:.4f}" for v, m, n in
                  zip(table["vout_v"], table["model_mismatch_pct"], table["model_noise_pa"])]
         mismatch_path(out, corner).write_text("\n".join(rows) + "\n")
-        charge.save_parameters(parameters, parameters_path(out, corner))
-        print(f"{corner}: wrote {mismatch_path(out, corner)} and {parameters_path(out, corner)}")
+        for output_voltage, parameters in charges.items():
+            charge.save_parameters(parameters, parameters_path(out, corner, output_voltage))
+        written = ", ".join(parameters_path(out, corner, voltage).name for voltage in charges)
+        print(f"{corner}: wrote {mismatch_path(out, corner)} and {written}")
 
 
 # READING

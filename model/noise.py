@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -156,3 +157,41 @@ def output_noise(loop, sources, main_gm_source, main_gm_sink, frequency=FREQUENC
 
     total = np.sqrt(sum(contributions.values()))
     return OutputNoise(total, {name: np.sqrt(value) for name, value in contributions.items()}, np.abs(transfer))
+
+
+# CONTRIBUTIONS BY GROUP
+
+# The zero resistor Rz is the one source outside the named groups.
+GROUPS = {
+    "main_sink": ("sink_main",),
+    "main_source": ("source_main",),
+    "replica_sink": ("sink_replica",),
+    "replica_source": ("source_replica",),
+    "vbn": ("vbn",),
+    "ota": ("ota",),
+    "sense_resistors": ("sense",),
+    "others": ("zero_resistor",),
+}
+
+
+def group_contributions(contributions, index):
+    """Output noise in A/rtHz of each group at one point, its members added in power."""
+    members = [name for names in GROUPS.values() for name in names]
+    unknown = sorted(set(contributions) - set(members))
+    missing = sorted(set(members) - set(contributions))
+    if unknown or missing:
+        raise MeasureError(f"noise contributions: unknown {unknown or 'none'}, missing {missing or 'none'}")
+    groups = {}
+    for group, names in GROUPS.items():
+        power = sum(float(np.asarray(contributions[name])[index]) ** 2 for name in names)
+        if not np.isfinite(power) or power < 0:
+            raise MeasureError(f"noise contribution of {group} is not a finite density")
+        groups[group] = np.sqrt(power)
+    return groups
+
+
+def write_contributions(path, groups):
+    rows = ["group\tnoise_a_rthz"]
+    rows += [f"{group}\t{value:.6e}" for group, value in groups.items()]
+    rows.append(f"total\t{np.sqrt(sum(value ** 2 for value in groups.values())):.6e}")
+    Path(path).write_text("\n".join(rows) + "\n")

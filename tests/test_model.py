@@ -390,20 +390,108 @@ def test_export_fails_without_the_model_runs(tmp_path):
     assert export.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
 
 
-def test_export_writes_each_corner(tmp_path):
-    runs = tmp_path / "runs"
-    voltages = np.arange(0.5, 2.5 + 0.005, 0.01)
-    for corner in export.corners():
-        folder = runs / corner
-        folder.mkdir(parents=True)
-        rows = ["vout_v\tcircuit_mismatch_pct\tmodel_mismatch_pct\tmodel_noise_pa"]
-        rows += [f"{v:.4f}\t0.01\t{0.01 * (v - 1.5):.6f}\t7.5" for v in voltages]
-        (folder / "model_table.tsv").write_text("\n".join(rows) + "\n")
+def model_run(folder, corner, voltages=(0.5, 1.5, 2.5)):
+    folder.mkdir(parents=True)
+    steps = np.arange(0.5, 2.5 + 0.005, 0.01)
+    rows = ["vout_v\tcircuit_mismatch_pct\tmodel_mismatch_pct\tmodel_noise_pa"]
+    rows += [f"{v:.4f}\t0.01\t{0.01 * (v - 1.5):.6f}\t7.5" for v in steps]
+    (folder / "model_table.tsv").write_text("\n".join(rows) + "\n")
+    for voltage in voltages:
         values = json.loads((CASES / "model_parameters.json").read_text())
         values["corner"] = corner
-        (folder / "charge_parameters.json").write_text(json.dumps(values))
+        values["output_voltage"] = voltage
+        values["source_current"] = 100e-6 * (1 + voltage / 100)
+        (folder / f"charge_parameters_{voltage:.1f}.json").write_text(json.dumps(values))
+
+
+def test_export_writes_each_corner(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in export.corners():
+        model_run(runs / corner, corner)
     assert export.main(["--runs", str(runs), "--out", str(tmp_path / "out")]) == 0
     corner = export.corners()[0]
     assert export.mismatch_at(2.0, corner, tmp_path / "out") == pytest.approx(0.005e-2)
     shutil.rmtree(runs / corner)
     assert export.main(["--runs", str(runs), "--out", str(tmp_path / "again")]) == 1
+
+
+def test_export_writes_charge_parameters_at_each_voltage(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in export.corners():
+        model_run(runs / corner, corner)
+    assert export.main(["--runs", str(runs), "--out", str(tmp_path / "out")]) == 0
+    for voltage in (0.5, 1.5, 2.5):
+        path = export.parameters_path(tmp_path / "out", "tt", voltage)
+        assert path.name == f"brimatch_charge_tt_{voltage:.1f}.json"
+        values = charge.load_parameters(path)
+        assert values.output_voltage == voltage
+        assert values.source_current == pytest.approx(100e-6 * (1 + voltage / 100))
+
+
+def test_export_fails_without_a_voltage(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in export.corners():
+        model_run(runs / corner, corner, voltages=(0.5, 1.5) if corner == "tt" else (0.5, 1.5, 2.5))
+    assert export.main(["--runs", str(runs), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_export_fails_on_parameters_of_another_voltage(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in export.corners():
+        model_run(runs / corner, corner)
+    path = runs / "tt" / "charge_parameters_2.5.json"
+    values = json.loads(path.read_text())
+    values["output_voltage"] = 0.5
+    path.write_text(json.dumps(values))
+    assert export.main(["--runs", str(runs), "--out", str(tmp_path / "out")]) == 1
+
+
+@pytest.mark.parametrize("voltage", [1.0, 3.0, "1.5", None, True])
+def test_parameters_path_refuses_other_voltages(voltage):
+    with pytest.raises(export.ExportError):
+        export.parameters_path("build/export", "tt", voltage)
+
+
+# NOISE CONTRIBUTIONS
+
+def contributions(**values):
+    names = ("source_main", "sink_main", "source_replica", "sink_replica", "vbn", "ota", "zero_resistor", "sense")
+    fields = {name: np.array([0.0, 0.0]) for name in names}
+    fields.update({name: np.array([0.0, value]) for name, value in values.items()})
+    return fields
+
+
+def test_noise_groups_add_in_power_at_their_point():
+    groups = noise.group_contributions(contributions(sink_main=3e-12, zero_resistor=4e-12, sense=1e-12), 1)
+    assert groups["main_sink"] == pytest.approx(3e-12)
+    assert groups["main_source"] == 0.0
+    assert groups["others"] == pytest.approx(4e-12)
+    assert groups["sense_resistors"] == pytest.approx(1e-12)
+    assert noise.group_contributions(contributions(sink_main=3e-12), 0)["main_sink"] == 0.0
+
+
+def test_noise_groups_keep_source_and_sink_apart():
+    groups = noise.group_contributions(contributions(source_replica=2e-12, sink_replica=1e-12), 1)
+    assert groups["replica_source"] == pytest.approx(2e-12)
+    assert groups["replica_sink"] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
+def test_noise_groups_refuse_a_missing_unknown_or_garbled_source(change):
+    values = contributions(sink_main=3e-12)
+    if change == "missing":
+        del values["vbn"]
+    elif change == "unknown":
+        values["stray"] = np.array([0.0, 1e-12])
+    else:
+        values["ota"] = np.array([0.0, float("nan")])
+    with pytest.raises(MeasureError):
+        noise.group_contributions(values, 1)
+
+
+def test_noise_table_lists_every_group_and_the_total(tmp_path):
+    path = tmp_path / "noise.tsv"
+    noise.write_contributions(path, noise.group_contributions(contributions(sink_main=3e-12, ota=4e-12), 1))
+    table = dict(line.split("\t") for line in path.read_text().splitlines()[1:])
+    assert set(table) == set(noise.GROUPS) | {"total"}
+    assert float(table["total"]) == pytest.approx(5e-12, rel=1e-6)

@@ -99,7 +99,7 @@ The machine must hold ngspice, xschem, Magic, netgen, KLayout with its Python mo
 
 ## Model
 
-The model (doc/model.md) writes mismatch, charge per cycle and output noise as device-level equations fed by each corner's operating points. `make test` runs `make export` after the sign-off runs, which writes, for each corner, build/export/brimatch_mismatch_CORNER.tsv (signed mismatch (Iup - Idn) / I in % and output noise at 1 MHz against output voltage, 0.5 to 2.5 V in 10 mV steps) and build/export/brimatch_charge_CORNER.json. A synthesizer model reads the mismatch at an output voltage and corner in place of a fixed one:
+The model (doc/model.md) writes mismatch, charge per cycle and output noise as device-level equations fed by each corner's operating points. `make test` runs `make export` after the sign-off runs, which writes, for each corner, build/export/brimatch_mismatch_CORNER.tsv (signed mismatch (Iup - Idn) / I in % and output noise at 1 MHz against output voltage, 0.5 to 2.5 V in 10 mV steps) and build/export/brimatch_charge_CORNER_VOUT.json, the charge parameters at OUT = 0.5, 1.5 and 2.5 V (VOUT written as 0.5, 1.5, 2.5). A synthesizer model reads the mismatch at an output voltage and corner in place of a fixed one:
 
 ```
 from model.export import mismatch_at
@@ -110,7 +110,8 @@ A voltage outside 0.5 to 2.5 V or a corner that was not exported raises ExportEr
 
 ```
 from model.charge import load_parameters, delivered_charge
-parameters = load_parameters("build/export/brimatch_charge_tt.json")
+from model.export import parameters_path
+parameters = load_parameters(parameters_path("build/export", "tt", 1.5))
 charge = delivered_charge(parameters, 2e-9, previous_phase=-1e-9)   # coulombs, phases in seconds
 ```
 
