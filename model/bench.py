@@ -442,7 +442,25 @@ class ChargeAtVoltage:
     sink_node: float
 
 
-def charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point):
+def output_node_capacitances(corner):
+    """Capacitance at OUT besides the loop filter, switches at rest, at each charge voltage.
+
+    It counts the pump bench's join and hold switches, since the charges that the model is
+    held to are those that its ammeter sees.
+    """
+    spice.run(corner.folder, "output_node",
+              decks.output_node_deck(corner.header, corner.netlist, CHARGE_VOLTAGES, noise.FREQUENCY),
+              ["output_node.txt"])
+    names = [f"c_out_{decks.output_label(level)}" for level in CHARGE_VOLTAGES]
+    values = spice.read_prints(corner.folder / "output_node.txt", names)
+    capacitances = {level: values[name] for level, name in zip(CHARGE_VOLTAGES, names)}
+    for level, value in capacitances.items():
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"output node deck gave {value} F at OUT = {level} V")
+    return capacitances
+
+
+def charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point, node_capacitance):
     """The charge model's parameters at one point of the sweep."""
     nets = blocks.core_nets
     core = blocks.core
@@ -471,6 +489,7 @@ def charge_parameters(corner, blocks, table, probes, voltages, result, passives,
         idle_transconductance=float(mismatch.ota_transconductance(buffer)[point]),
         idle_current_limit=float(mismatch.ota_current_limit(buffer)[point]),
         output_capacitance=passives["c_shunt"],
+        output_node_capacitance=float(node_capacitance),
         reference_period=REFERENCE_PERIOD,
     )
     return ChargeAtVoltage(parameters, c_p, c_n)
@@ -527,11 +546,13 @@ def main():
     # CHARGE
     buffer = {role: table.cell("idle_buffer", group) for role, group in blocks.buffer.items()}
     charges = {}
+    node_capacitances = output_node_capacitances(corner)
     for level in CHARGE_VOLTAGES:
         point = int(np.argmin(np.abs(output_voltage - level)))
         if abs(output_voltage[point] - level) > 1e-6:
             raise MeasureError(f"the sweep has no point at {level} V")
-        charges[level] = charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point)
+        charges[level] = charge_parameters(corner, blocks, table, probes, voltages, result, passives, buffer, point,
+                                           node_capacitances[level])
         charge.save_parameters(charges[level].parameters, corner.folder / parameters_file(level))
     parameters = charges[OUTPUT_VOLTAGE].parameters
     c_p, c_n = charges[OUTPUT_VOLTAGE].source_node, charges[OUTPUT_VOLTAGE].sink_node
@@ -570,6 +591,7 @@ def main():
         "sink_width_ratio": blocks.core["sink_main"].width / blocks.core["sink_replica"].width,
         "c_p_ff": 1e15 * c_p,
         "c_n_ff": 1e15 * c_n,
+        "c_out_node_ff": 1e15 * parameters.output_node_capacitance,
         "circuit_sweep_s": circuit_time,
         "model_evaluation_ms": 1e3 * model_time,
         "speed_ratio": circuit_time / model_time,

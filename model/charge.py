@@ -29,7 +29,8 @@ class ChargeParameters:
     idle_offset: float                # V_IDLE - V_OUT at rest
     idle_transconductance: float      # G_m of the idle buffer
     idle_current_limit: float         # largest current the idle buffer drives into IDLE
-    output_capacitance: float         # what OUT sees within a cycle, the loop filter's shunt
+    output_capacitance: float         # the loop filter's shunt, C_OUT
+    output_node_capacitance: float    # everything else at OUT, C_NODE
     reference_period: float
 
     def __post_init__(self):
@@ -45,6 +46,8 @@ class ChargeParameters:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise MeasureError(f"charge parameter {name} must be positive, got {getattr(self, name)!r}")
+        if self.output_node_capacitance < 0:
+            raise MeasureError(f"charge parameter output_node_capacitance is negative: {self.output_node_capacitance!r}")
 
 
 def save_parameters(parameters, path):
@@ -121,20 +124,22 @@ def cycle(parameters, phase, error):
     For phase > 0 UP rises first and DN follows after phase, and both fall together a reset
     width later. While only UP is on, the sink still draws from IDLE and the source charges
     OUT, so IDLE - OUT falls. Each switch that joins its node to OUT moves C (V_IDLE - V_OUT)
-    into OUT. phase < 0 swaps the roles.
+    into OUT. phase < 0 swaps the roles. The loop filter's shunt takes its share of the
+    charge, C_OUT / (C_OUT + C_NODE); the rest stays on OUT's own capacitance.
     """
     p = parameters
     i_up, i_down = p.source_current, p.sink_current
     rest = p.idle_offset
     lead = abs(phase)
+    c_out = p.output_capacitance + p.output_node_capacitance
 
     if phase >= 0:
         first, second = p.source_node_capacitance, p.sink_node_capacitance
-        drive = i_down / p.idle_capacitance + i_up / p.output_capacitance
+        drive = i_down / p.idle_capacitance + i_up / c_out
         up_width, down_width = lead + p.reset_width, p.reset_width
     else:
         first, second = p.sink_node_capacitance, p.source_node_capacitance
-        drive = -(i_up / p.idle_capacitance + i_down / p.output_capacitance)
+        drive = -(i_up / p.idle_capacitance + i_down / c_out)
         up_width, down_width = p.reset_width, lead + p.reset_width
 
     charge = i_up * (up_width + p.up_width_offset) - i_down * (down_width + p.down_width_offset)
@@ -143,9 +148,15 @@ def cycle(parameters, phase, error):
     charge += second * (rest + error)
 
     # Both on OUT, then both back on IDLE until the next cycle.
-    error = idle_error(error, (i_up - i_down) / p.output_capacitance, p.reset_width, p)
+    error = idle_error(error, (i_up - i_down) / c_out, p.reset_width, p)
     error = idle_error(error, (i_down - i_up) / p.idle_capacitance, p.reference_period - lead - p.reset_width, p)
-    return charge, error
+    return filter_share(charge, p), error
+
+
+def filter_share(charge, parameters):
+    """The part of a charge into OUT that reaches the loop filter, Q C_OUT / (C_OUT + C_NODE)."""
+    c_out = parameters.output_capacitance
+    return charge * c_out / (c_out + parameters.output_node_capacitance)
 
 
 def steady_error(parameters):

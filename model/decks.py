@@ -337,3 +337,73 @@ def timing_deck(header, netlist_path, vdd, loads, thresholds, output="timing.txt
                          stop=(TIMED_CYCLE + 0.9) * PERIOD, vdd_value=vdd, cycle=TIMED_CYCLE, output=output,
                          su_threshold=f"{thresholds['su']:.6g}", si_threshold=f"{thresholds['si']:.6g}",
                          sd_threshold=f"{thresholds['sd']:.6g}", sn_threshold=f"{thresholds['sn']:.6g}")
+
+
+# CAPACITANCE AT OUT
+
+PUMP_BENCH = ROOT / "benches" / "pump.sp"
+PUMP_BENCH_SWITCHES = ("xjoin", "xhold")
+
+OUTPUT_NODE = """brimatch model bench, capacitance at OUT besides the loop filter's shunt
+.include {header}
+.include {netlist}
+.include {top}
+
+* SUPPLIES AND REQUESTS
+* UP and DN low, so the switches rest as between pulses.
+vdd vdd 0 {{vdd}}
+iref vdd iref 100u
+vup up 0 0
+vdn dn 0 0
+xdut vdd 0 iref up dn out sense rep idle idle brimatch_open
+vsense sense rep dc 0
+
+* PUMP BENCH SWITCHES
+* Copied from the pump bench, joined on and hold released, as in its window.
+vjoin join 0 {{vdd}}
+vrelease release 0 0
+vhold hold_src 0 dc 1.5
+{switches}
+
+* OUT DRIVEN WHERE THE FILTER JOINS
+vmeter meter 0 dc 1.5 ac 1
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+OUTPUT_NODE_STEP = """alter vmeter dc={level}
+alter vhold dc={level}
+ac lin 1 {frequency} {frequency}
+let c_out_{label} = -imag(i(vmeter)) / (2 * pi * {frequency})
+print c_out_{label} >> {output}"""
+
+
+def pump_bench_switches(path=PUMP_BENCH):
+    """The pump bench's switch lines at OUT, named as they are there."""
+    lines = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in PUMP_BENCH_SWITCHES:
+            lines[words[0].lower()] = line
+    missing = [name for name in PUMP_BENCH_SWITCHES if name not in lines]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}, the switches that the pump bench hangs on OUT")
+    for name, line in lines.items():
+        if line.split()[1].lower() != "out":
+            raise MeasureError(f"{path}: {name} does not have its drain on OUT")
+    return [lines[name] for name in PUMP_BENCH_SWITCHES]
+
+
+def output_node_deck(header, netlist_path, levels, frequency, output="output_node.txt"):
+    steps = [OUTPUT_NODE_STEP.format(level=level, label=output_label(level), frequency=frequency, output=output)
+             for level in levels]
+    return OUTPUT_NODE.format(header=header, netlist=netlist_path, top=TOP_LEVEL,
+                              switches="\n".join(pump_bench_switches()), steps="\n".join(steps))
+
+
+def output_label(level):
+    return f"{level:.1f}".replace(".", "p")

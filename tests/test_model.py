@@ -302,6 +302,21 @@ def test_idle_error_slews_at_the_current_limit():
     assert charge.idle_error(0.5, 0.0, 1e-9, p) == pytest.approx(0.5 - slew * 1e-9, rel=1e-9)
 
 
+def test_out_node_keeps_its_share_of_the_charge():
+    # 1 pF at OUT against a 49 pF shunt keeps 2% of every cycle's charge on OUT.
+    ideal = parameters(source_node_capacitance=1e-30, sink_node_capacitance=1e-30, idle_capacitance=1.0,
+                       output_capacitance=49e-12)
+    loaded = replace(ideal, output_node_capacitance=1e-12)
+    assert charge.delivered_charge(loaded, 5e-9) == pytest.approx(0.98 * charge.delivered_charge(ideal, 5e-9), rel=1e-9)
+    assert charge.delivered_charge(loaded, -5e-9) == pytest.approx(0.98 * charge.delivered_charge(ideal, -5e-9),
+                                                                   rel=1e-9)
+
+
+def test_negative_out_node_capacitance_fails():
+    with pytest.raises(MeasureError):
+        parameters(output_node_capacitance=-1e-15)
+
+
 def test_phase_outside_the_cycle_fails():
     with pytest.raises(MeasureError):
         charge.delivered_charge(parameters(), 30e-9)
