@@ -24,7 +24,7 @@ Pairs 1 and 2 (NMOS) and 3 and 4 (PMOS) split their tails with the g_ds of their
 
 ## Charge
 
-model/charge.py gives the charge that one reference cycle delivers into OUT:
+model/charge.py gives the charge that one reference cycle delivers into the loop filter:
 
     delivered_charge(parameters, phase, previous_phase=0.0) -> coulombs
 
@@ -32,7 +32,10 @@ phase is the phase error in seconds (REF ahead is positive), and previous_phase 
 
 For phase > 0, UP is on for phase + t_r + delta_up and DN for t_r + delta_dn, where t_r is the phase detector's reset overlap and delta_up, delta_dn the drivers' widening of the current pulses. While UP alone is on, the sink still draws from IDLE and the source charges OUT, so e = V_IDLE - V_OUT falls at I_dn / C_IDLE + I_up / C_OUT. Each node that its switch joins to OUT moves C e into OUT:
 
-    Q = Iup (phase + t_r + delta_up) - Idn (t_r + delta_dn) + C_P e(0) + C_N e(phase)
+    Q_OUT = Iup (phase + t_r + delta_up) - Idn (t_r + delta_dn) + C_P e(0) + C_N e(phase)
+    Q = Q_OUT C_OUT / (C_OUT + C_NODE)
+
+OUT's own capacitance C_NODE (switch drains, the buffer and OTA inputs, wires, and the pump bench's join and hold switches) keeps its share of the charge, and only the rest reaches the loop filter's shunt C_OUT. The IDLE drive of OUT's rise uses C_OUT + C_NODE.
 
 The idle buffer restores e with its G_m up to its current limit, de/dt = -drive - min(G_m |e|, I_max) sign(e) / C_IDLE. Whatever is left at the next cycle's start is the history term. For phase < 0 the roles of P and N swap. A switch takes its turn-on edge where its gate passes its node's voltage by its threshold, and a break before make passes the cell's charge to the switch that closes next.
 
@@ -46,6 +49,9 @@ The idle buffer restores e with its G_m up to its current limit, de/dt = -drive 
 | idle_offset | V_IDLE - V_OUT at rest | the whole circuit at 1.5 V |
 | idle_transconductance, idle_current_limit | G_m, I_max | idle_buffer's pairs and mirrors |
 | output_capacitance | C_OUT | the loop filter's shunt, benches/loop_filter.spice |
+| output_node_capacitance | C_NODE | .ac of the whole circuit at rest with the pump bench's join and hold switches, at the parameters' OUT voltage |
+
+The model bench writes one parameter set at each of OUT = 0.5, 1.5 and 2.5 V (charge_parameters_0.5.json, charge_parameters_1.5.json, charge_parameters_2.5.json). The currents, IDLE's offset, the buffer's G_m and current limit, C_P, C_N, C_NODE and the switch thresholds of the timing run are taken at that voltage. t_r and the capacitors of the loop filter and IDLE do not depend on it.
 
 ## Noise
 
@@ -58,42 +64,72 @@ Each device's drain current noise is PSP's own at its operating point, S_id = si
 | whole circuit | .dc of OUT 0.5 to 2.5 V in 10 mV steps, both currents on and each alone, SENSE at REP and 10 mV above it | the circuit's eps, every node voltage that a device below needs |
 | devices alone | each MOS device of pump_core, match_ota, idle_buffer and the VBN reference diode, its nets driven from the sweep | I_D, g_m, g_ds, V_TH, V_DSAT, sid, sfl and the capacitances at every point |
 | passives alone | .op and .ac of the sense and VBN filters, Rz, Cc, C_IDLE and the loop filter's shunt | R and C at the corner |
-| timing | benches/pfd.spice and switch_drivers, two cycles | t_r, delta_up, delta_dn |
+| timing | benches/pfd.spice and switch_drivers, two cycles, once for each charge voltage | t_r, delta_up, delta_dn |
+| OUT node | .ac at 1 MHz of the whole circuit at rest, OUT at 0.5, 1.5 and 2.5 V, with the pump bench's join and hold switches copied from benches/pump.sp | C_NODE |
 | noise | .noise of the whole circuit at 1.5 V | the circuit's output noise, for comparison |
 
 Devices are found by what they connect to, since the extraction renumbers them: P is the drain net of the PGATE devices that a PMOS switch on SU_B joins to OUT, PR the one that the always-on PMOS switch joins to REP, and N and NR follow the same way. A device that fits no role stops the bench. PSP reports its terminal currents and capacitances for the terminal that acts as drain, so each cell's current is the drain current I_DE (channel, junction and avalanche), and each capacitance is taken at the terminal that the node voltages say it is.
 
-Besides its figures, the bench prints the fingers and width of each current cell group as it read them, and the width ratios k_p and k_n (source_width_ratio, sink_width_ratio). It exits non-zero when a run fails or an output is missing, and writes model_table.tsv (both curves and the noise against V_OUT) and charge_parameters.json in its run folder. A run took 31 to 34 s of wall time at each corner, one ngspice run at a time on one thread.
+Besides its figures, the bench prints the fingers and width of each current cell group as it read them, and the width ratios k_p and k_n (source_width_ratio, sink_width_ratio). It exits non-zero when a run fails or an output is missing, and writes in its run folder model_table.tsv (both curves and the noise against V_OUT), the three charge parameter files and noise_contributions.tsv. A run took 54 to 56 s of wall time at each corner, one ngspice run at a time on one thread, with a Monte Carlo run and the pump bench sharing the machine.
+
+noise_contributions.tsv gives the model's output noise at 1 MHz and 1.5 V by group, in A/rtHz, each group's sources added in power, and their total.
+
+| Group | Sources |
+|---|---|
+| main_sink, main_source | the main cells, straight to OUT |
+| replica_sink, replica_source | the replica cells, through the matching loop |
+| vbn | the VBN reference diode and its filter resistor, after the filter |
+| ota | match_ota's devices |
+| sense_resistors | the sense resistor, after the sense filter |
+| others | Rz |
 
 ## Results
 
-The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on commit df06841, the model against the whole circuit with pump_core and match_ota extracted. The circuit's figures in the same table come from the bench's own runs.
+The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on commit a9ffc3b, the model against the whole circuit with pump_core and match_ota extracted. The circuit's figures in the same table come from the bench's own runs.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| largest model - circuit mismatch over 0.5 to 2.5 V (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 |
-| model's worst mismatch over the range (%) | at most 3 | 0.0082 | 0.0058 | 0.0218 |
+| largest model - circuit mismatch over 0.5 to 2.5 V, error_pp (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 |
+| model's worst mismatch over the range, worst_pct (%) | at most 3 | 0.0082 | 0.0058 | 0.0218 |
 | circuit's worst mismatch, signed (%) | | +0.0093 | +0.0067 | +0.0235 |
 | model's mismatch at 1.5 V, signed (%) | | +0.0053 | +0.0037 | +0.0083 |
 | circuit's mismatch at 1.5 V, signed (%) | | +0.0061 | +0.0044 | +0.0076 |
 | change of mismatch for SENSE 10 mV above REP, model / circuit (percentage points) | | -0.0292 / -0.0291 | -0.0286 / -0.0285 | -0.0274 / -0.0274 |
-| model's change over the circuit's | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
+| model's change over the circuit's, sign_ratio | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
 | largest model - circuit V_REP - V_OUT (mV) | | 0.29 | 0.56 | 0.35 |
 | output noise at 1 MHz, 1.5 V, model (pA/rtHz) | | 7.46 | 6.94 | 7.94 |
 | output noise at 1 MHz, 1.5 V, circuit .noise (pA/rtHz) | | 7.39 | 6.87 | 7.88 |
 | loop gain at 1 MHz, model | | 4.0 | 4.1 | 3.6 |
 | loop crossover, model (MHz) | | 4.5 | 5.4 | 3.8 |
 | C_P, C_N (fF) | | 165.7, 146.1 | 171.9, 145.2 | 160.5, 146.9 |
+| C_NODE at 1.5 V (fF) | | 665 | 643 | 696 |
 | INL over +-5 ns at 1.5 V, model (% of full scale) | | 0.068 | 0.073 | 0.063 |
-| full scale at +5 ns, model (fC) | | 506.8 | 506.4 | 506.6 |
-| history, +5 ns after +5 ns against after -5 ns, model (fC) | | -3.07 | -2.71 | -3.91 |
-| transistor sweep over model evaluation, same 402 points | | 54,300 | 81,300 | 49,100 |
+| full scale at +5 ns, model (fC) | | 499.8 | 500.2 | 498.4 |
+| history, +5 ns after +5 ns against after -5 ns, model (fC) | | -3.02 | -2.67 | -3.83 |
 
-Both put the worst mismatch at the same output voltage, 0.67 V at tt and 0.5 V at the other two corners. The model's noise stays within 7.41 to 7.50 pA/rtHz over the range at tt (6.90 to 7.03 at slow_cold, 7.89 to 7.99 at fast_hot). The noise model puts the four cells at 3.2 to 4.1 pA/rtHz each, the OTA at 0.9 to 1.2 pA/rtHz and VBN below 0.2 pA/rtHz, since the loop gain of about 4 at 1 MHz cancels most of it.
+Both put the worst mismatch at the same output voltage, 0.67 V at tt and 0.5 V at the other two corners. The model's noise stays within 7.41 to 7.50 pA/rtHz over the range at tt (6.90 to 7.03 at slow_cold, 7.89 to 7.99 at fast_hot). At tt and 1.5 V the groups give 3.51 (main sink), 3.73 (main source), 3.63 (replica sink), 3.86 (replica source), 0.13 (VBN), 1.04 (OTA), 0.19 (sense resistors) and 0.37 pA/rtHz (Rz), since the loop gain of about 4 at 1 MHz cancels most of VBN.
 
-The speed ratio compares the wall time of the ngspice run of the whole circuit with both currents on (two sweeps of 201 points) with one evaluation of the mismatch equations over the same points.
+The bench also prints the ratio of the wall time of the ngspice run of the whole circuit with both currents on (two sweeps of 201 points) to one evaluation of the mismatch equations over the same points.
 
-The charge model does not follow the pump bench. The pump bench gives an INL of 0.102% at tt, a full scale of 495.7 fC and a history of +1.30 fC (doc/pump_bench.md, README). The model's IDLE residue gives a history of the opposite sign, and its full scale is 2% higher. So the circuit carries a term that the model leaves out. A likely one is the swing of P and N through the switches' break-before-make gaps, which reaches PGATE and VBN through the cells' gate-drain capacitance and decays with the matching loop, but we have not shown it. The charge figures of the model are therefore not a substitute for the pump bench.
+## Charge against the pump bench
+
+We compare the model at tt and 1.5 V with the pump bench, `signoff sim signoff/brimatch.toml pump --corner tt` on commit 4507bd5 with probe lines added to the deck, pump_core and match_ota extracted, its figures taken by benches/pump_post.py from its pump.dat. The bench gives a full scale of 495.66 fC, an INL of 0.102% of full scale, slopes of 99.44 (negative side) and 99.12 fC/ns (positive side), and a history term (+5 ns after +5 ns less +5 ns after -5 ns) of +1.29 fC. The aim is the model within 0.5% of the bench's full scale at -5, +1 and +5 ns, and the history term with the bench's sign and within 1 fC.
+
+| Attempt | -5 ns (fC) | +1 ns (fC) | +5 ns (fC) | history (fC) |
+|---|---|---|---|---|
+| bench | -497.29 | 99.26 | 495.66 | +1.29 |
+| model before the attempts | -506.21 (-1.80%) | 101.22 (+0.40%) | 506.82 (+2.25%) | -3.07 |
+| 1, C_NODE keeps its share | -499.17 (-0.38%) | 99.81 (+0.11%) | 499.78 (+0.83%) | -3.02 |
+| 2, IDLE's lag behind the ramp, evaluated only | | | about -0.4 from attempt 1 | |
+| 3, break excursions into PGATE and VBN, estimated only | | | under 0.1 | |
+
+The percentages are model less bench, in % of the bench's full scale.
+
+- Attempt 1. The whole circuit at rest carries 106 fF at OUT, and the pump bench's join and hold switches bring it to 665 fF at 1.5 V. Each cycle's charge divides between this and the 47.07 pF shunt, so 1.4% of it never reaches the ammeter. The term takes the model to within 0.5% at -5 and +1 ns. At +5 ns it stays 4.1 fC (0.83%) high, and the history term keeps the wrong sign.
+- Attempt 2. The bench's IDLE - OUT ramps at nearly the full drive during the +5 ns pulse, and reaches -34.2 mV when DN turns on. The model's buffer, with its G_m acting at once, reaches -31.1 mV. With the bench's value C_N e would deliver 0.44 fC less at +5 ns, and C_P e 0.49 fC less in magnitude at -5 ns. This is a tenth of the gap, so we did not put a buffer delay into the equations.
+- Attempt 3. The break-before-make excursions of P (about 130 mV) and N (about 100 mV) reach PGATE and VBN through the cells' gate-drain overlap, about 1 mV at PGATE, but they return as soon as the next switch closes, within 100 ps. They move well under 0.1 fC a cycle, far from the 1% slope that the model still lacks.
+
+So the model still misses about 1% of the slope on both sides (100.1 against 99.1 to 99.4 fC/ns) and the sign of the history term. The bench's cycle after a +5 ns cycle starts with IDLE 4 mV further below OUT and still delivers 1.3 fC more than after a -5 ns cycle, so a term with a memory of one cycle or more and the opposite sign to IDLE's residue is missing. We have not found it. The charge figures of the model are therefore not a substitute for the pump bench.
 
 The model's C_P and C_N count what moves charge when a node goes from IDLE's voltage to OUT's. They are not the core_caps bench's C_P and C_N, which count the closed switch's channel as seen at OUT.
 
@@ -112,6 +148,6 @@ A replica PMOS switch of half the width does not serve as this fault. The source
 | File | Contents |
 |---|---|
 | brimatch_mismatch_CORNER.tsv | vout_v (0.50 to 2.50 in 10 mV steps), mismatch_pct (eps in %, signed as (Iup - Idn) / I), noise_pa_rthz (output noise at 1 MHz, both currents on) |
-| brimatch_charge_CORNER.json | the charge parameters, in SI units |
+| brimatch_charge_CORNER_VOUT.json | the charge parameters at OUT = VOUT, written as 0.5, 1.5 and 2.5, in SI units |
 
-It fails when a corner's run, a column or a voltage step is missing. A synthesizer model takes the mismatch at a voltage with `model.export.mismatch_at(output_voltage, corner)`, which returns eps as a fraction, interpolated linearly, and raises ExportError for a voltage outside 0.5 to 2.5 V or a corner that was not exported.
+It fails when a corner's run, a column, a voltage step or a charge voltage is missing. `model.export.parameters_path(folder, corner, output_voltage)` names a parameter file, and refuses a voltage other than 0.5, 1.5 and 2.5 V. The model bench's `signoff sim` keeps only the last corner's run folder, so a run folder per corner must be copied aside before MODEL_RUNS can point at them. A synthesizer model takes the mismatch at a voltage with `model.export.mismatch_at(output_voltage, corner)`, which returns eps as a fraction, interpolated linearly, and raises ExportError for a voltage outside 0.5 to 2.5 V or a corner that was not exported.
