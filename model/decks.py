@@ -384,6 +384,8 @@ print c_out_{label} >> {output}"""
 
 def pump_bench_switches(path=PUMP_BENCH):
     """The pump bench's switch lines at OUT, named as they are there."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: file not found")
     lines = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import charge, export, mismatch, netlist, noise, spice
+from model import charge, decks, export, mismatch, netlist, noise, spice
 from model.bench import DeviceTable
 from model.measure import MeasureError, largest_magnitude
 
@@ -510,3 +510,21 @@ def test_noise_table_lists_every_group_and_the_total(tmp_path):
     table = dict(line.split("\t") for line in path.read_text().splitlines()[1:])
     assert set(table) == set(noise.GROUPS) | {"total"}
     assert float(table["total"]) == pytest.approx(5e-12, rel=1e-6)
+
+
+# CAPACITANCE AT OUT
+
+def test_output_node_deck_copies_the_pump_bench_switches():
+    lines = decks.pump_bench_switches()
+    assert [line.split()[0].lower() for line in lines] == ["xjoin", "xhold"]
+    deck = decks.output_node_deck("header.spice", "cells.spice", (0.5, 1.5, 2.5), 1e6)
+    assert deck.splitlines()[0].startswith("brimatch model bench")
+    for label in ("0p5", "1p5", "2p5"):
+        assert f"print c_out_{label} >> output_node.txt" in deck
+    assert "alter vmeter dc=2.5" in deck and lines[0] in deck
+
+
+@pytest.mark.parametrize("name", ["pump_no_hold.sp", "pump_hold_off_out.sp", "no_such_deck.sp"])
+def test_output_node_deck_refuses_a_pump_bench_without_its_switches_on_out(name):
+    with pytest.raises(MeasureError):
+        decks.pump_bench_switches(CASES / name)
