@@ -128,19 +128,20 @@ folding: records-model
 	$(PYTHON) -m model.records folding --parameters $(RECORDS)/export --out doc/folding.md
 
 # DATASHEET FIGURES
-# Drawn from a whole signoff run's folders (SPEC) and the Monte Carlo run,
-# each figure labelled with RUN, which must name that run.
+# Drawn from a whole signoff run's folders (SPEC) and the model runs of the
+# records, each figure labelled with RUN or RECORDS_RUN, which must name them.
 SPEC ?= build/signoff/brimatch/spec
 MONTECARLO_SPEC ?= build/signoff/brimatch.sim.spread/spec
 FIGURES := doc/figures
 
 figures: | $(PYTHON_ENV)
-	@test -n "$(RUN)" || { echo "figures: set RUN to the run that made $(SPEC)"; exit 1; }
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" || { echo "figures: set RUN and RECORDS_RUN to the runs that made $(SPEC) and $(RECORDS)"; exit 1; }
 	$(PYTHON) plots/mismatch.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/mismatch.png
 	$(PYTHON) plots/loops.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/loops.png
 	$(PYTHON) plots/startup.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/startup.png
-	$(PYTHON) plots/noise.py $(SPEC) --run "$(RUN)" --out $(FIGURES)/noise.png
-	$(PYTHON) plots/charge.py $(SPEC) --run "$(RUN)" --parameters $(RECORDS)/export --out $(FIGURES)/charge.png
+	$(PYTHON) plots/noise.py $(RECORDS)/model/spec --run "$(RECORDS_RUN)" --out $(FIGURES)/noise.png
+	$(PYTHON) plots/charge.py $(SPEC) --parameters $(RECORDS)/export --run "$(RUN); model: $(RECORDS_RUN)" \
+	  --out $(FIGURES)/charge.png
 
 montecarlo-figure: | $(PYTHON_ENV)
 	@test -n "$(RUN)" || { echo "montecarlo-figure: set RUN to the run that made $(MONTECARLO_SPEC)"; exit 1; }
@@ -200,7 +201,7 @@ help:
 	@echo "make export        the model's mismatch, noise and charge parameters per corner in build/export"
 	@echo "make linearity     charge against phase from the model, checked against the pump bench, into doc/linearity.md"
 	@echo "make folding       in-band noise that the model pump folds from a MASH 1-1-1 at 40 MHz, into doc/folding.md"
-	@echo "make figures       the datasheet curves in doc/figures from a signoff run (SPEC=, RUN=)"
+	@echo "make figures       the datasheet curves in doc/figures from a signoff run and the records (SPEC=, RUN=, RECORDS_RUN=)"
 	@echo "make montecarlo-figure  the Monte Carlo histogram in doc/figures from make montecarlo (RUN=)"
 	@echo "make stimulus      rewrites the clock stimuli of the pump and acquisition benches"
 	@echo "make clean         removes build/"

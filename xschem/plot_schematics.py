@@ -6,10 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from PIL import Image
+
 HERE = Path(__file__).resolve().parent
 COMPLAINTS = re.compile(r"error|not found|missing|can't|cannot|unmatched|shorted", re.IGNORECASE)
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 MARGIN = 30
+COLOURS = 64
 PIXELS_PER_UNIT = 1.0
 
 # xschem knows the extent of a drawing with its texts only once it has drawn
@@ -47,6 +50,11 @@ def plot(schematic, png):
     size = [line.split()[1:] for line in messages if line.startswith("PICTURE ")]
     if not size or not png.is_file() or not png.read_bytes().startswith(PNG_SIGNATURE):
         raise RuntimeError(f"xschem wrote no picture of {schematic}")
+
+    # A schematic has few colours, so a small palette keeps the file small.
+    with Image.open(png) as picture:
+        small = picture.convert("RGB").quantize(COLOURS)
+    small.save(png, optimize=True)
     return size[0]
 
 

@@ -33,46 +33,33 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-Every figure below is from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, except where the Run column names a cell alone. Run A is `.ci/run` in a fresh clone of commit c810ae7, whose `signoff run` on each configuration ran every bench at the three corners in 27 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Run C is `make montecarlo` on commit cfa0690, whose cells equal c810ae7's but for idle_buffer, which the spread bench's operating points do not depend on. Run M is `signoff sim signoff/brimatch.toml model --corner CORNER` on commit df06841, which holds the model against the same extracted circuit (doc/model.md). Rows not met, and parts not built, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run P, `make signoff` on commit 25defd7, which ran `signoff run` on each configuration in 22 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Rows not met, and parts not built, are listed in `signoff/pending`.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.009 | 0.007 | 0.023 | A |
-| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.008 | A |
-| mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.617 | | | A |
-| mismatch sigma, 300 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.537 | | | C |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 | A |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 | A |
-| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 | A |
-| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 | A |
-| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 | A |
-| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 | A |
-| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 | A |
-| model against circuit, largest difference over 0.5 to 2.5 V (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 | M |
-| model's change of mismatch for SENSE 10 mV above REP, over the circuit's | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 | M |
-| model's worst mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.008 | 0.006 | 0.022 | M |
-| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.30 | 1.53 | 0.70 | A |
-| mean of OUT in the pump bench's window (V) | 1.49 to 1.51 | 1.5007 | 1.5010 | 1.5006 | A |
-| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 | A |
-| source current, OUT 0 to 0.5 V, least and largest (uA) | 50 to 200 | 95.4, 98.4 | 93.8, 97.9 | 96.8, 99.1 | A |
-| source current, OUT 2.5 V to VDD, largest (uA) | at most 200 | 103.9 | 103.0 | 104.3 | A |
-| source current on the way back from VDD - 30 mV, largest (uA) | at most 200 | 113.1 | 109.6 | 116.9 | A |
-| charge drawn in the first cycle after OUT sat at 0.1 V, DIV 2 ns ahead (fC) | at least 0 | 97.1 | 108.8 | 66.5 | A |
-| charge drawn in the first cycle after OUT sat at VDD - 30 mV (fC) | at least 0 | 331.1 | 315.2 | 363.8 | A |
-| sense filter time constant (us) | at least 2 | 4.92 | 7.85 | 2.65 | A |
-| VBN filter corner (kHz) | at most 100 | 35.2 | 22.3 | 64.4 | A |
-| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 125.3, 103.7 | 111.3, 105.7 | 152.6, 121.7 | A |
-| first zero-error cycle after them, at 0.5 and 2.5 V (fC) | at most 2.5 | 0.34, 0.88 | 0.16, 1.25 | 1.65, 1.82 | A |
-| V_DS - V_DSAT, main sink, OUT at 0.5 V (V) | at least 0.1 | 0.27 | 0.30 | 0.23 | A |
-| V_SD - V_SDSAT, main source, OUT at 2.5 V (V) | at least 0.1 | 0.60 | 0.32 | 0.85 | A |
-| switch hand-over in current, P pair, least of OUT 0.5, 1.5, 2.5 V (ps) | at least 0 | -122.3 | -130.6 | -117.7 | A |
-| switch hand-over in current, N pair, least (ps) | at least 0 | -145.7 | -160.5 | -126.4 | A |
-| C_N against C_P, pump_core alone (fF) | at most 3 | 3.26 | 2.96 | 3.32 | A, pump_core extracted |
-| sense time constant, match_ota alone (us) | at least 2 | 4.99 | 7.94 | 2.64 | A, match_ota extracted |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.009 | 0.007 | 0.023 |
+| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.008 |
+| mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.617 | | |
+| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 |
+| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 |
+| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 |
+| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 |
+| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 |
+| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 |
+| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 |
+| model against circuit, largest difference of mismatch (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 |
+| model's change of mismatch over the circuit's for SENSE 10 mV above REP | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
+| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.29 | 1.50 | 0.70 |
+| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 |
+| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 125.3, 103.7 | 111.3, 105.7 | 152.6, 121.7 |
+| switch hand-over in current, P pair, least of OUT 0.5, 1.5, 2.5 V (ps) | at least 0 | -122.3 | -130.6 | -117.7 |
+| switch hand-over in current, N pair, least (ps) | at least 0 | -145.7 | -161.4 | -126.4 |
+| C_N against C_P, pump_core alone (fF) | at most 3 | 3.26 | 2.96 | 3.32 |
+| sense time constant, match_ota alone (us) | at least 2 | 4.99 | 7.94 | 2.64 |
 
-The stretch row (mismatch at most 1% over the range) is met at every corner. Power and the mismatch sigma are rows at tt alone; the other corners' power is printed for reference. In run C, 300 fixed-seed samples at each of 0.5, 1.0, 1.5, 2.0 and 2.5 V gave a sigma of 0.531 to 0.537% and signed mismatches from -1.577% (0.5 V, sample 110) to +2.054% (2.5 V, sample 25). No sample passed 3%.
+Power and the mismatch sigma are rows at tt alone; the other corners' power is printed for reference. The 300-sample Monte Carlo of `make montecarlo` (commit 4507bd5) gives a sigma of 0.531 to 0.537% at 0.5 to 2.5 V and single samples from -2.056% to +1.581%, with no sample past 3%. The stretch row (mismatch at most 1% over the range) is met at every corner. All three planted circuit faults and the layout fault were caught in run P.
 
-pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both with SIGNOFF PASS (62 devices, 10 ports, 40,891 um2), in run A. Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
+pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both (62 devices, 10 ports, 40,891 um2). Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
 
 ## Set-up
 

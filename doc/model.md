@@ -137,7 +137,7 @@ The mismatch and spread benches print the same signed mismatch, (Iup - Idn) / I.
 
 ## Fault
 
-The fault replica_sink_short_model plants tests/faults/replica_sink_short.patch (a replica sink unit strapped to N, so nine main units against seven) and expects the row model_worst to fail. The model reads the widths from the extracted netlist. In a copy of the tree at commit df06841 with the patch and `make netlists layout`, `signoff sim signoff/brimatch.toml model --corner tt` printed worst_pct = 24.98 against the limit of 3%, with the circuit at 24.98% as well. We have not run the fault through `signoff run`, whose `--only faults` would run every fault of the configuration.
+The fault replica_sink_short_model plants tests/faults/replica_sink_short.patch (a replica sink unit strapped to N, so nine main units against seven) and expects the row model_worst to fail. The model reads the widths from the extracted netlist. In a copy of the tree at commit df06841 with the patch and `make netlists layout`, `signoff sim signoff/brimatch.toml model --corner tt` printed worst_pct = 24.98 against the limit of 3%, with the circuit at 24.98% as well. In `signoff run signoff/brimatch.toml` on commit 25defd7 (run P of the datasheet) the fault was caught by model_worst at all three corners, with 24.974 to 24.976%.
 
 A replica PMOS switch of half the width does not serve as this fault. The source's g_ds is 0.24 to 0.47 uS at fast_hot, and even twice the whole drop of XRSP (0.94 V at 0.5 V, where the switch acts as a cascode) moves eps by at most 0.23%.
 
@@ -150,4 +150,4 @@ A replica PMOS switch of half the width does not serve as this fault. The source
 | brimatch_mismatch_CORNER.tsv | vout_v (0.50 to 2.50 in 10 mV steps), mismatch_pct (eps in %, signed as (Iup - Idn) / I), noise_pa_rthz (output noise at 1 MHz, both currents on) |
 | brimatch_charge_CORNER_VOUT.json | the charge parameters at OUT = VOUT, written as 0.5, 1.5 and 2.5, in SI units |
 
-It fails when a corner's run, a column, a voltage step or a charge voltage is missing. `model.export.parameters_path(folder, corner, output_voltage)` names a parameter file, and refuses a voltage other than 0.5, 1.5 and 2.5 V. The model bench's `signoff sim` keeps only the last corner's run folder, so a run folder per corner must be copied aside before MODEL_RUNS can point at them. A synthesizer model takes the mismatch at a voltage with `model.export.mismatch_at(output_voltage, corner)`, which returns eps as a fraction, interpolated linearly, and raises ExportError for a voltage outside 0.5 to 2.5 V or a corner that was not exported.
+It fails when a corner's run, a column, a voltage step or a charge voltage is missing. `model.export.parameters_path(folder, corner, output_voltage)` names a parameter file, and refuses a voltage other than 0.5, 1.5 and 2.5 V. `make records-model` runs the model bench at the three corners in one `signoff sim` call and exports from its folders into build/records/export, which the records in doc/linearity.md and doc/folding.md read. A synthesizer model takes the mismatch at a voltage with `model.export.mismatch_at(output_voltage, corner)`, which returns eps as a fraction, interpolated linearly, and raises ExportError for a voltage outside 0.5 to 2.5 V or a corner that was not exported.
