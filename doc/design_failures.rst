@@ -706,3 +706,18 @@ and the matching loop copies onto the source.
 
 Fix: the model reads each cell's drain terminal current (ide), channel,
 junction and avalanche together.
+
+Signed mismatch of the opposite sign
+------------------------------------
+
+The mismatch and spread benches took the current of OUT with both currents
+on as -i(vout), which is Idn - Iup, while the model and the plan's review
+write eps = (Iup - Idn) / I. Set beside the model bench's own sweep, the
+mismatch bench's signed curve was the model's mirror image. The rows read
+magnitudes and sigmas and did not see it, but the signed spread figures of
+the Monte Carlo runs before commit 3a530a2 (-1.577% at 0.5 V to +2.054% at
+2.5 V) carry the wrong sign.
+
+Fix: both benches take i(vout), which is Iup - Idn since a source current
+above the sink's leaves OUT through vout. The Monte Carlo run of the
+datasheet (commit 4507bd5) was made after the fix.
