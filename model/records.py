@@ -40,6 +40,14 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def write(out, text, failures):
+    """Write a record with its failures listed last, and return the exit status."""
+    text += ["", "## Failures", "", *([f"- {item}" for item in failures] or ["None."]), ""]
+    out.write_text("\n".join(text))
+    print(f"wrote {out}")
+    return 1 if failures else 0
+
+
 def parameters(folder, corner, output_voltage):
     return charge.load_parameters(export.parameters_path(folder, corner, output_voltage))
 
@@ -137,15 +145,8 @@ def linearity(folder, pump_run, out):
         "| Phase (ns) | bench (fC) | model (fC) | difference (% of full scale) | |",
         "|---|---|---|---|---|",
         *checks,
-        "",
-        "## Failures",
-        "",
-        *([f"- {item}" for item in failures] or ["None."]),
-        "",
     ]
-    out.write_text("\n".join(text))
-    print(f"wrote {out}")
-    return (1 if failures else 0), curves, phases
+    return write(out, text, failures), curves, phases
 
 
 # FOLDING
@@ -206,15 +207,8 @@ def folding_record(folder, out):
         *rows,
         "",
         f"The record took {seconds:.0f} s of processor time.",
-        "",
-        "## Failures",
-        "",
-        *([f"- {item}" for item in failures] or ["None."]),
-        "",
     ]
-    out.write_text("\n".join(text))
-    print(f"wrote {out}")
-    return 1 if failures else 0
+    return write(out, text, failures)
 
 
 def main(arguments=None):
