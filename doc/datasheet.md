@@ -52,10 +52,10 @@ Every figure below names one of these runs. E marks the whole circuit with pump_
 |---|---|---|---|
 | P | `make signoff`, then `make export` (signoff run on each configuration in signoff/, 22 minutes on 8 cores) | 25defd7 | every row at the three sign-off corners, the electrical table, the headroom at the corners, and the curves of mismatch, loop, buffer, start-up and measured charge |
 | M | `signoff sim signoff/brimatch.toml spread --corner tt --samples 300` (as `make montecarlo`) | 4507bd5 | the Monte Carlo histogram |
-| R | `make linearity` and `make folding` | 7cfa29c | the model's charge parameters at 0.5, 1.5 and 2.5 V and its noise contributions, doc/linearity.md and doc/folding.md |
+| R | `make linearity` and `make folding` | ec07cff | the model's charge parameters at 0.5, 1.5 and 2.5 V and its noise contributions, doc/linearity.md and doc/folding.md |
 | X | `signoff sim signoff/crossings/brimatch_crossings.toml headroom --corner CROSSING` for the five crossings of doc/crossings.md | e97beb8 | the headroom at the crossings |
 
-The cells of commits 4507bd5 to 7cfa29c are the same. Commit e97beb8 netlisted them from the device lists that the hand-drawn schematics replaced, with the same devices, sizes and nets (design review R24).
+The cells of commits 4507bd5 to ec07cff are the same. Commit e97beb8 netlisted them from the device lists that the hand-drawn schematics replaced, with the same devices, sizes and nets (design review R24).
 
 ## Electrical characteristics
 
