@@ -59,7 +59,7 @@ The cells of commits 4507bd5 to ec07cff are the same. Commit e97beb8 netlisted t
 
 ## Electrical characteristics
 
-Min and max are taken over the three sign-off corners and over every condition of a row (the output voltages of the loop and buffer benches, both range ends of the acquisition bench, and so on). Typ is the tt value, or the range of the tt values where a row has several conditions. Rows with a limit at tt alone are judged there.
+plots/electrical.py tabulates the rows from run P's values. Min and max are taken over the three sign-off corners and over every condition of a row (the output voltages of the loop and buffer benches, both range ends of the acquisition bench, and so on). Typ is the tt value, or the range of the tt values where a row has several conditions. Rows with a limit at tt alone are judged there.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, run P |
 |---|---|---|---|---|---|---|
