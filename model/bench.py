@@ -565,6 +565,7 @@ def main():
     # FIGURES
     shift_model, shift_circuit, sign_ratio = mismatch.offset_shift(model_zero, model_offset, circuit_zero,
                                                                    circuit_offset)
+    sign_least, sign_largest = mismatch.pointwise_ratio(model_zero, model_offset, circuit_zero, circuit_offset)
     lines = {
         "error_pp": 100 * mismatch.largest_difference(model_zero, circuit_zero),
         "worst_pct": 100 * abs(largest_magnitude(model_zero)),
@@ -576,6 +577,8 @@ def main():
         "shift_model_pp": 100 * shift_model,
         "shift_circuit_pp": 100 * shift_circuit,
         "sign_ratio": sign_ratio,
+        "sign_ratio_least": sign_least,
+        "sign_ratio_largest": sign_largest,
         "rep_error_mv": 1e3 * rep_error,
         "ota_gain_db_min": 20 * np.log10(np.min(gain[:points])),
         "noise_pa": 1e12 * output_noise.total[middle],

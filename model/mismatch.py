@@ -172,3 +172,16 @@ def offset_shift(model_zero, model_offset, circuit_zero, circuit_offset):
     if circuit_shift == 0 or not np.isfinite(circuit_shift):
         raise MeasureError(f"the circuit's mismatch moved by {circuit_shift} with the OTA offset")
     return model_shift, circuit_shift, model_shift / circuit_shift
+
+
+def pointwise_ratio(model_zero, model_offset, circuit_zero, circuit_offset):
+    """Least and largest ratio of the model's change of eps to the circuit's, point by point."""
+    model_change = np.asarray(model_offset, dtype=float) - np.asarray(model_zero, dtype=float)
+    circuit_change = np.asarray(circuit_offset, dtype=float) - np.asarray(circuit_zero, dtype=float)
+    if model_change.shape != circuit_change.shape or model_change.size == 0:
+        raise MeasureError(f"model has {model_change.size} changes and the circuit {circuit_change.size}")
+    if np.any(circuit_change == 0) or not np.all(np.isfinite(circuit_change)):
+        raise MeasureError("the circuit's mismatch did not move with the OTA offset at every point")
+    ratio = model_change / circuit_change
+    return float(np.min(ratio)), float(np.max(ratio))
+

@@ -132,6 +132,28 @@ def test_largest_difference_needs_equal_lengths():
         mismatch.largest_difference([0.1, 0.2], [0.1])
 
 
+def test_pointwise_ratio_finds_both_extremes_in_either_order():
+    zero = np.zeros(3)
+    circuit = np.array([-2e-4, -3e-4, -4e-4])
+    model = np.array([-2e-4, -3.6e-4, -3.2e-4])
+    assert mismatch.pointwise_ratio(zero, model, zero, circuit) == pytest.approx((0.8, 1.2))
+    assert mismatch.pointwise_ratio(zero, model[::-1], zero, circuit[::-1]) == pytest.approx((0.8, 1.2))
+
+
+def test_pointwise_ratio_catches_one_point_of_the_wrong_sign():
+    # The mean over the range stays near 1; the point of the wrong sign does not.
+    zero = np.zeros(4)
+    circuit = np.full(4, -3e-4)
+    model = np.array([-3e-4, -3e-4, -3e-4, 3e-4])
+    least, largest = mismatch.pointwise_ratio(zero, model, zero, circuit)
+    assert least == pytest.approx(-1.0) and largest == pytest.approx(1.0)
+
+
+def test_pointwise_ratio_fails_where_the_circuit_does_not_move():
+    with pytest.raises(MeasureError, match="did not move"):
+        mismatch.pointwise_ratio(np.zeros(2), np.ones(2), np.zeros(2), np.array([1.0, 0.0]))
+
+
 def test_offset_shift_ratio_catches_a_swapped_sign_and_a_factor_of_two():
     zero = np.zeros(3)
     circuit = np.full(3, -3e-4)
