@@ -721,3 +721,30 @@ the Monte Carlo runs before commit 3a530a2 (-1.577% at 0.5 V to +2.054% at
 Fix: both benches take i(vout), which is Iup - Idn since a source current
 above the sink's leaves OUT through vout. The Monte Carlo run of the
 datasheet (commit 4507bd5) was made after the fix.
+
+Phase wander in the noise-folding record
+----------------------------------------
+
+The first noise-folding runs gave an ideal pump 4 pA/rtHz between 10 and
+100 kHz, where a third-order modulator's phase error should leave a few
+hundredths of that. Two slow phase terms swamped the band. The one-LSB
+dither, added white to the first accumulator, integrated into a phase
+random walk, and the phase errors were taken about the sequence's own mean,
+which differs from the word's fraction by the accumulators' end state over
+the record and so left a phase ramp.
+
+Fix: the dither is differenced before it is added, and the phase errors are
+taken about the fraction that the 20-bit word gives. The ideal pump then
+gives 0.037 pA/rtHz in that band, and a test holds the modulator's noise to
+third-order shaping.
+
+Array names with brackets in the schematics
+-------------------------------------------
+
+The unit arrays were first drawn as one instance named with a bus range,
+such as MN[1..8]. It netlists to the eight units, but the kit symbols'
+drc attribute passes the name to Tcl, which reads the brackets as a command
+and printed an error each time a schematic was opened or drawn.
+
+Fix: each array is one instance with a comma list of names (MN1,MN2,...),
+which netlists to the same XMN1 to XMN8.

@@ -72,12 +72,16 @@ replaced a fix, the row says so.
      - The model takes eps = +(g_ds,p + g_ds,n) / I (V_REP - V_OUT) with
        the switch drops (doc/model.md).
      - The model bench against the circuit's signed curve (row
-       model_agreement), and with SENSE 10 mV above REP (row model_sign,
-       the model's change over the circuit's, 0.8 to 1.2), every corner.
+       model_agreement), and with SENSE 10 mV above REP (rows model_sign
+       on the mean over the range, model_sign_least and model_sign_largest
+       point by point, the model's change over the circuit's, 0.8 to 1.2),
+       every corner.
      - Run at all three corners on commit df06841, extracted core. The
        model is within 0.0021 percentage points of the circuit, and its
        change for the offset is 1.001 to 1.003 times the circuit's, both
-       negative.
+       negative. Point by point the ratio stays within 0.994 to 1.009 at
+       all three corners (``signoff sim signoff/brimatch.toml model`` on
+       commit a6abd1b).
    * - R5
      - OUT ripple reaches the main source through the OTA within the cycle.
      - high

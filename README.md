@@ -49,6 +49,7 @@ The datasheet (doc/datasheet.md) gives every row with its least, typical and lar
 | start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 |
 | model against circuit, largest difference of mismatch (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 |
 | model's change of mismatch over the circuit's for SENSE 10 mV above REP | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
+| the same point by point over 0.5 to 2.5 V, least and largest (`signoff sim ... model` on a6abd1b) | 0.8 to 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 |
 | charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.29 | 1.50 | 0.70 |
 | VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 |
 | largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 125.3, 103.7 | 111.3, 105.7 | 152.6, 121.7 |

@@ -53,9 +53,10 @@ Every figure below names one of these runs. E marks the whole circuit with pump_
 | P | `make signoff`, then `make export` (signoff run on each configuration in signoff/, 22 minutes on 8 cores) | 25defd7 | every row at the three sign-off corners, the electrical table, the headroom at the corners, and the curves of mismatch, loop, buffer, start-up and measured charge |
 | M | `signoff sim signoff/brimatch.toml spread --corner tt --samples 300` (as `make montecarlo`) | 4507bd5 | the Monte Carlo histogram |
 | R | `make linearity` and `make folding` | ec07cff | the model's charge parameters at 0.5, 1.5 and 2.5 V and its noise contributions, doc/linearity.md and doc/folding.md |
+| S | `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot -j 3` | a6abd1b | the model's change of mismatch for the OTA offset over the circuit's, point by point |
 | X | `signoff sim signoff/crossings/brimatch_crossings.toml headroom --corner CROSSING` for the five crossings of doc/crossings.md | e97beb8 | the headroom at the crossings |
 
-The cells of commits 4507bd5 to ec07cff are the same. Commit e97beb8 netlisted them from the device lists that the hand-drawn schematics replaced, with the same devices, sizes and nets (design review R24).
+The cells of commits 4507bd5 to a6abd1b are the same. Commit e97beb8 netlisted them from the device lists that the hand-drawn schematics replaced, with the same devices, sizes and nets (design review R24).
 
 ## Electrical characteristics
 
@@ -103,6 +104,8 @@ plots/electrical.py tabulates the rows from run P's values. Min and max are take
 | largest \|IDLE - OUT\| through ten 20 ns UP cycles, ten 20 ns DN cycles and the return to zero phase error near each end of the range, whole circuit | at most 50 | 103.7 | 103.7 to 125.3 | 152.6 | mV | E, not met |
 | charge of the first zero-error cycle after the runs of long pulses, less the steady zero-error charge | at most 2.5 | 0.1736 | 0.3388 to 0.8793 | 1.817 | fC | E |
 | change of mismatch that the model predicts for SENSE 10 mV above REP, over the circuit's change, mean over 0.5 to 2.5 V | 0.8 to 1.2 | 1.001 | 1.002 | 1.003 |  | model against E |
+| least ratio, point by point over 0.5 to 2.5 V, of the model's change of mismatch for SENSE 10 mV above REP to the circuit's | at least 0.8 | 0.9944 | 0.9967 | 0.9987 |  | model against E, run S |
+| largest ratio, point by point over 0.5 to 2.5 V, of the model's change of mismatch for SENSE 10 mV above REP to the circuit's | at most 1.2 | 1.005 | 1.009 | 1.009 |  | model against E, run S |
 | the model's largest \|Iup - Idn\| / I over 0.5 to 2.5 V, from the devices of the extracted cells and the circuit's node voltages | at most 3 | 0.005775 | 0.00815 | 0.02177 | % | model |
 | C_N against C_P, the capacitance that UP or DN alone adds at OUT over the idle state, extracted core | at most 3 | 2.955 | 3.256 | 3.324 | fF | pump_core E, not met |
 | time constant of the low-pass from OUT to the inverting input, 10 mV steps at 0.5, 1.5 and 2.5 V, extracted block | at least 2 | 2.636 | 4.986 | 7.936 | us | match_ota E |
@@ -185,6 +188,7 @@ The Python model (doc/model.md) writes the mismatch, the charge of each cycle an
 | largest difference from the circuit's mismatch over 0.5 to 2.5 V (percentage points) | 0.0013 | 0.0021 | 0.0017 |
 | model's worst mismatch over the range (%) | 0.0082 | 0.0058 | 0.0218 |
 | model's change of mismatch over the circuit's for SENSE 10 mV above REP | 1.002 | 1.003 | 1.001 |
+| the same, least and largest point by point over the range, run S | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 |
 | time of the circuit's sweep over that of the model's evaluation of the same points | 63,800 | 62,500 | 44,200 |
 
 The model's charge curve does not follow the circuit as closely. At tt and 1.5 V it is within 0.38% of the pump bench's full scale at -5 ns and 0.11% at +1 ns, but 0.83% high at +5 ns, and its history term has the opposite sign (-3.0 fC against +1.3 fC). doc/model.md records three attempts to close the gap, and doc/linearity.md the comparison, run R. The long records that use this curve, doc/linearity.md (charge over +-5 ns in 0.05 ns steps at 0.5, 1.5 and 2.5 V) and doc/folding.md (the in-band noise that a third-order MASH at 40 MHz folds through it), therefore describe the model's curve and not the circuit's. By the model, the INL is 0.070 to 0.109% of full scale over the three output voltages and corners, and the folded in-band noise is 0.32 to 1.03 pA/rtHz against 0.04 pA/rtHz for an ideal pump.

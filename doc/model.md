@@ -96,6 +96,7 @@ The figures are `signoff sim signoff/brimatch.toml model --corner CORNER` on com
 | circuit's mismatch at 1.5 V, signed (%) | | +0.0061 | +0.0044 | +0.0076 |
 | change of mismatch for SENSE 10 mV above REP, model / circuit (percentage points) | | -0.0292 / -0.0291 | -0.0286 / -0.0285 | -0.0274 / -0.0274 |
 | model's change over the circuit's, sign_ratio | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
+| the same point by point, least and largest, sign_ratio_least and sign_ratio_largest, on commit a6abd1b | at least 0.8, at most 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 |
 | largest model - circuit V_REP - V_OUT (mV) | | 0.29 | 0.56 | 0.35 |
 | output noise at 1 MHz, 1.5 V, model (pA/rtHz) | | 7.46 | 6.94 | 7.94 |
 | output noise at 1 MHz, 1.5 V, circuit .noise (pA/rtHz) | | 7.39 | 6.87 | 7.88 |
