@@ -160,11 +160,12 @@ signoff: netlists layout $(PYTHON_ENV)
 
 # MODEL EXPORT
 # Mismatch and noise against output voltage, and the charge parameters, for
-# each corner, from the model bench's runs of the last signoff run.
-MODEL_RUNS ?= build/signoff/brimatch/spec/model
+# each corner, from the model bench's runs of the last signoff run, or else of
+# the last make. MODEL_RUNS names other run folders.
+MODEL_RUNS ?=
 
 export:
-	$(PYTHON) -m model.export --runs $(MODEL_RUNS) --out build/export
+	$(PYTHON) -m model.export $(if $(MODEL_RUNS),--runs $(MODEL_RUNS)) --out build/export
 
 clean:
 	rm -rf build

@@ -25,6 +25,12 @@ vtest test 0 dc 0 ac 1
 
 xdut vdd 0 iref up dn out sense rep idle idle brimatch_open
 
+* CLOSED COPY
+* The whole circuit as the mismatch bench holds it, on its own reference,
+* gives the PGATE that the broken loop must reproduce at DC.
+iref_closed vdd iref_closed 100u
+xclosed vdd 0 iref_closed up dn out brimatch
+
 * At slow_cold with OUT at 2.5 V the operating point failed without a start
 * near the closed loop's own, and its transient fallback never settled
 * through the break.
@@ -34,11 +40,15 @@ xdut vdd 0 iref up dn out sense rep idle idle brimatch_open
 set num_threads=1
 
 * BREAK AT DC
-* A failed operating point falls back to a transient one, which the break's
-* large L and C would leave far from DC, so the break's own offset is printed.
+* Read across the break, the offset is zero whenever the operating point
+* converges. A failed one falls back to a transient operating point, which the
+* break's large L and C leave far from DC, and moves the broken PGATE off the
+* closed copy's.
 op
 let offset = abs(v(rep) - v(sense)) * 1e3
 echo "break_offset_mv = $&offset"
+let closed = abs(v(xdut.pgate) - v(xclosed.xopen.pgate)) * 1e3
+echo "closed_offset_mv = $&closed"
 
 * OPEN LOOP
 ac dec 40 1k 1g

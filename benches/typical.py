@@ -67,6 +67,7 @@ class Config:
     name: str
     benches: list
     rows: list
+    corners: list = field(default_factory=list)
 
 
 def read_toml(path):
@@ -94,14 +95,19 @@ def read_config(path, root=Path(".")):
     path = Path(path)
     top = read_toml(path)
     locked = []
+    corners = [entry.get("name") for entry in top.get("corner", [])]
     for include in listed(top.get("include")):
-        locked += read_rows(include, read_toml(Path(root) / include), True)
+        included = read_toml(Path(root) / include)
+        locked += read_rows(include, included, True)
+        corners += [entry.get("name") for entry in included.get("corner", [])]
     benches = [entry.get("name") for entry in top.get("bench", [])]
     if not all(benches):
         raise TableError(f"{path}: a [[bench]] has no name")
     if not benches:
         raise TableError(f"{path}: no [[bench]]")
-    return Config(top.get("name", path.stem), benches, locked + read_rows(path, top, False))
+    if not all(corners):
+        raise TableError(f"{path}: a [[corner]] has no name")
+    return Config(top.get("name", path.stem), benches, locked + read_rows(path, top, False), corners)
 
 
 def read_pending(path, name):
@@ -342,8 +348,14 @@ def main(argv=None):
         return 2
     chosen = args.benches.split() or config.benches
     unknown = [bench for bench in chosen if bench not in config.benches]
-    if unknown or args.jobs < 1:
-        problem = f"no bench {', '.join(unknown)} in {args.config}" if unknown else "--jobs must be 1 or more"
+    problem = None
+    if args.corner not in config.corners:
+        problem = f"there is no corner {args.corner} in {args.config}; its corners are {', '.join(config.corners)}"
+    elif unknown:
+        problem = f"no bench {', '.join(unknown)} in {args.config}; its benches are {', '.join(config.benches)}"
+    elif args.jobs < 1:
+        problem = "--jobs must be 1 or more"
+    if problem:
         print(f"typical: {problem}", file=sys.stderr)
         return 2
     chosen = [bench for bench in config.benches if bench in chosen]

@@ -12,6 +12,7 @@ from model.measure import MeasureError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brimatch.limits.toml"
 RUNS = ROOT / "build" / "signoff" / "brimatch" / "spec" / "model"
+TYPICAL_RUNS = ROOT / "build" / "signoff" / "brimatch.sim.model" / "spec" / "model"
 EXPORT = ROOT / "build" / "export"
 RANGE = (0.5, 2.5)
 STEP = 0.01
@@ -64,10 +65,30 @@ def read_run(folder):
     return table
 
 
-def export(runs, out):
+def choose_runs(runs=None):
+    """The model bench's run folders and the corners to export from them.
+
+    Without a folder given, the last signoff run is taken at every corner, and
+    failing that the corners that the last `make` left.
+    """
+    if runs is not None:
+        return Path(runs), corners()
+    if RUNS.is_dir():
+        return RUNS, corners()
+    found = [corner for corner in corners() if (TYPICAL_RUNS / corner).is_dir()]
+    if found:
+        return TYPICAL_RUNS, found
+    raise MeasureError(f"no run of the model bench in {RUNS} or {TYPICAL_RUNS}: `make signoff` runs it at "
+                       f"every corner, `make` at one")
+
+
+def export(runs, out, chosen=None):
     out = Path(out)
+    for corner in chosen or corners():
+        if not (Path(runs) / corner).is_dir():
+            raise MeasureError(f"{Path(runs) / corner}: no run of the model bench at {corner}")
     out.mkdir(parents=True, exist_ok=True)
-    for corner in corners():
+    for corner in chosen or corners():
         folder = Path(runs) / corner
         table = read_run(folder)
         charges = {}
@@ -109,11 +130,14 @@ def mismatch_at(output_voltage, corner, folder=EXPORT):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the model's mismatch, noise and charge parameters per corner.")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="the model bench's run folders, one per corner")
+    parser.add_argument("--runs", type=Path, help="the model bench's run folders, one per corner (default: the "
+                                                   "last signoff run, or else the last make)")
     parser.add_argument("--out", type=Path, default=EXPORT)
     options = parser.parse_args(arguments)
     try:
-        export(options.runs, options.out)
+        runs, chosen = choose_runs(options.runs)
+        print(f"export: from {runs}, {', '.join(chosen)}")
+        export(runs, options.out, chosen)
     except MeasureError as error:
         print(f"export: {error}", file=sys.stderr)
         return 1

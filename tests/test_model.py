@@ -452,6 +452,33 @@ def test_export_writes_each_corner(tmp_path):
     assert export.main(["--runs", str(runs), "--out", str(tmp_path / "again")]) == 1
 
 
+def test_export_takes_the_last_make_when_no_signoff_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(export, "RUNS", tmp_path / "signoff")
+    monkeypatch.setattr(export, "TYPICAL_RUNS", tmp_path / "typical")
+    model_run(tmp_path / "typical" / "tt", "tt")
+    assert export.main(["--out", str(tmp_path / "out")]) == 0
+    assert "typical, tt" in capsys.readouterr().out
+    assert export.mismatch_path(tmp_path / "out", "tt").is_file()
+    assert not export.mismatch_path(tmp_path / "out", "fast_hot").is_file()
+
+
+def test_export_prefers_the_signoff_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(export, "RUNS", tmp_path / "signoff")
+    monkeypatch.setattr(export, "TYPICAL_RUNS", tmp_path / "typical")
+    model_run(tmp_path / "typical" / "tt", "tt")
+    model_run(tmp_path / "signoff" / "tt", "tt")
+    assert export.choose_runs() == (tmp_path / "signoff", export.corners())
+    assert export.main(["--out", str(tmp_path / "out")]) == 1
+
+
+def test_export_names_the_runs_it_needs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(export, "RUNS", tmp_path / "signoff")
+    monkeypatch.setattr(export, "TYPICAL_RUNS", tmp_path / "typical")
+    assert export.main(["--out", str(tmp_path / "out")]) == 1
+    assert "make signoff" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_export_writes_charge_parameters_at_each_voltage(tmp_path):
     runs = tmp_path / "runs"
     for corner in export.corners():

@@ -272,3 +272,26 @@ def test_unknown_bench_is_refused(tmp_path, capsys, monkeypatch):
     assert code == 2
     assert "no bench nokit" in capsys.readouterr().err
     assert not (tmp_path / "logs").exists()
+
+
+def test_unknown_bench_names_the_benches(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    typical.main(["--benches", "nosuchbench", "--runs", str(tmp_path / "runs"), "--logs", str(tmp_path / "logs")])
+    message = capsys.readouterr().err
+    assert "mismatch" in message and "pump" in message
+
+
+def test_unknown_corner_is_refused_before_any_bench(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    runs = copy_runs(tmp_path)
+    kept = sorted(runs.rglob("values.csv"))
+    code = typical.main(["--corner", "nokit", "--runs", str(runs), "--logs", str(tmp_path / "logs")])
+    assert code == 2
+    message = capsys.readouterr().err
+    assert "no corner nokit" in message and "tt, slow_cold, fast_hot" in message
+    assert not (tmp_path / "logs").exists()
+    assert sorted(runs.rglob("values.csv")) == kept
+
+
+def test_corners_come_from_the_included_limits():
+    assert typical.read_config(ROOT / "signoff/brimatch.toml", ROOT).corners == ["tt", "slow_cold", "fast_hot"]
