@@ -460,8 +460,10 @@ The short transient reads about 0.3 fC lower than the pump bench at the same
 ratio, because its history pair follows a shorter lead-in. Wider input pairs
 (1.5 times) at a ratio of ten raised the short-transient figure to 3.3 fC.
 
-With the ratio of eight the buffer gives these figures (schematic, ``signoff
-sim signoff/brimatch.toml BENCH --corner X``):
+With the ratio of eight the buffer gives these figures (``signoff sim
+signoff/brimatch.toml BENCH --corner X`` on commit 8c61443, whose whole circuit
+still simulated every cell from its schematic, so its INL is not the extracted
+core's; the datasheet's runs name their own):
 
 .. list-table::
    :header-rows: 1
@@ -748,3 +750,30 @@ and printed an error each time a schematic was opened or drawn.
 
 Fix: each array is one instance with a comma list of names (MN1,MN2,...),
 which netlists to the same XMN1 to XMN8.
+
+VBN at the release of its start-up bypass
+-----------------------------------------
+
+The pump bench's VBN steps down by about 100 uV at 0.88 us, when STB falls
+and XMBY lets go of the VBN filter, and the step was read as the start of
+its drift across the window. We ran the pump bench's first 1.3 us twice at
+tt, as a plain ngspice deck on the configured netlists of ``signoff sim
+signoff/brimatch.toml startup --corner tt`` (cells of commit 526e1ca), once
+with XMBYD at 0.5 um and once at 1 um.
+
+- Before the release VBN follows the reference diode IREF within 3 uV.
+- With the 0.5 um dummy VBN lands at 801.456 mV and settles at 801.445 mV
+  within 0.3 us, 132 uV below IREF. That offset is the DC current through
+  the 330 kOhm filter, which at this corner is the simulator's 1 TOhm shunt
+  on every node with the leakage of XMBY and the sink gates.
+- With the 1 um dummy VBN lands 221 uV higher, at 801.666 mV, and then
+  decays with the filter's 3.3 us time constant through the whole window.
+
+So the first cut's dummy already lands VBN within 11 uV of its settled level,
+and a larger one makes the release a drift. The dummy stays at 0.5 um. The
+VBN drift of the pump bench comes instead from the measured cycles. In
+``signoff sim signoff/brimatch.toml pump --corner tt`` on the same cells the
+cycle averages of VBN rise with the
+length of DN pulses, by about 8.8 uV per ns of negative phase error, and stay
+within 7 uV for positive ones, so the range follows the sweep's order rather
+than time or OUT.

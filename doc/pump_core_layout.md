@@ -70,7 +70,7 @@ The row asks for at most 3 fF and is not met. C_P rises by 6.4% from tt to fast_
 
 Note that a held switch counts its channel. The bench also measures a lone XSU and XSD, source tied to drain, on and off. Their channels are 82.6 fF and 20.0 fF at tt, so most of C_P is the channel of XSU. Without the channels the node capacitance of N (140.8 fF) exceeds that of P (74.9 fF).
 
-To see which count sets the charge curve, the pump bench was run on the whole circuit with the extracted core, for the chosen padding and for the first cut's 2 um (`signoff sim signoff/brimatch.toml pump --corner X`, with the layout key of the next section added to that configuration). The slopes are those of the negative and positive halves of the charge curve.
+To see which count sets the charge curve, the pump bench was run on the whole circuit with the extracted core, for the chosen padding and for the first cut's 2 um (`signoff sim signoff/brimatch.toml pump --corner X` on commit 950bb59, with the layout key of the next section added to that configuration). That commit held the first idle buffer and drivers, so its INL differs from later runs, which name their own commits (0.102% at tt in run P of the datasheet). The slopes are those of the negative and positive halves of the charge curve.
 
 | XCPAD l | Corner | INL (% of full scale) | Slope, negative half (fC/ns) | Slope, positive half (fC/ns) |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ layout = "build/layout/pump_core.gds"
 netlist = ""
 ```
 
-The empty netlist removes the library's default (the xschem netlist) for this cell. With that key, `signoff sim signoff/brimatch.toml mismatch --corner tt` gives a worst mismatch of 0.191% over 0.5 to 2.5 V and 0.006% at 1.5 V, with 102.24 uA each way. The headroom bench then stops, because its probes (@n.xdut.xopen.xcore.xmn1 and the like) name schematic devices, which the extraction renumbers. noise_post.py groups the noise contributions by the same instance names.
+The empty netlist removes the library's default (the xschem netlist) for this cell. With that key, `signoff sim signoff/brimatch.toml mismatch --corner tt` gave a worst mismatch of 0.191% over 0.5 to 2.5 V and 0.006% at 1.5 V, with 102.24 uA each way, on the first drawn core. The extraction renumbers the devices, so no bench probes a device of pump_core by name. The headroom bench reads V_DSAT and gm/ID from bench copies of one sink and one source unit whose terminals follow the circuit's nodes (commit 61d557a), and noise_post.py lists the noise contributions under the extraction's own device names.
 
 ## Verification
 
