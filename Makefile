@@ -89,6 +89,7 @@ gmid:
 stimulus:
 	$(PYTHON) benches/pump_sequence.py
 	$(PYTHON) benches/acquisition_sequence.py
+	$(PYTHON) benches/charge_sequence.py
 
 # RECORDS
 # Both run outside CI. Their logs land in build/ and their figures are
@@ -203,7 +204,7 @@ help:
 	@echo "make folding       in-band noise that the model pump folds from a MASH 1-1-1 at 40 MHz, into doc/folding.md"
 	@echo "make figures       the datasheet curves in doc/figures from a signoff run and the records (SPEC=, RUN=, RECORDS_RUN=)"
 	@echo "make montecarlo-figure  the Monte Carlo histogram in doc/figures from make montecarlo (RUN=)"
-	@echo "make stimulus      rewrites the clock stimuli of the pump and acquisition benches"
+	@echo "make stimulus      rewrites the clock stimuli of the pump, acquisition and charge benches"
 	@echo "make clean         removes build/"
 	@echo
 	@echo "make CORNER=slow_cold (or fast_hot, default tt) JOBS=4 (default: the core count) BENCHES=\"mismatch loop\""

@@ -8,9 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, find_vectors, half_slopes,
-                           largest_magnitude, read_wrdata, run_folder, time_average, window_averages)
+                           largest_magnitude, read_wrdata, run_folder, slope_kink, time_average,
+                           window_averages)
 
 DATA_FILE = "pump.dat"
+CURRENT = 100e-6       # nominal pump current, for the static phase offset
 
 # header spellings ngspice may use
 VECTORS = {
@@ -29,24 +31,34 @@ def samples_in(vectors, name, start, stop):
     return vectors[name][inside]
 
 
-def net_charges(vectors):
+def net_charges(vectors, sequence=seq):
     """Charge of each measured cycle less that of its zero-error reference, in C."""
-    phases, measurements = seq.sequence()
-    charges = cycle_charges(vectors["time"], vectors["meter"], seq.window_edges(len(phases)))
+    phases, measurements = sequence.sequence()
+    charges = cycle_charges(vectors["time"], vectors["meter"], sequence.window_edges(len(phases)))
     return {m: charges[m.cycle] - charges[m.reference] for m in measurements}
 
 
-def sweep_charges(vectors):
+def sweep_charges(vectors, sequence=seq):
     """Phase errors of the sweep in order, and their net charges."""
-    net = net_charges(vectors)
+    net = net_charges(vectors, sequence)
     sweep = sorted((m for m in net if m.name == "sweep"), key=lambda m: m.phase)
     return np.array([m.phase for m in sweep]), np.array([net[m] for m in sweep])
 
 
-def figures(vectors):
+def zero_charge(vectors, sequence=seq):
+    """Mean charge of the zero-error cycles before the first phase error, in C."""
+    phases, _ = sequence.sequence()
+    count = next((cycle for cycle, phase in enumerate(phases) if phase != 0), len(phases))
+    if count == 0:
+        raise MeasureError("the sequence holds no zero-error cycle before its first phase error")
+    charges = cycle_charges(vectors["time"], vectors["meter"], sequence.window_edges(count))
+    return charges.mean()
+
+
+def figures(vectors, sequence=seq):
     """Each figure's value, or the MeasureError that kept it from being computed."""
-    _, measurements = seq.sequence()
-    net = net_charges(vectors)
+    _, measurements = sequence.sequence()
+    net = net_charges(vectors, sequence)
     sweep = sorted((m for m in measurements if m.name == "sweep"), key=lambda m: m.phase)
     history = {m.name: m for m in measurements if m.name != "sweep"}
     sweep_phase = np.array([m.phase for m in sweep])
@@ -62,35 +74,46 @@ def figures(vectors):
 
     # CHARGE
     record("full_scale_fc", lambda: full_scale * 1e15)
+    record("full_scale_neg_fc", lambda: -net[sweep[0]] * 1e15)
     record("inl_pct", lambda: best_line_inl(sweep_phase, sweep_charge, full_scale)[0])
     record("slope_neg_fc_per_ns", lambda: half_slopes(sweep_phase, sweep_charge)[0] * 1e6)
     record("slope_pos_fc_per_ns", lambda: half_slopes(sweep_phase, sweep_charge)[1] * 1e6)
+    record("kink_pct", lambda: slope_kink(sweep_phase, sweep_charge))
+    record("kink_abs_pct", lambda: abs(slope_kink(sweep_phase, sweep_charge)))
     record("q5_after_plus_fc", lambda: net[history["after_plus"]] * 1e15)
     record("q5_after_minus_fc", lambda: net[history["after_minus"]] * 1e15)
     record("history_fc", lambda: abs(net[history["after_plus"]] - net[history["after_minus"]]) * 1e15)
+    record("history_signed_fc", lambda: (net[history["after_plus"]] - net[history["after_minus"]]) * 1e15)
+
+    # ZERO-ERROR CHARGE
+    # The loop settles where the phase error cancels this charge, at minus
+    # zero_offset_ps.
+    record("zero_fc", lambda: zero_charge(vectors, sequence) * 1e15)
+    record("zero_abs_fc", lambda: abs(zero_charge(vectors, sequence)) * 1e15)
+    record("zero_offset_ps", lambda: zero_charge(vectors, sequence) / CURRENT * 1e12)
 
     # IDLE STEP
     step = {"pos": sweep[-1], "neg": sweep[0]}
     for sense, measurement in step.items():
         def idle_step(cycle=measurement.cycle):
-            start, stop = seq.window(cycle)
+            start, stop = sequence.window(cycle)
             difference = samples_in(vectors, "idle", start, stop) - samples_in(vectors, "out", start, stop)
             return largest_magnitude(difference) * 1e3
         record(f"idle_step_{sense}_mv", idle_step)
 
     # BIAS DRIFT
-    first, last = measured_span(measurements)
+    first, last = measured_span(measurements, sequence)
 
     # The drift compares cycle averages, so the ripple that each cycle's
     # switching leaves on VBN is reported apart from it.
     cycles = range(min(m.cycle for m in measurements), max(m.cycle for m in measurements) + 1)
 
     def vbn_drift():
-        levels = window_averages(vectors["time"], vectors["vbn"], seq.window_edges_of(cycles))
+        levels = window_averages(vectors["time"], vectors["vbn"], sequence.window_edges_of(cycles))
         return (levels.max() - levels.min()) * 1e6
 
     def vbn_ripple():
-        spans = [samples_in(vectors, "vbn", *seq.window(cycle)) for cycle in cycles]
+        spans = [samples_in(vectors, "vbn", *sequence.window(cycle)) for cycle in cycles]
         return max(span.max() - span.min() for span in spans) * 1e6
     record("vbn_drift_uv", vbn_drift)
     record("vbn_ripple_uv", vbn_ripple)
@@ -109,11 +132,11 @@ def figures(vectors):
     return results
 
 
-def measured_span(measurements):
+def measured_span(measurements, sequence=seq):
     """Start of the first measured window and end of the last."""
     first = min(m.cycle for m in measurements)
     last = max(m.cycle for m in measurements)
-    return seq.window(first)[0], seq.window(last)[1]
+    return sequence.window(first)[0], sequence.window(last)[1]
 
 
 def average_power(vectors, start, stop):
@@ -124,21 +147,26 @@ def average_power(vectors, start, stop):
     return power
 
 
-def main():
+def report(data_file, sequence, script):
+    """Print every figure of a run folder's waveforms, and the exit status."""
     try:
-        path = run_folder() / DATA_FILE
+        path = run_folder() / data_file
         vectors = find_vectors(read_wrdata(path), path, VECTORS)
-        results = figures(vectors)
+        results = figures(vectors, sequence)
     except MeasureError as error:
-        print(f"pump_post: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
 
     for name, value in results.items():
         if isinstance(value, MeasureError):
-            print(f"pump_post: {name} not computed: {value}", file=sys.stderr)
+            print(f"{script}: {name} not computed: {value}", file=sys.stderr)
         else:
             print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return report(DATA_FILE, seq, "pump_post")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump_post
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, time_average, window_averages)
+                           largest_magnitude, read_wrdata, slope_kink, time_average, window_averages)
 
 CASES = ROOT / "tests/cases"
 
@@ -160,6 +160,27 @@ def test_bad_full_scale_fails():
         best_line_inl(phase, charge, -500e-15)
 
 
+def test_slope_kink_is_positive_less_negative_over_their_mean():
+    phase, charge, _ = kinked(lower="negative")
+    assert slope_kink(phase, charge) == pytest.approx(100 * 1e-6 / 99.5e-6, rel=1e-9)
+    phase, charge, _ = kinked(lower="positive")
+    assert slope_kink(phase, charge) == pytest.approx(-100 * 1e-6 / 99.5e-6, rel=1e-9)
+    phase, charge, _ = kinked(d=0.02, lower="negative")
+    assert slope_kink(phase, charge) == pytest.approx(100 * 2e-6 / 99e-6, rel=1e-9)
+
+
+def test_slope_kink_of_a_falling_curve_fails():
+    phase, charge, _ = kinked()
+    with pytest.raises(MeasureError, match="not positive"):
+        slope_kink(phase, -charge)
+
+
+def test_slope_kink_needs_both_halves():
+    phase, charge, _ = kinked()
+    with pytest.raises(MeasureError, match="negative half"):
+        slope_kink(phase[phase >= 0], charge[phase >= 0])
+
+
 def test_half_slopes_keep_their_order():
     phase, charge, _ = kinked(lower="negative")
     negative, positive = half_slopes(phase, charge)
@@ -200,17 +221,17 @@ PULSE_POWER = 2e-3        # W, for 2 ns of every 25 ns cycle
 POWER_MW = 1.66
 
 
-def power_trace(pulse=PULSE_POWER):
+def power_trace(pulse=PULSE_POWER, sequence=seq):
     """Supply power with a pulse in every cycle, dense samples on the pulses as a simulator takes them."""
-    phases, measurements = seq.sequence()
-    first, last = pump_post.measured_span(measurements)
-    corners = [seq.T0 - seq.PERIOD]
+    phases, measurements = sequence.sequence()
+    first, last = pump_post.measured_span(measurements, sequence)
+    corners = [sequence.T0 - sequence.PERIOD]
     levels = [0.0]
     for cycle in range(len(phases)):
-        start = seq.reference_edge(cycle) + 1e-9
+        start = sequence.reference_edge(cycle) + 1e-9
         corners += [start, start + 0.1e-9, start + 2e-9, start + 2.1e-9]
         levels += [0.0, pulse, pulse, 0.0]
-    corners.append(seq.stop_time())
+    corners.append(sequence.stop_time())
     levels.append(0.0)
     sparse = corners[0] + np.cumsum(np.resize([0.37e-9, 0.91e-9, 1.53e-9], 4000))
     dense = np.concatenate([np.arange(start, start + 2.1e-9, 5e-12) for start in corners[1:-1:4]])
@@ -223,27 +244,28 @@ def power_trace(pulse=PULSE_POWER):
     return time, power
 
 
-def synthetic_pump(kink=0.0, out_steps=()):
+def synthetic_pump(kink=0.0, out_steps=(), sequence=seq, leak=LEAK, history=HISTORY, lower="negative"):
     """Vectors that a pump bench with a known history term and leak would write."""
-    phases, measurements = seq.sequence()
-    start_ps = round((seq.T0 - seq.PERIOD) * 1e12)
-    stop_ps = round(seq.stop_time() * 1e12)
+    phases, measurements = sequence.sequence()
+    start_ps = round((sequence.T0 - sequence.PERIOD) * 1e12)
+    stop_ps = round(sequence.stop_time() * 1e12)
     grid_ps = np.arange(start_ps, stop_ps + 1, STEP_PS)
-    current = np.full(grid_ps.shape, LEAK)
+    current = np.full(grid_ps.shape, leak)
+    scale = {"negative": (1.0, 1 - kink), "positive": (1 - kink, 1.0)}[lower]
 
     def pulse(begin_ps, end_ps, amplitude):
         current[(grid_ps > begin_ps) & (grid_ps <= end_ps)] += amplitude
 
     previous = 0.0
     for cycle, phase in enumerate(phases):
-        t_ref_ps = round(seq.reference_edge(cycle) * 1e12)
+        t_ref_ps = round(sequence.reference_edge(cycle) * 1e12)
         width_ps = round(abs(phase) * 1e12)
         if phase > 0:
-            pulse(t_ref_ps, t_ref_ps + width_ps, PUMP_CURRENT)
+            pulse(t_ref_ps, t_ref_ps + width_ps, PUMP_CURRENT * scale[0])
         elif phase < 0:
-            pulse(t_ref_ps - width_ps, t_ref_ps, -PUMP_CURRENT * (1 - kink))
+            pulse(t_ref_ps - width_ps, t_ref_ps, -PUMP_CURRENT * scale[1])
         if previous:
-            pulse(t_ref_ps + 8000, t_ref_ps + 9000, HISTORY * PUMP_CURRENT * previous / 1e-9)
+            pulse(t_ref_ps + 8000, t_ref_ps + 9000, history * PUMP_CURRENT * previous / 1e-9)
         previous = phase
 
     time = grid_ps * 1e-12
@@ -253,14 +275,14 @@ def synthetic_pump(kink=0.0, out_steps=()):
     sweep = {m.phase: m for m in measurements if m.name == "sweep"}
 
     def at(cycle, offset):
-        return np.argmin(np.abs(time - (seq.reference_edge(cycle) + offset)))
+        return np.argmin(np.abs(time - (sequence.reference_edge(cycle) + offset)))
 
     idle[at(sweep[5e-9].cycle, 2e-9)] += 0.020
     idle[at(sweep[5e-9].cycle, 9e-9)] -= 0.007
     idle[at(sweep[-5e-9].cycle, -2e-9)] -= 0.012
     idle[at(sweep[-5e-9].cycle, 9e-9)] += 0.004
     def inside(cycle):
-        start, stop = seq.window(cycle)
+        start, stop = sequence.window(cycle)
         return (time > start + 1e-9) & (time < stop - 1e-9)
 
     for phase, step in out_steps:
@@ -269,7 +291,7 @@ def synthetic_pump(kink=0.0, out_steps=()):
     vbn[inside(sweep[2e-9].cycle)] -= 20e-6
     vbn[at(sweep[0.0].cycle, 3e-9)] += 1e-3     # a ripple spike of one sample
     vbn[at(0, 0)] += 5e-3        # before the first measured window, so not counted
-    power = np.interp(time, *power_trace())
+    power = np.interp(time, *power_trace(sequence=sequence))
     return {"time": time, "meter": current, "idle": idle, "out": out, "vbn": vbn, "power": power}
 
 
@@ -291,6 +313,41 @@ def test_history_term_is_recovered():
     assert results["q5_after_plus_fc"] == pytest.approx(500 + HISTORY * 500, abs=0.01)
     assert results["q5_after_minus_fc"] == pytest.approx(500 - HISTORY * 500, abs=0.01)
     assert results["history_fc"] == pytest.approx(2 * HISTORY * 500, abs=0.01)
+    assert results["history_signed_fc"] == pytest.approx(2 * HISTORY * 500, abs=0.01)
+
+
+def test_history_of_the_other_sign_keeps_its_sign():
+    results = pump_post.figures(synthetic_pump(history=-HISTORY))
+    assert results["q5_after_plus_fc"] == pytest.approx(500 - HISTORY * 500, abs=0.01)
+    assert results["history_fc"] == pytest.approx(2 * HISTORY * 500, abs=0.01)
+    assert results["history_signed_fc"] == pytest.approx(-2 * HISTORY * 500, abs=0.01)
+
+
+# ZERO-ERROR CHARGE
+
+@pytest.mark.parametrize("leak", [LEAK, -2 * LEAK])
+def test_zero_error_charge_and_its_offset(leak):
+    # A constant leak gives each zero-error cycle leak * 25 ns, and the phase
+    # offset is that charge over 100 uA.
+    results = pump_post.figures(synthetic_pump(leak=leak))
+    assert results["zero_fc"] == pytest.approx(leak * 25e-9 * 1e15, rel=1e-6)
+    assert results["zero_abs_fc"] == pytest.approx(abs(leak) * 25e-9 * 1e15, rel=1e-6)
+    assert results["zero_offset_ps"] == pytest.approx(leak * 25e-9 / 100e-6 * 1e12, rel=1e-6)
+    assert results["full_scale_fc"] == pytest.approx(500, abs=0.01)
+
+
+def test_zero_error_charge_counts_only_the_cycles_before_the_first_phase_error():
+    phases, _ = seq.sequence()
+    first = next(cycle for cycle, phase in enumerate(phases) if phase != 0)
+    vectors = synthetic_pump()
+    start, stop = seq.window(first)
+    vectors["meter"] = vectors["meter"] + np.where((vectors["time"] > start + 1e-9) &
+                                                   (vectors["time"] < stop - 1e-9), 1e-6, 0.0)
+    assert pump_post.zero_charge(vectors) * 1e15 == pytest.approx(LEAK * 25e-9 * 1e15, rel=1e-6)
+    start, stop = seq.window(first - 1)
+    vectors["meter"] = vectors["meter"] + np.where((vectors["time"] >= start + 1e-9) &
+                                                   (vectors["time"] < start + 2e-9), first * 1e-6, 0.0)
+    assert pump_post.zero_charge(vectors) * 1e15 == pytest.approx(LEAK * 25e-9 * 1e15 + 1, rel=1e-6)
 
 
 # OUTPUT LEVEL
@@ -314,9 +371,22 @@ def test_output_level_outside_the_window_is_not_counted():
 def test_pump_kink_reaches_the_inl_figure():
     # A best line through the fifteen points of the sweep turns a kink d into 0.29 d.
     results = pump_post.figures(synthetic_pump(kink=0.01))
+    assert results["full_scale_fc"] == pytest.approx(500, abs=0.01)
+    assert results["full_scale_neg_fc"] == pytest.approx(495, abs=0.01)
     assert results["inl_pct"] == pytest.approx(0.290, abs=0.001)
     assert results["slope_neg_fc_per_ns"] == pytest.approx(99, abs=0.01)
     assert results["slope_pos_fc_per_ns"] == pytest.approx(100, abs=0.01)
+    assert results["kink_pct"] == pytest.approx(100 * 1 / 99.5, abs=0.001)
+    assert results["kink_abs_pct"] == pytest.approx(100 * 1 / 99.5, abs=0.001)
+
+
+def test_pump_kink_of_the_other_half_is_negative():
+    results = pump_post.figures(synthetic_pump(kink=0.01, lower="positive"))
+    assert results["full_scale_fc"] == pytest.approx(495, abs=0.01)
+    assert results["full_scale_neg_fc"] == pytest.approx(500, abs=0.01)
+    assert results["slope_pos_fc_per_ns"] == pytest.approx(99, abs=0.01)
+    assert results["kink_pct"] == pytest.approx(-100 * 1 / 99.5, abs=0.001)
+    assert results["kink_abs_pct"] == pytest.approx(100 * 1 / 99.5, abs=0.001)
 
 
 # SUPPLY POWER
@@ -384,10 +454,11 @@ def test_post_prints_every_figure(tmp_path):
     result = run_post(folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result)
-    assert list(figures) == ["full_scale_fc", "inl_pct", "slope_neg_fc_per_ns", "slope_pos_fc_per_ns",
-                             "q5_after_plus_fc", "q5_after_minus_fc", "history_fc", "idle_step_pos_mv",
-                             "idle_step_neg_mv", "vbn_drift_uv", "vbn_ripple_uv", "out_mean_v",
-                             "out_low_v", "out_high_v", "power_mw"]
+    assert list(figures) == ["full_scale_fc", "full_scale_neg_fc", "inl_pct", "slope_neg_fc_per_ns", "slope_pos_fc_per_ns",
+                             "kink_pct", "kink_abs_pct", "q5_after_plus_fc", "q5_after_minus_fc",
+                             "history_fc", "history_signed_fc", "zero_fc", "zero_abs_fc", "zero_offset_ps",
+                             "idle_step_pos_mv", "idle_step_neg_mv", "vbn_drift_uv", "vbn_ripple_uv",
+                             "out_mean_v", "out_low_v", "out_high_v", "power_mw"]
     assert figures["full_scale_fc"] == pytest.approx(500, abs=0.01)
     assert figures["power_mw"] == pytest.approx(POWER_MW, rel=1e-3)
 

@@ -158,9 +158,9 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def control_lines():
-    block = re.search(r"^\.control$(.*?)^\.endc$", DECK.read_text(), re.M | re.S | re.I)
-    assert block, f"{DECK.name} has no .control block"
+def control_lines(deck=DECK):
+    block = re.search(r"^\.control$(.*?)^\.endc$", deck.read_text(), re.M | re.S | re.I)
+    assert block, f"{deck.name} has no .control block"
     return [line.split() for line in block.group(1).splitlines() if line.strip()]
 
 
