@@ -18,6 +18,11 @@ vout out 0 0.5
 
 xdut vdd 0 iref up dn out brimatch
 
+* The project's shunt of 1 TOhm on every node would draw 44 pS from OUT
+* (66 pA at 1.5 V) through the nodes of the sense resistor's eight rhigh units.
+* At 1000 TOhm it draws 66 fA, and the operating point still converged at every
+* corner.
+.option rshunt=1e15
 .control
 set num_threads=1
 

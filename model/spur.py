@@ -79,21 +79,28 @@ def figure(path, name):
     return value
 
 
-def zero_charge_log(spec, corner, vout):
+def first_log(specs, *parts):
+    """The first of the spec folders' logs at this path, or None."""
+    return next((path for path in (Path(spec).joinpath(*parts) for spec in specs) if path.is_file()), None)
+
+
+def zero_charge_log(specs, corner, vout):
     """Post script's log of the run that gives the zero-error charge at vout, or None."""
-    candidates = [Path(spec) / "charge" / f"{corner}_vout_{vout}" / "post.log"]
-    if vout == 1.5:
-        candidates.append(Path(spec) / "pump" / corner / "post.log")
-    return next((path for path in candidates if path.is_file()), None)
+    log = first_log(specs, "charge", f"{corner}_vout_{vout}", "post.log")
+    if log is None and vout == 1.5:
+        log = first_log(specs, "pump", corner, "post.log")
+    return log
 
 
-def rows(spec, corner):
+def rows(specs, corner):
     """Leakage, zero-error charge, ripple and spur at each output voltage of a corner."""
+    leakage_log = first_log(specs, "leakage", corner, "run.log")
+    if leakage_log is None:
+        raise MeasureError(f"no run of the leakage bench at {corner} in {', '.join(map(str, specs))}")
     table = []
-    leakage_log = Path(spec) / "leakage" / corner / "run.log"
     for vout, name in LEAKAGE_FIGURES.items():
         leak = figure(leakage_log, name) * 1e-9
-        log = zero_charge_log(spec, corner, vout)
+        log = zero_charge_log(specs, corner, vout)
         zero = figure(log, "zero_fc") * 1e-15 if log else None
         charge = cycle_charge(leak, zero or 0.0)
         peak_to_peak, fundamental = ripple(charge)
@@ -104,11 +111,12 @@ def rows(spec, corner):
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         description="Reference spur from OUT's leakage and the zero-error charge, with the bench loop filter.")
-    parser.add_argument("spec", type=Path, help="spec folder of a run that holds the leakage and charge benches")
+    parser.add_argument("specs", type=Path, nargs="+",
+                        help="spec folders of runs of the leakage, charge and pump benches, searched in order")
     parser.add_argument("--corner", default="fast_hot")
     options = parser.parse_args(arguments)
     try:
-        table = rows(options.spec, options.corner)
+        table = rows(options.specs, options.corner)
     except MeasureError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1

@@ -71,16 +71,26 @@ def write_runs(spec, leak=(-0.02, 0.01, 0.3), zero=(0.8, -0.4), pump_zero=1.2, c
 
 def test_rows_read_each_voltage_from_its_own_run(tmp_path):
     write_runs(tmp_path)
-    table = spur.rows(tmp_path, "fast_hot")
+    table = spur.rows([tmp_path], "fast_hot")
     assert [row[0] for row in table] == [0.5, 1.5, 2.5]
     assert [row[1] for row in table] == pytest.approx([-0.02e-9, 0.01e-9, 0.3e-9])
     assert [row[2] for row in table] == pytest.approx([0.8e-15, 1.2e-15, -0.4e-15])
     assert table[2][3] == pytest.approx((0.3e-9 * 25e-9 + 0.4e-15) / 47e-12, rel=1e-9)
 
 
+def test_runs_are_found_across_spec_folders(tmp_path):
+    write_runs(tmp_path / "first")
+    write_runs(tmp_path / "second", leak=(1.0, 1.0, 1.0), zero=(2.0, 2.0), pump_zero=2.0)
+    shutil.rmtree(tmp_path / "first" / "leakage")
+    shutil.rmtree(tmp_path / "first" / "pump")
+    table = spur.rows([tmp_path / "first", tmp_path / "second"], "fast_hot")
+    assert [row[1] for row in table] == pytest.approx([1e-9, 1e-9, 1e-9])
+    assert [row[2] for row in table] == pytest.approx([0.8e-15, 2.0e-15, -0.4e-15])
+
+
 def test_rows_without_a_pump_run_count_the_leakage_alone(tmp_path):
     write_runs(tmp_path, pump_zero=None)
-    table = spur.rows(tmp_path, "fast_hot")
+    table = spur.rows([tmp_path], "fast_hot")
     assert table[1][2] is None
     assert table[1][3] == pytest.approx(0.01e-9 * 25e-9 / 47e-12, rel=1e-9)
 
@@ -88,15 +98,15 @@ def test_rows_without_a_pump_run_count_the_leakage_alone(tmp_path):
 def test_missing_leakage_run_fails(tmp_path):
     write_runs(tmp_path)
     shutil.rmtree(tmp_path / "leakage" / "fast_hot")
-    with pytest.raises(MeasureError, match="not found"):
-        spur.rows(tmp_path, "fast_hot")
+    with pytest.raises(MeasureError, match="no run of the leakage bench at fast_hot"):
+        spur.rows([tmp_path], "fast_hot")
 
 
 def test_garbled_figure_fails(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "charge" / "fast_hot_vout_0.5" / "post.log").write_text("zero_fc = 0.8.1\n")
     with pytest.raises(MeasureError, match="not a number"):
-        spur.rows(tmp_path, "fast_hot")
+        spur.rows([tmp_path], "fast_hot")
 
 
 def test_missing_figure_fails(tmp_path):
@@ -104,7 +114,7 @@ def test_missing_figure_fails(tmp_path):
     log = tmp_path / "leakage" / "fast_hot" / "run.log"
     log.write_text(log.read_text().replace("leak_high_na = 0.3", "leak_high_na not computed"))
     with pytest.raises(MeasureError, match="no figure leak_high_na"):
-        spur.rows(tmp_path, "fast_hot")
+        spur.rows([tmp_path], "fast_hot")
 
 
 def test_script_prints_a_table_and_fails_on_a_missing_run(tmp_path):
@@ -117,7 +127,7 @@ def test_script_prints_a_table_and_fails_on_a_missing_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "model/spur.py"), str(tmp_path), "--corner", "tt"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert "not found" in result.stderr
+    assert "no run of the leakage bench at tt" in result.stderr
 
 
 # LEAKAGE DECK
