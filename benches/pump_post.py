@@ -147,11 +147,20 @@ def average_power(vectors, start, stop):
     return power
 
 
+def check_stop(vectors, sequence):
+    """The run must end where the sequence ends, or its stimulus came from another sequence."""
+    end = vectors["time"][-1]
+    if abs(end - sequence.stop_time()) > 1e-12:
+        raise MeasureError(f"waveform ends at {end:.9g} s and the sequence at {sequence.stop_time():.9g} s; "
+                           f"the run's stimulus was not written from this sequence")
+
+
 def report(data_file, sequence, script):
     """Print every figure of a run folder's waveforms, and the exit status."""
     try:
         path = run_folder() / data_file
         vectors = find_vectors(read_wrdata(path), path, VECTORS)
+        check_stop(vectors, sequence)
         results = figures(vectors, sequence)
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)

@@ -188,8 +188,29 @@ def test_post_fails_on_a_run_that_stopped_early(tmp_path):
     write_charge_dat(tmp_path, {name: values[keep] for name, values in vectors.items()})
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "outside the waveform" in result.stderr
+    assert "ends at" in result.stderr
     assert result.stdout == ""
+
+
+def test_post_fails_on_a_run_of_another_sequence(tmp_path, monkeypatch):
+    # A stimulus with three zero-error cycles before each point runs longer
+    # than the committed sequence, and its cycles fall in other windows.
+    monkeypatch.setattr(seq, "ZERO_CYCLES", 3)
+    write_charge_dat(tmp_path, synthetic_pump(sequence=seq))
+    monkeypatch.undo()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "was not written from this sequence" in result.stderr
+    assert result.stdout == ""
+
+
+def test_check_stop_takes_either_order_of_the_mismatch():
+    vectors = synthetic_pump(sequence=seq)
+    pump_post.check_stop(vectors, seq)
+    for shift in (-25e-9, 25e-9):
+        shifted = dict(vectors, time=vectors["time"] + shift)
+        with pytest.raises(pump_post.MeasureError, match="ends at"):
+            pump_post.check_stop(shifted, seq)
 
 
 def test_post_fails_on_missing_vector(tmp_path):

@@ -511,7 +511,7 @@ def test_post_fails_on_short_waveform(tmp_path):
     write_pump_dat(tmp_path, vectors)
     result = run_post(folder=tmp_path)
     assert result.returncode != 0
-    assert "outside the waveform" in result.stderr
+    assert "ends at" in result.stderr
 
 
 def test_post_prints_nothing_for_a_figure_it_cannot_compute(tmp_path):
