@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, find_vectors, half_slopes,
-                           largest_magnitude, read_wrdata, run_folder, slope_kink, time_average,
-                           window_averages)
+                           largest_magnitude, read_wrdata, run_folder, time_average, window_averages)
 
 DATA_FILE = "pump.dat"
 CURRENT = 100e-6       # nominal pump current, for the static phase offset
@@ -43,6 +42,15 @@ def sweep_charges(vectors, sequence=seq):
     net = net_charges(vectors, sequence)
     sweep = sorted((m for m in net if m.name == "sweep"), key=lambda m: m.phase)
     return np.array([m.phase for m in sweep]), np.array([net[m] for m in sweep])
+
+
+def slope_kink(phase, charge):
+    """Positive half's slope less the negative half's, over their mean, in %."""
+    negative, positive = half_slopes(phase, charge)
+    mean = (negative + positive) / 2
+    if not mean > 0:
+        raise MeasureError(f"mean slope {mean:.6g} C/s is not positive; charge must rise with phase")
+    return 100 * (positive - negative) / mean
 
 
 def zero_charge(vectors, sequence=seq):

@@ -748,3 +748,46 @@ and printed an error each time a schematic was opened or drawn.
 
 Fix: each array is one instance with a comma list of names (MN1,MN2,...),
 which netlists to the same XMN1 to XMN8.
+
+Zero-error charge at the ends of the output range
+-------------------------------------------------
+
+The charge bench found a zero-error charge of 2.55 to 5.66 fC at 0.5 and
+2.5 V over the three corners (commit ad95bc1, extracted core), against
+2.5 fC and against 1.14 fC at 1.5 V. It is positive at both ends. At
+slow_cold and 2.5 V the history term reached -2.69 fC, also past 2.5 fC.
+Both figures are largest where IDLE stands 7.7 to 10.7 mV away from OUT and
+the steering switches break before they make, which the idle buffer's offset
+and the first cut's drivers leave.
+
+Fix: none yet. The idle buffer and the drivers are being redesigned, and the
+rows zero_charge_ends and history_ends stay in the pending list until the
+charge bench has been run on the new cells.
+
+Leakage read through the node shunt
+-----------------------------------
+
+The first leakage runs gave -66 pA at 1.5 V and -110 pA at 2.5 V at tt and at
+slow_cold alike, a conductance of 44 pS from OUT to ground that did not
+change with temperature. It was the project's shunt of 1 TOhm on every node,
+on the nodes of the sense resistor's eight rhigh units, which all sit at
+OUT's voltage at DC. A smaller gmin did not change the figure, a larger shunt
+did.
+
+Fix: the leakage bench sets the shunt to 1000 TOhm (66 fA at 1.5 V). Its
+operating point still converged at every corner, and at tt the leakage at
+1.5 V fell to 2 fA.
+
+Charge figures of a run from another sequence
+---------------------------------------------
+
+A charge run made with three zero-error cycles before each point was read
+by the post script after the sequence had been set back to two. The deck
+holds the stimulus as it was written when the run was configured, and the
+post script takes its windows from the sequence script as it is when the
+run ends, so every window held the wrong cycle and the full scale came out
+as -0.40 fC.
+
+Fix: the post script of both charge benches fails when the waveform does not
+end at the sequence's stop time, and names the mismatch. A test runs it on a
+waveform of the three-cycle sequence.

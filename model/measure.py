@@ -186,15 +186,6 @@ def half_slopes(phase, charge):
     return slope_negative, slope_positive
 
 
-def slope_kink(phase, charge):
-    """Positive half's slope less the negative half's, over their mean, in %."""
-    negative, positive = half_slopes(phase, charge)
-    mean = (negative + positive) / 2
-    if not mean > 0:
-        raise MeasureError(f"mean slope {mean:.6g} C/s is not positive; charge must rise with phase")
-    return 100 * (positive - negative) / mean
-
-
 # EXTREMES
 
 def largest_magnitude(values):

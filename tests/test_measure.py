@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump_post
 import pump_sequence as seq
 from model.measure import (MeasureError, best_line_inl, cycle_charges, half_slopes,
-                           largest_magnitude, read_wrdata, slope_kink, time_average, window_averages)
+                           largest_magnitude, read_wrdata, time_average, window_averages)
+from pump_post import slope_kink
 
 CASES = ROOT / "tests/cases"
 

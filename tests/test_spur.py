@@ -9,8 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from model import spur
+import spur
 from model.measure import MeasureError
 
 LEAKAGE_DECK = ROOT / "benches/leakage.sp"
@@ -119,12 +120,12 @@ def test_missing_figure_fails(tmp_path):
 
 def test_script_prints_a_table_and_fails_on_a_missing_run(tmp_path):
     write_runs(tmp_path)
-    result = subprocess.run([sys.executable, str(ROOT / "model/spur.py"), str(tmp_path)],
+    result = subprocess.run([sys.executable, str(ROOT / "benches/spur.py"), str(tmp_path)],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert len([line for line in result.stdout.splitlines() if line.startswith("| ")]) == 4
 
-    result = subprocess.run([sys.executable, str(ROOT / "model/spur.py"), str(tmp_path), "--corner", "tt"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches/spur.py"), str(tmp_path), "--corner", "tt"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "no run of the leakage bench at tt" in result.stderr

@@ -18,6 +18,14 @@ The sweep takes 0, -0.25, +0.25, -0.5, +0.5, -1, +1 and then every ns up to -5 a
 
 A least-squares line through the 15 points turns a kink d at zero phase into an INL of 0.29 d.
 
+## Kink, history sign and zero-error charge
+
+The post script also prints the slope kink (kink_pct, the positive half's slope less the negative half's over their mean, each a least-squares line through its half of the sweep with the 0 ns point in both), the signed history term (history_signed_fc, after a +5 ns cycle less after a -5 ns one) and the zero-error charge (zero_fc, the mean charge of the nine zero-error cycles from the first window to the 0 ns point, and zero_offset_ps, that charge over 100 uA). The rows kink_mid and zero_charge_mid hold the magnitudes to 1% and 2.5 fC. The charge bench (Charge bench note) takes the same figures with the same code at 0.5 and 2.5 V.
+
+At tt (`signoff sim signoff/brimatch.toml pump --corner tt`, figures from benches/pump_post.py of commit 452efbb, extracted core) the bench gives slopes of 99.44 fC/ns (negative half) and 99.12 fC/ns (positive half), a kink of -0.321%, a history term of +1.29 fC and a zero-error charge of 1.14 fC (11.4 ps). The run took 703 s with other runs sharing the machine. The charge bench note gives these figures at slow_cold and fast_hot as well.
+
+The ammeter sits behind the join switch. The join and hold switches add 559 fF at OUT at tt, 1.19% of the 47.06 pF shunt, and each cycle leaves that share of its charge on them, so the bench reads the charge at OUT's pin 1.2% low. The charge bench, whose ammeter is at the pin, reads 501.77 fC at +5 ns and 1.5 V against this bench's 495.66 fC.
+
 ## Run time
 
 The runs in the table below are the schematic at tt on this machine, one ngspice thread each, and were made on the first cut's 11-point sweep. With 15 points and the extracted core, `signoff sim signoff/brimatch.toml pump --corner tt` took 13 minutes with other runs sharing the cores.
