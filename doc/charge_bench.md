@@ -79,7 +79,7 @@ The history term is 0.37 fC smaller in the charge bench. A third zero-error cycl
 
 ## Run time
 
-Times are wall-clock from the run folder's command file to its log, one ngspice thread each, with other runs sharing the machine. The pump bench took 703 s (92,037 time points) at tt in the same session.
+Times are wall-clock from the run folder's command file to its log, one ngspice thread each, with other runs sharing the machine. The pump bench took 703 s (92,037 time points) at tt, 567 s at slow_cold and 508 s at fast_hot in the same session.
 
 | Run | Corner | OUT (V) | Run time (s) | Time points |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The six runs that CI adds take 26 minutes of CPU time together, about two pump b
 
 ## Results
 
-Charge bench: `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2` on commit ad95bc1. The 1.5 V lines are the pump bench, `signoff sim signoff/brimatch.toml pump --corner tt` (figures as in the check above) and `signoff sim signoff/brimatch.toml pump --corner slow_cold,fast_hot -j 2` on commit 715cabf. All come from the whole circuit with pump_core and match_ota extracted from their layouts and the other cells from their schematics.
+Charge bench: `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2` on commit ad95bc1. The 1.5 V lines are the pump bench, `signoff sim signoff/brimatch.toml pump --corner tt` (figures as in the check above) and `signoff sim signoff/brimatch.toml pump --corner slow_cold,fast_hot -j 2` on commit 715cabf. All come from the whole circuit with pump_core and match_ota extracted from their layouts and the other cells from their schematics. The same command at tt alone on commit 9e07933 gave the same figures to the printed digits.
 
 | Corner | OUT (V) | full_scale_fc | full_scale_neg_fc | slope_neg_fc_per_ns | slope_pos_fc_per_ns | kink_pct | inl_pct | history_signed_fc | zero_fc | zero_offset_ps |
 |---|---|---|---|---|---|---|---|---|---|---|
