@@ -773,7 +773,49 @@ So the first cut's dummy already lands VBN within 11 uV of its settled level,
 and a larger one makes the release a drift. The dummy stays at 0.5 um. The
 VBN drift of the pump bench comes instead from the measured cycles. In
 ``signoff sim signoff/brimatch.toml pump --corner tt`` on the same cells the
-cycle averages of VBN rise with the
-length of DN pulses, by about 8.8 uV per ns of negative phase error, and stay
-within 7 uV for positive ones, so the range follows the sweep's order rather
-than time or OUT.
+cycle averages of VBN rise with the length of DN pulses, by about 8.8 uV per
+ns of negative phase error, and stay within 7 uV for positive ones, so the
+range follows the sweep's order rather than time or OUT.
+
+Zero-error charge at the ends of the output range
+-------------------------------------------------
+
+The charge bench found a zero-error charge of 2.55 to 5.66 fC at 0.5 and
+2.5 V over the three corners (commit ad95bc1, extracted core), against
+2.5 fC and against 1.14 fC at 1.5 V. It is positive at both ends. At
+slow_cold and 2.5 V the history term reached -2.69 fC, also past 2.5 fC.
+Both figures are largest where IDLE stands 7.7 to 10.7 mV away from OUT and
+the steering switches break before they make, which the idle buffer's offset
+and the first cut's drivers leave.
+
+Fix: none yet. The idle buffer and the drivers are being redesigned, and the
+rows zero_charge_ends and history_ends stay in the pending list until the
+charge bench has been run on the new cells.
+
+Leakage read through the node shunt
+-----------------------------------
+
+The first leakage runs gave -66 pA at 1.5 V and -110 pA at 2.5 V at tt and at
+slow_cold alike, a conductance of 44 pS from OUT to ground that did not
+change with temperature. It was the project's shunt of 1 TOhm on every node,
+on the nodes of the sense resistor's eight rhigh units, which all sit at
+OUT's voltage at DC. A smaller gmin did not change the figure, a larger shunt
+did.
+
+Fix: the leakage bench sets the shunt to 1000 TOhm (66 fA at 1.5 V). Its
+operating point still converged at every corner, and at tt the leakage at
+1.5 V fell to 2 fA.
+
+Charge figures of a run from another sequence
+---------------------------------------------
+
+A charge run made with three zero-error cycles before each point was read
+by the post script after the sequence had been set back to two. The deck
+holds the stimulus as it was written when the run was configured, and the
+post script takes its windows from the sequence script as it is when the
+run ends, so every window held the wrong cycle and the full scale came out
+as -0.40 fC.
+
+Fix: the post script of both charge benches fails when the waveform does not
+end at the sequence's stop time, and names the mismatch. A test runs it on a
+waveform of the three-cycle sequence.
