@@ -40,6 +40,31 @@ vout out 0 {vout}
 
 xdut vdd 0 iref up dn out brimatch
 
+* DRIVER POWER
+* The drivers share VDD with the rest of the circuit, so their power is read
+* from a copy on its own supply. It has its own phase detector on the same
+* clock sources, the circuit's PBIAS, IREF and IDLE, and bench copies of the
+* four switches with their wire loads, whose channel terminals follow the
+* circuit's P, N, OUT and IDLE.
+vdd_drivers vdd_drivers 0 {vdd}
+rref_copy ref_src ref_copy 1k
+rdiv_copy div_src div_copy 1k
+xpfd_copy ref_copy div_copy up_copy dn_copy vbench 0 pfd
+epbias_copy pbias_copy 0 xdut.xopen.pbias 0 1
+eidle_copy idle_copy 0 xdut.idle 0 1
+ep_copy p_copy 0 xdut.xopen.xcore.p 0 1
+en_copy n_copy 0 xdut.xopen.xcore.n 0 1
+xdrivers_copy up_copy dn_copy su_b_copy si_b_copy sd_copy si_copy idle_copy pbias_copy iref vdd_drivers 0
++ switch_drivers
+xsu_copy out su_b_copy p_copy vdd sg13_hv_pmos w=40u l=0.45u ng=4
+xsi_copy idle_copy si_b_copy p_copy vdd sg13_hv_pmos w=40u l=0.45u ng=4
+xsd_copy out sd_copy n_copy 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xsn_copy idle_copy si_copy n_copy 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xwsu_copy su_b_copy 0 cparasitic c=8f
+xwsi_copy si_b_copy 0 cparasitic c=8f
+xwsd_copy sd_copy 0 cparasitic c=8f
+xwsn_copy si_copy 0 cparasitic c=8f
+
 * SWITCH PROBES
 * Bench copies of the steering switches, swept in DC after the transient.
 * The post script reads each switch's channel current off these tables at
@@ -76,6 +101,7 @@ if v(up)[0] gt half or v(dn)[0] gt half
   quit 1
 end
 wrdata drivers.dat v(vdd) v(xdut.xopen.su_b) v(xdut.xopen.si_b) v(xdut.xopen.sd) v(xdut.xopen.si) v(xdut.xopen.xcore.p) v(xdut.xopen.xcore.n) v(out) v(xdut.idle)
+wrdata drivers_power.dat v(vdd_drivers) i(vdd_drivers)
 
 * SWITCH TABLES
 * Gate from 0.2 V beyond either rail, to cover the overshoot of the edges,
@@ -93,6 +119,7 @@ set low = "$&low"
 set high = "$&high"
 alter vdd dc=0
 alter vbench dc=0
+alter vdd_drivers dc=0
 alter iref dc=0
 dc vpg $gate_low $gate_high 0.025 vps $low $high 0.025
 wrdata probe_p.dat v(pg) v(ps) v(pd) i(vpd)

@@ -10,12 +10,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import MeasureError, find_vectors, read_table, read_wrdata, run_folder
 
 DATA_FILE = "drivers.dat"
+POWER_FILE = "drivers_power.dat"
 TABLE_FILES = {"p": "probe_p.dat", "n": "probe_n.dat"}
 
 THRESHOLD = 1e-6     # 1% of the 100 uA cell current
 SETTLE = 30e-9       # the first cycle is left out
 PULSES = 6
 WINDOW = 1e-9        # each side of a changeover, or half the way to the next one
+LEAST_SWING = 0.2    # V, a gate that moves less than this does not switch
+
+# five whole cycles of the 40 MHz clocks, from the REF edge after the first cycle
+POWER_START = 35e-9
+POWER_PERIOD = 25e-9
+POWER_CYCLES = 5
 
 # header spellings ngspice may use
 VECTORS = {
@@ -28,6 +35,10 @@ VECTORS = {
     "n": ("v(xdut.xopen.xcore.n)",),
     "out": ("v(out)", "out"),
     "idle": ("v(xdut.idle)",),
+}
+POWER_VECTORS = {
+    "supply": ("v(vdd_drivers)", "vdd_drivers"),
+    "current": ("i(vdd_drivers)",),
 }
 TABLE_COLUMNS = {
     "p": ("v(pg)", "v(ps)", "v(pd)", "i(vpd)"),
@@ -109,15 +120,32 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def gate_edges(vectors, gate, half):
-    """Rising and falling VDD/2 crossings of a gate after the settling cycle."""
+def gate_levels(vectors, gate):
+    """Low and high level of a gate after the settling cycle.
+
+    The gates swing between levels that follow P and N, so each gate's edges
+    are timed at its own mid level and not at VDD/2.
+    """
+    settled = vectors[gate][vectors["time"] >= SETTLE]
+    if len(settled) == 0:
+        raise MeasureError(f"{gate}: no samples after {SETTLE * 1e9:g} ns")
+    low, high = float(np.min(settled)), float(np.max(settled))
+    if high - low < LEAST_SWING:
+        raise MeasureError(f"{gate} swings {(high - low) * 1e3:.4g} mV, less than {LEAST_SWING * 1e3:g} mV")
+    return low, high
+
+
+def gate_edges(vectors, gate):
+    """Rising and falling mid-level crossings of a gate after the settling cycle."""
     time = vectors["time"]
-    rises = crossings(time, vectors[gate], half, True)
-    falls = crossings(time, vectors[gate], half, False)
+    low, high = gate_levels(vectors, gate)
+    middle = (low + high) / 2
+    rises = crossings(time, vectors[gate], middle, True)
+    falls = crossings(time, vectors[gate], middle, False)
     rises = rises[rises >= SETTLE]
     falls = falls[falls >= SETTLE]
     if len(rises) != PULSES or len(falls) != PULSES:
-        raise MeasureError(f"{gate} crosses VDD/2 {len(rises) + len(falls)} times after "
+        raise MeasureError(f"{gate} crosses its mid level {len(rises) + len(falls)} times after "
                            f"{SETTLE * 1e9:g} ns, not twice in each of {PULSES} cycles")
     return rises, falls
 
@@ -144,9 +172,9 @@ SWITCHES = {
 }
 
 
-def changeovers(vectors, half):
+def changeovers(vectors):
     """Every hand-over of both pairs, in time order within each pair."""
-    edges = {gate: gate_edges(vectors, gate, half) for gate in SWITCHES}
+    edges = {gate: gate_edges(vectors, gate) for gate in SWITCHES}
     found = []
     for k in range(PULSES):
         found += [
@@ -194,27 +222,63 @@ def overlap(vectors, tables, change):
     return release - make, np.max(np.abs(node - node[0]))
 
 
-def ten_ninety(vectors, gate, supply):
-    """Slowest 10-90% edge of a gate after the settling cycle."""
+def plateaus(vectors, gate):
+    """Resting low and high level of a gate, time-weighted medians of each half of its range."""
     time = vectors["time"]
+    low, high = gate_levels(vectors, gate)
+    middle = (low + high) / 2
+    inside = time >= SETTLE
+    values = vectors[gate][inside]
+    weights = np.gradient(time[inside])
+    levels = []
+    for half in (values < middle, values >= middle):
+        order = np.argsort(values[half])
+        cumulative = np.cumsum(weights[half][order])
+        levels.append(float(values[half][order][np.searchsorted(cumulative, cumulative[-1] / 2)]))
+    return levels
+
+
+def ten_ninety(vectors, gate):
+    """Slowest 10-90% edge of a gate, of its own resting swing, after the settling cycle.
+
+    The level of a reduced-swing gate ripples after each edge and may cross the
+    10% and 90% lines again, so each edge is taken from the last crossing of its
+    first line before its mid-level crossing to the first crossing of its second
+    line after it.
+    """
+    time = vectors["time"]
+    low, high = plateaus(vectors, gate)
+    rises, falls = gate_edges(vectors, gate)
     slowest = 0.0
-    for rising in (True, False):
+    for rising, middles in ((True, rises), (False, falls)):
         first, second = (0.1, 0.9) if rising else (0.9, 0.1)
-        start = crossings(time, vectors[gate], first * supply, rising)
-        stop = crossings(time, vectors[gate], second * supply, rising)
-        start, stop = start[start >= SETTLE], stop[stop >= SETTLE]
-        if len(start) != len(stop):
-            raise MeasureError(f"{gate}: edges at 10% and 90% do not pair up")
-        slowest = max(slowest, np.max(stop - start))
+        start = crossings(time, vectors[gate], low + first * (high - low), rising)
+        stop = crossings(time, vectors[gate], low + second * (high - low), rising)
+        before = np.searchsorted(start, middles) - 1
+        after = np.searchsorted(stop, middles)
+        if np.any(before < 0) or np.any(after >= len(stop)):
+            raise MeasureError(f"{gate}: an edge does not pass both its 10% and 90% levels")
+        slowest = max(slowest, np.max(stop[after] - start[before]))
     return slowest
 
 
+def supply_power(vectors):
+    """Mean power drawn from the supply over whole clock cycles."""
+    time = vectors["time"]
+    start, stop = POWER_START, POWER_START + POWER_CYCLES * POWER_PERIOD
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the supply current covers {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, "
+                           f"not {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    # The current of a voltage source flows into its positive terminal.
+    power = -np.interp(grid, time, vectors["supply"]) * np.interp(grid, time, vectors["current"])
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
 def figures(vectors, tables):
-    supply = vectors["vdd"][0]
-    half = supply / 2
     results = {"p": [], "n": []}
     excursion = {"p": 0.0, "n": 0.0}
-    for change in changeovers(vectors, half):
+    for change in changeovers(vectors):
         time, swing = overlap(vectors, tables, change)
         results[change.pair].append(time)
         excursion[change.pair] = max(excursion[change.pair], swing)
@@ -228,7 +292,9 @@ def figures(vectors, tables):
         "pn_difference_ps": np.max(np.abs(p - n)) * 1e12,
         "p_excursion_mv": excursion["p"] * 1e3,
         "n_excursion_mv": excursion["n"] * 1e3,
-        "edge_ps": max(ten_ninety(vectors, gate, supply) for gate in SWITCHES) * 1e12,
+        "edge_ps": max(ten_ninety(vectors, gate) for gate in SWITCHES) * 1e12,
+        "p_off_v": min(gate_levels(vectors, gate)[1] for gate in ("su_b", "si_b")),
+        "n_off_v": max(gate_levels(vectors, gate)[0] for gate in ("sd", "si")),
     }
 
 
@@ -239,6 +305,8 @@ def main():
         vectors = find_vectors(read_wrdata(path), path, VECTORS)
         tables = {kind: read_switch_table(folder / name, kind) for kind, name in TABLE_FILES.items()}
         results = figures(vectors, tables)
+        path = folder / POWER_FILE
+        results["power_uw"] = supply_power(find_vectors(read_wrdata(path), path, POWER_VECTORS)) * 1e6
     except MeasureError as error:
         print(f"drivers_post: {error}", file=sys.stderr)
         return 1

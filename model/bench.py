@@ -393,7 +393,7 @@ def parameters_file(output_voltage):
     return f"charge_parameters_{output_voltage:.1f}.json"
 
 
-def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node, label="1.5"):
+def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node, idle, label="1.5"):
     """Reset overlap and the effective widening of each current pulse by the drivers.
 
     A switch starts to conduct where its gate passes its node's voltage by its threshold,
@@ -416,7 +416,7 @@ def timing_figures(corner, blocks, table, probes, middle, source_node, sink_node
                       + top_level_load(probes, net))
     name = f"timing_{label}"
     spice.run(corner.folder, name,
-              decks.timing_deck(corner.header, corner.netlist, corner.vdd, loads, thresholds, f"{name}.txt"),
+              decks.timing_deck(corner.header, corner.netlist, corner.vdd, loads, thresholds, idle, f"{name}.txt"),
               [f"{name}.txt"])
     edges = spice.read_prints(corner.folder / f"{name}.txt", decks.TIMING_NAMES)
 
@@ -468,7 +468,8 @@ def charge_parameters(corner, blocks, table, probes, voltages, result, passives,
     output_voltage = float(voltages[("pump_core", "out")][point])
     timing = timing_figures(corner, blocks, table, probes, point,
                             float(voltages[("pump_core", nets["p"])][point]),
-                            float(voltages[("pump_core", nets["n"])][point]), f"{output_voltage:.1f}")
+                            float(voltages[("pump_core", nets["n"])][point]),
+                            float(voltages[("pump_core", "idle")][point]), f"{output_voltage:.1f}")
     c_p = switched_node_capacitance(table, pump_core, core, ("source_main",), ("switch_up", "switch_up_idle"),
                                     nets["p"], point)
     c_n = switched_node_capacitance(table, pump_core, core, ("sink_main", "padding"),

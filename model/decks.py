@@ -298,7 +298,12 @@ xpfd ref div up dn vdd 0 pfd
 .nodeset v(xpfd.ref_q)=0 v(xpfd.div_q)=0
 
 * DRIVERS WITH THE SWITCH GATES AS LOAD
-xdrivers up dn su_b si_b sd si vdd 0 switch_drivers
+* The drivers' level replicas take their bias from bias_mirrors and return
+* their currents to IDLE, held here at the output voltage.
+iref vdd iref 100u
+xbias vdd 0 iref vbn pbias stb stb_b bias_mirrors
+vidle idle 0 {idle}
+xdrivers up dn su_b si_b sd si idle pbias iref vdd 0 switch_drivers
 {loads}
 
 * The edges are read on the second cycle, the first after the operating point
@@ -328,11 +333,12 @@ TIMING_NAMES = ("up_rise", "up_fall", "down_rise", "down_fall", "up_on", "up_off
                 "up_idle_on", "down_on", "down_off", "down_idle_off", "down_idle_on")
 
 
-def timing_deck(header, netlist_path, vdd, loads, thresholds, output="timing.txt"):
+def timing_deck(header, netlist_path, vdd, loads, thresholds, idle, output="timing.txt"):
     """loads: {net: farads} on the drivers' outputs; thresholds: gate voltage at which each switch
-    (su, si, sd, sn) starts to conduct."""
+    (su, si, sd, sn) starts to conduct; idle: voltage of IDLE."""
     lines = [f"cload_{net} {net} 0 {value:.6g}" for net, value in loads.items()]
     return TIMING.format(header=header, netlist=netlist_path, detector=PHASE_DETECTOR, delay=PERIOD / 2,
+                         idle=f"{idle:.6g}",
                          edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, loads="\n".join(lines),
                          stop=(TIMED_CYCLE + 0.9) * PERIOD, vdd_value=vdd, cycle=TIMED_CYCLE, output=output,
                          su_threshold=f"{thresholds['su']:.6g}", si_threshold=f"{thresholds['si']:.6g}",

@@ -198,24 +198,108 @@ def test_post_prints_every_figure(tmp_path):
     write_table(tmp_path, "p")
     write_table(tmp_path, "n")
     write_waveforms(tmp_path, waveforms())
+    write_power(tmp_path, supply_current(120e-6))
     result = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(printed) == ["p_overlap_min_ps", "p_overlap_max_ps", "n_overlap_min_ps", "n_overlap_max_ps",
-                             "pn_difference_ps", "p_excursion_mv", "n_excursion_mv", "edge_ps"]
+                             "pn_difference_ps", "p_excursion_mv", "n_excursion_mv", "edge_ps", "p_off_v", "n_off_v",
+                             "power_uw"]
     assert float(printed["p_overlap_min_ps"]) == pytest.approx(min(expected(P_RISE + P_FALL, P_LAG)), abs=0.5)
+    assert float(printed["power_uw"]) == pytest.approx(120e-6 * VDD * 1e6, rel=1e-3)
+
+
+# REDUCED SWING
+
+def test_gates_timed_at_their_own_levels(tmp_path):
+    # P gates between 0 and 1 V, N gates between 2 V and VDD, edges in the same places
+    vectors = waveforms()
+    for gate in ("su_b", "si_b"):
+        vectors[gate] = vectors[gate] * (1.0 / VDD)
+    for gate in ("sd", "si"):
+        vectors[gate] = 2.0 + vectors[gate] * ((VDD - 2.0) / VDD)
+    results = drivers_post.figures(vectors, tables(tmp_path))
+    assert results["p_off_v"] == pytest.approx(1.0, abs=1e-6)
+    assert results["n_off_v"] == pytest.approx(2.0, abs=1e-6)
+    assert results["edge_ps"] == pytest.approx(0.8 * RAMP * 1e12, abs=0.5)
+
+    # The P switch passes 1 uA at 0.79 V, 29% of the swing above the mid level, so
+    # each changeover gains 2 x 0.29 of a ramp against the full swing's loss.
+    p_lag = (0.5 - P_SWITCH) / 1.0 * RAMP
+    p = expected(P_RISE + P_FALL, p_lag)
+    assert results["p_overlap_min_ps"] == pytest.approx(min(p), abs=0.3)
+    assert results["p_overlap_max_ps"] == pytest.approx(max(p), abs=0.3)
+
+
+@pytest.mark.parametrize("pair", ["p", "n"])
+def test_off_level_is_the_worse_of_the_pair(tmp_path, pair):
+    vectors = waveforms()
+    first, second = ("su_b", "si_b") if pair == "p" else ("sd", "si")
+    if pair == "p":
+        vectors[first] = vectors[first] * (2.0 / VDD)
+        vectors[second] = vectors[second] * (2.2 / VDD)
+    else:
+        vectors[first] = 1.0 + vectors[first] * ((VDD - 1.0) / VDD)
+        vectors[second] = 1.3 + vectors[second] * ((VDD - 1.3) / VDD)
+    results = drivers_post.figures(vectors, tables(tmp_path))
+    assert results[f"{pair}_off_v"] == pytest.approx(2.0 if pair == "p" else 1.3, abs=1e-6)
+
+    vectors[first], vectors[second] = vectors[second], vectors[first].copy()
+    results = drivers_post.figures(vectors, tables(tmp_path))
+    assert results[f"{pair}_off_v"] == pytest.approx(2.0 if pair == "p" else 1.3, abs=1e-6)
+
+
+# POWER
+
+def supply_current(mean, ripple=0.0):
+    # a spike at each 40 MHz cycle on a steady current, drawn from the supply
+    time = np.arange(0, 170e-9, 10e-12)
+    spikes = ripple * np.clip(1 - np.abs(((time - 1e-9) % 25e-9) - 0.5e-9) / 0.5e-9, 0, None)
+    spikes -= ripple * 0.5e-9 / 25e-9
+    return time, -(mean + spikes)
+
+
+def write_power(folder, current, name=None):
+    time, values = current
+    lines = ["time " + " ".join(drivers_post.POWER_VECTORS[key][0] for key in ("supply", "current"))]
+    lines += [f"{t:.12e} {VDD:.12e} {value:.12e}" for t, value in zip(time, values)]
+    (folder / (name or drivers_post.POWER_FILE)).write_text("\n".join(lines) + "\n")
+
+
+def test_power_of_a_known_current(tmp_path):
+    write_power(tmp_path, supply_current(45e-6, ripple=2e-3))
+    vectors = drivers_post.find_vectors(drivers_post.read_wrdata(tmp_path / drivers_post.POWER_FILE),
+                                        tmp_path / drivers_post.POWER_FILE, drivers_post.POWER_VECTORS)
+    assert drivers_post.supply_power(vectors) == pytest.approx(45e-6 * VDD, rel=2e-3)
+
+
+def test_power_needs_the_whole_window(tmp_path):
+    time, values = supply_current(45e-6)
+    keep = time < 150e-9
+    write_power(tmp_path, (time[keep], values[keep]))
+    vectors = drivers_post.find_vectors(drivers_post.read_wrdata(tmp_path / drivers_post.POWER_FILE),
+                                        tmp_path / drivers_post.POWER_FILE, drivers_post.POWER_VECTORS)
+    with pytest.raises(MeasureError, match="supply current covers"):
+        drivers_post.supply_power(vectors)
 
 
 # BROKEN INPUTS
 
 @pytest.mark.parametrize("change, message", [
-    (dict(skip=3), "crosses VDD/2 10 times"),
+    (dict(skip=3), "crosses its mid level 10 times"),
     (dict(shallow=2), "do not hand over"),
     (dict(p_offset=1.5), "outside the switch table"),
 ])
 def test_broken_waveforms_fail(tmp_path, change, message):
     with pytest.raises(MeasureError, match=message):
         drivers_post.figures(waveforms(**change), tables(tmp_path))
+
+
+def test_gate_that_does_not_switch_fails(tmp_path):
+    vectors = waveforms()
+    vectors["si"] = np.full(vectors["time"].shape, 1.0)
+    with pytest.raises(MeasureError, match="si swings 0 mV"):
+        drivers_post.figures(vectors, tables(tmp_path))
 
 
 def test_incomplete_table_fails(tmp_path):
@@ -227,6 +311,7 @@ def test_incomplete_table_fails(tmp_path):
 def test_missing_and_garbled_files_fail(tmp_path):
     write_table(tmp_path, "p")
     write_waveforms(tmp_path, waveforms())
+    write_power(tmp_path, supply_current(45e-6))
     result = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not found" in result.stderr
@@ -237,4 +322,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
     result = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not a number" in result.stderr
+    assert result.stdout == ""
+
+    write_table(tmp_path, "n")
+    (tmp_path / drivers_post.POWER_FILE).unlink()
+    result = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
     assert result.stdout == ""

@@ -17,7 +17,7 @@ PORTS = {
     "match_ota": "VDD VSS INP CC OUT PGATE NBIAS PBIAS STB STB_B",
     "idle_buffer": "VDD VSS INP FB IDLE NBIAS PBIAS",
     "bias_mirrors": "VDD VSS IREF VBN PBIAS STB STB_B",
-    "switch_drivers": "UP DN SU_B SI_B SD SI VDD VSS",
+    "switch_drivers": "UP DN SU_B SI_B SD SI IDLE PBIAS IREF VDD VSS",
 }
 
 
