@@ -34,6 +34,7 @@ xpfd ref div up dn vbench 0 pfd
 * ground and needs far longer than this run to recover. A hard .ic on the same
 * nodes keeps the operating point from converging at slow_cold.
 .nodeset v(xpfd.ref_q)=0 v(xpfd.div_q)=0
+.nodeset v(xpfd_copy.ref_q)=0 v(xpfd_copy.div_q)=0
 
 * OUTPUT
 vout out 0 {vout}
@@ -98,6 +99,10 @@ let supply = v(vdd)[0]
 let half = supply / 2
 if v(up)[0] gt half or v(dn)[0] gt half
   echo "error: the phase detector came up with UP or DN set"
+  quit 1
+end
+if v(up_copy)[0] gt half or v(dn_copy)[0] gt half
+  echo "error: the power copy's phase detector came up with UP or DN set"
   quit 1
 end
 wrdata drivers.dat v(vdd) v(xdut.xopen.su_b) v(xdut.xopen.si_b) v(xdut.xopen.sd) v(xdut.xopen.si) v(xdut.xopen.xcore.p) v(xdut.xopen.xcore.n) v(out) v(xdut.idle)

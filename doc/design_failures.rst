@@ -601,8 +601,60 @@ A third set timed the hand-over by a fixed lead from a short delay line, with
 edges three times faster. It held the hand-over with 24 to 243 ps of overlap,
 and the INL at tt still doubled, to 0.21%.
 
-Fix: none yet. The first cut's drivers stay, and the make-before-break rows
-stand in signoff/pending (doc/switch_drivers.md).
+Fix: the gates no longer swing rail to rail. Each swings between its on level
+at a rail and an off level that a replica of P or N holds just beyond the
+point where the switch lets go, so the crossing follows the switched node
+(Switch drivers, Design). The three notes below are the failures met on the
+way.
+
+Pass to the off level through one device type
+----------------------------------------------
+
+The first reduced-swing drivers passed the P gates up to VOP through an NMOS
+alone and the N gates down to VON through a PMOS alone, with the N follower's
+well on VDD. With OUT at 0.5 V at tt, VON could not fall below about 1.25 V,
+the PMOS threshold with its well 2 V above its source, and the switch that
+was meant to be off carried 3.5 uA. The drivers bench stopped because the N
+switches did not hand over.
+
+Fix: each off level is reached through a pass gate with both halves, and the
+N follower MGO has its well on its own source. VON then reaches 0.59 V at
+tt with OUT at 0.5 V.
+
+Fixed offsets on both levels
+----------------------------
+
+The next version set each off level a fixed step beyond the replica's
+threshold, 0.1 V for the P gates and 0.26 V for the N gates, from a poly
+resistor in each diode branch. With OUT at 2.5 V at slow_cold the N pair
+broke by 4.5 ps, and the N overlap at tt and 0.5 V ran to 172 ps. These
+runs were plain ngspice on the drivers bench's deck with pump_core extracted.
+
+Cause: the margin that the hand-over needs scales with the distance from the
+switch's threshold to its on level, which for the N pair is about 2 V at the
+bottom of the range and 0.3 V at the top. A fixed step is too deep at the top
+and too shallow at the bottom.
+
+Fix: the N diode MGD has its well on VDD and the follower MGO on its source,
+so the body effect adds to the step at the bottom of the range and little at
+the top. In the final drivers bench runs (Switch drivers, Results) the N pair
+makes before it breaks with at least 39 ps at slow_cold and 2.5 V. The P
+side keeps its resistor.
+
+Driver power with full-size output stages
+-----------------------------------------
+
+The first sizing that held the hand-over at tt used output devices of 6 to
+8 um and branch stages 1.5 times the first cut's, to keep the gate edges near
+100 ps. The drivers bench (``signoff sim``, pump_core and match_ota
+extracted) read 269 to 286 uW at tt, against a budget of 150 uW.
+
+Cause: each branch node drove 24 um of output gates at full swing, and the
+level circuits drew another 20 uA.
+
+Fix: output devices of 2 to 3 um, branch stages at the first cut's DN sizes
+and level replicas at 3 uA. The hand-over figures barely moved, and the power
+fell to 125 to 149 uW at tt.
 
 Switch tables swept with the whole circuit
 ------------------------------------------

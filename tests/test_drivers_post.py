@@ -231,6 +231,17 @@ def test_gates_timed_at_their_own_levels(tmp_path):
     assert results["p_overlap_max_ps"] == pytest.approx(max(p), abs=0.3)
 
 
+def test_ripple_on_the_off_level_leaves_the_edge_time(tmp_path):
+    # SI_B dips 15% of its swing 200 ps after each rising edge ends, and recovers
+    vectors = waveforms()
+    time = vectors["time"]
+    for k in range(6):
+        end = FIRST + k * PERIOD + P_RISE[k] * 1e-12 + RAMP / 2
+        vectors["si_b"] -= 0.15 * VDD * np.clip(1 - np.abs(time - end - 300e-12) / 100e-12, 0, None)
+    results = drivers_post.figures(vectors, tables(tmp_path))
+    assert results["edge_ps"] == pytest.approx(0.8 * RAMP * 1e12, abs=0.5)
+
+
 @pytest.mark.parametrize("pair", ["p", "n"])
 def test_off_level_is_the_worse_of_the_pair(tmp_path, pair):
     vectors = waveforms()

@@ -25,9 +25,9 @@ input inverter} 670 -392 0 0 0.2 0.2 {layer=10}
 T {true branch, drives one pull-down
 and two pass-gate halves, 8 um of
 gate, sized for the power budget} 670 -142 0 0 0.2 0.2 {layer=10}
-T {pass gate, 0.93 of the true branch} 1010 -392 0 0 0.2 0.2 {layer=10}
+T {pass gate, 0.95 of the true branch} 1010 -392 0 0 0.2 0.2 {layer=10}
 T {always-on pass gate in place of an
-inverter, 0.93 of the true branch
+inverter, 0.95 of the true branch
 gives both branch nodes the same edge} 1010 -142 0 0 0.2 0.2 {layer=10}
 T {cross-coupled pair, half of MP2} 1350 -392 0 0 0.2 0.2 {layer=10}
 T {cross-coupled pair at half the
@@ -204,10 +204,11 @@ the range (VOP near 0.5 V)} 2110 -410 0 0 0.2 0.2 {layer=10}
 T {PMOS half, carries it near the
 top (VOP near 2 V), where the NMOS
 has too little gate drive} 2370 -410 0 0 0.2 0.2 {layer=10}
-T {pull-down to the on level, stronger
-than the pass gate, so the switch that
-turns on leads, 130 fF of switch and
-wire in about 100 ps} 2110 -250 0 0 0.2 0.2 {layer=10}
+T {pull-down to the on level with full
+gate drive through its edge, while the
+pass gate loses drive near VOP, so the
+switch that turns on leads. 130 fF of
+switch and wire} 2110 -250 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -330 0 0 {name=MNU2 w=2.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -330 0 0 {name=l52 lab=up_even}
 C {devices/lab_pin.sym} 2660 -360 0 1 {name=l53 lab=VOP}
@@ -245,8 +246,9 @@ C {devices/lab_pin.sym} 2320 360 0 1 {name=l74 lab=VON}
 C {devices/lab_pin.sym} 2320 330 0 1 {name=l75 lab=VSS}
 C {devices/opin.sym} 2440 230 0 0 {name=p7 lab=SD}
 T {pull-up to VDD, the on level of the
-NMOS switches, stronger than the pass
-gate, 50 fF of switch and wire} 2110 90 0 0 0.2 0.2 {layer=10}
+NMOS switches, with full gate drive
+through its edge, 50 fF of switch
+and wire} 2110 90 0 0 0.2 0.2 {layer=10}
 T {PMOS half of the pass gate to VON,
 carries the gate down near the top
 of the range (VON near 2.8 V)} 2110 250 0 0 0.2 0.2 {layer=10}
@@ -354,7 +356,8 @@ C {sg13g2_pr/cap_cmim.sym} 2100 860 0 0 {name=CP3 model=cap_cmim w=26e-6 l=26e-6
 C {devices/lab_pin.sym} 2100 830 0 1 {name=l138 lab=VOP}
 C {devices/lab_pin.sym} 2100 890 0 1 {name=l139 lab=VSS}
 T {3 pF on VOP, so the charge of one
-rising gate moves it by about 60 mV} 1880 930 0 0 0.2 0.2 {layer=10}
+rising gate alone would move it by
+about 70 mV} 1880 930 0 0 0.2 0.2 {layer=10}
 T {N LEVEL, VON} 120 1140 0 0 0.4 0.4 {}
 T {replica of N} 240 1200 0 0 0.25 0.25 {}
 T {threshold of the NMOS switches} 620 1200 0 0 0.25 0.25 {}

@@ -48,7 +48,7 @@ All figures are from the whole circuit with pump_core and match_ota extracted. T
 
 ## Failures
 
-- The make-before-break rows (switch_make_p and switch_make_n) are missed at every crossing, as at the sign-off corners. The first cut's drivers break in current, and doc/switch_drivers.md records the attempts. They stand in signoff/pending.
+- The make-before-break rows (switch_make_p and switch_make_n) are missed at every crossing. These runs used the first cut's drivers, which break in current. The present drivers (Switch drivers) have not been run at the crossings.
 - The gm/ID rows (at least 8) are rows at 27 C, where the cells are sized. At 125 C the cells read 6.6 to 7.0, as the T^0.75 growth of V_DSAT predicts, and V_DS - V_DSAT stays at 0.22 V or more.
 - At ss_3v0_125c the loop crosses over at 1.70 MHz with OUT at 0.5 V, below the 2 MHz of the stability budget, with 88.9 degrees of margin. No row depends on the crossover.
 

@@ -197,9 +197,9 @@ The model's charge curve does not follow the circuit as closely. At tt and 1.5 V
 
 These rows and items are open in signoff/pending, with their reasons.
 
-- The steering switches break before they make in current, by up to 131 ps (PMOS pair) and 161 ps (NMOS pair), against make before break. Three recorded driver designs met the rows but bent the charge curve (doc/switch_drivers.md).
+- The runs of this datasheet used the first cut's switch drivers, which break before they make in current, by up to 131 ps (PMOS pair) and 161 ps (NMOS pair). The present drivers, whose gate levels follow P and N, make before they break at every OUT and corner in their own runs (Switch drivers, Results). Those rows are no longer pending, and the runs of this datasheet have not been repeated with the new drivers.
 - VBN's cycle averages drift by 67.6 to 150.2 uV across the pump bench's window, against 40 uV.
 - IDLE - OUT reaches 103.7 to 152.6 mV through runs of 20 ns pulses, against 50 mV. The idle buffer's output current is bounded by its tails.
 - C_N and C_P of pump_core differ by 3.26 fF at tt and 3.32 fF at fast_hot, against 3 fF.
-- IDLE sits about 9.5 mV from OUT with no pulse, the switch drivers' power was last measured with narrower switches, and the programmable current range is not built.
+- IDLE sits about 9.5 mV from OUT with no pulse, and the programmable current range is not built.
 - The model's charge curve misses the pump bench at +5 ns and in the history term's sign, as above.

@@ -1,63 +1,94 @@
 # Switch drivers
 
-switch_drivers turns UP and DN into the four gate signals of the steering switches in pump_core. Its schematic, xschem/switch_drivers.sch, is drawn by hand from the kit's symbols, one column for each inverter or pass gate. All devices are sg13_hv with L = 0.45 um.
+switch_drivers turns UP and DN into the four gate signals of the steering switches in pump_core. Its schematic, xschem/switch_drivers.sch, is drawn by hand from the kit's symbols, with the reason for each size beside the device. All devices are sg13_hv. The logic and output stages use L = 0.45 um.
 
 ![switch_drivers schematic](schematics/switch_drivers.png)
 
-The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py) and committed with its generator.
+The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py), which needs Xvfb. It was not redrawn for this revision and still shows the full-swing drivers.
 
 ## Design
 
-UP and DN each feed one path of the same structure.
+The steering switches of pump_core turn on and off at gate voltages that move with P and N, and so with OUT, by about 1.3 V over the range. The drivers therefore do not swing their outputs rail to rail. Each gate swings between its on level at a rail and an off level that a small replica holds just beyond the point where the switch lets go.
 
-- An input inverter drives two branches. The true branch is a second inverter. The complement branch is an always-on pass gate in place of an inverter.
-- A cross-coupled inverter pair at half the branch drive couples the two branch nodes.
-- One output inverter on each branch drives one switch gate.
+- The P gates (SU_B, SI_B) swing from VSS, where the PMOS switches are on, up to VOP.
+- The N gates (SD, SI) swing from VDD, where the NMOS switches are on, down to VON.
 
-Each complementary pair must cross with a short overlap, so that the source or sink always has a path (make before break). The output inverters are skewed to give it. In the P pair the NMOS is strong against the PMOS, so the falling output, the switch that turns on, crosses VDD/2 first. In the N pair the PMOS is strong, so the rising output leads.
+Both on levels are the rails, so the switches are as far into triode as before and the switch drop rows are unchanged.
 
-The P outputs drive the gates of XSU and XSI (sg13_hv_pmos, 40 um, 4 fingers) and the N outputs those of XSD and XSN (sg13_hv_nmos, 10 um, 2 fingers), each with 8 fF of wire. The sizing below was set when the switches were 32 and 8 um. The P gates are the heavier load, so the UP path is 1.5 times the DN path before the output stage.
+### Logic
 
-The branches are sized so that their delays are close to those of the output stage, about 100 to 160 ps at tt. Each overlap is the difference between two paths, one with a rising branch edge and a falling output edge, the other the reverse. With similar stage delays, a shift of PMOS against NMOS strength moves both paths alike and the overlap stays put. The earlier sizing, with branches at two thirds of these and smaller outputs, was tuned for 15 to 20 fF. With the real switch loads it gives P overlaps of 35 to 46 ps and N overlaps of 22 to 31 ps at tt and slow_cold, and P and N up to 24 ps apart.
+UP and DN each feed one path of the first cut's structure. An input inverter drives a true branch (an inverter) and a complement branch (an always-on pass gate), and a cross-coupled pair at half the branch drive aligns the two branch nodes. The branch nodes are full-swing CMOS levels.
+
+### Output stages
+
+Each P gate has an NMOS pull-down to VSS and a pass gate to VOP. VOP runs from about 0.5 V at the bottom of the range to about 1.9 V at the top, so an NMOS alone cannot reach it at the top and a PMOS alone cannot reach it at the bottom. The pass gate has both halves. Each N gate has a PMOS pull-up to VDD and a pass gate to VON, for the same reason.
+
+The pull-down of the P gates and the pull-up of the N gates keep their full gate drive through the edge, while the pass gates lose drive as the gate nears its off level. The switch that turns on therefore leads the one that turns off.
+
+### Levels
+
+VOP and VON do not come from PR or NR, or from any node of the replica branch. The switch gates take up to about 0.25 pC an edge, and at 40 MHz that charge would load the matching loop's replica. Each level has its own replica and its own bias from IREF and PBIAS.
+
+- A replica of P (MRS and MRP) is a PMOS switch at 3/100 of XSU, held on and fed 3 uA from PBIAS, the current density of the main switch. Its drain goes to IDLE. PR_L therefore follows P at every OUT, in triode at the top of the range and in saturation at the bottom.
+- MTP, a copy of the switch device at twice its width and 0.37 uA, hangs from PR_L. Its gate XP is the gate voltage at which XSU carries 0.19 uA, where it lets go.
+- An NMOS follower (MFO), whose gate sits one diode drop (MFD, at the follower's current density under load) and 0.1 V (RP) above XP, drives VOP. It sources the charge of the rising P gates, and 3 pF on VOP hold it between edges.
+- The N level is the mirror image. NR_L follows N through MRN and MRR, XN is the gate voltage at which XSD carries 0.17 uA (MTN), and a PMOS follower (MGO) with its well on VON sinks the charge of the falling N gates into 2 pF.
+
+By its sizes the N replica takes from IDLE about what the P replica puts in, about 2.6 uA each after the threshold branches' shares, so the idle buffer sees almost no net current from the drivers.
+
+On the N side the diode MGD has its well on VDD and the follower MGO on its own source. The difference in body effect makes the drop from XN to VON largest at the bottom of the range and small at the top. That is the shape the hand-over needs. Near the bottom the N switches are 2 V from their on level and need a deep off level, near the top they are only 0.3 V from it.
+
+The follower levels depend on the average current that the gates draw, which is fixed by the 40 MHz reference, since both pairs switch in every cycle. At rest the levels sit a little further from the switching point than in operation, which only turns the switches off harder.
 
 | Port | Direction | Description |
 |---|---|---|
 | UP | input | pump-up request from the phase detector, active high |
 | DN | input | pump-down request from the phase detector, active high |
-| SI_B | output | follows UP, gate of the PMOS switch from P to IDLE |
-| SU_B | output | complement of UP, gate of the PMOS switch from P to OUT |
-| SD | output | follows DN, gate of the NMOS switch from N to OUT |
-| SI | output | complement of DN, gate of the NMOS switch from N to IDLE |
+| SU_B | output | complement of UP, gate of the PMOS switch from P to OUT, VSS to VOP |
+| SI_B | output | follows UP, gate of the PMOS switch from P to IDLE, VSS to VOP |
+| SD | output | follows DN, gate of the NMOS switch from N to OUT, VON to VDD |
+| SI | output | complement of DN, gate of the NMOS switch from N to IDLE, VON to VDD |
+| IDLE | inout | idle node, drain of both level replicas |
+| PBIAS | input | PMOS bias from bias_mirrors |
+| IREF | input | NMOS bias, the reference diode of bias_mirrors |
 | VDD | supply | analog supply |
 | VSS | supply | ground |
 
-| Stage | UP path, NMOS / PMOS (um) | DN path, NMOS / PMOS (um) |
+| Stage | UP path (um) | DN path (um) |
 |---|---|---|
-| input inverter | 1.5 / 3 | 1 / 2 |
-| true branch inverter | 1.5 / 3 | 1 / 2 |
-| complement pass gate | 1.4 / 2.8 | 0.95 / 1.9 |
-| cross-coupled pair, each inverter | 0.75 / 1.5 | 0.5 / 1 |
-| output inverters | 2 / 4.1 | 1.3 / 2.4 |
+| input inverter, NMOS / PMOS | 1 / 2 | 1 / 2 |
+| true branch inverter, NMOS / PMOS | 1 / 2 | 1 / 2 |
+| complement pass gate, NMOS / PMOS | 0.95 / 1.9 | 0.95 / 1.9 |
+| cross-coupled pair, each inverter | 0.5 / 1 | 0.5 / 1 |
+| output, on-level device | NMOS 3 to VSS | PMOS 2.5 to VDD |
+| output, pass gate to the off level, NMOS / PMOS | 2.5 / 2.5 | 2 / 2 |
 
-Three sizes are trims, and each moves the overlaps by a few ps.
-
-- The pass gate sets the overlap on the rising edge against the falling edge. A pass gate 15% smaller shifts one against the other by 11 to 12 ps.
-- The output PMOS of the P pair sets the P overlap. 0.1 um more takes about 3 ps off it.
-- The output NMOS of the N pair sets the N overlap. 0.05 um less adds about 3 ps.
-
-Resize them only together with a rerun at all corners.
+| Level device | P side | N side |
+|---|---|---|
+| replica bias | MRS, PMOS 11.5 / 2.5 on PBIAS, 3 uA | MRN, NMOS 3.4 / 2.5 on IREF, 3 uA |
+| replica switch | MRP, PMOS 1.2 / 0.45, gate on VSS | MRR, NMOS 0.3 / 0.45, gate on VDD |
+| threshold device | MTP, PMOS 80 / 0.45, 8 fingers | MTN, NMOS 20 / 0.45, 4 fingers |
+| threshold bias | MXS, NMOS 1 / 2.5 on IREF, 0.89 uA | MGS, PMOS 3.4 / 2.5 on PBIAS, 0.89 uA |
+| diode and its bias | MFD, NMOS 1 / 0.45, with MFS, PMOS 2 / 2.5, 0.52 uA | MGD, PMOS 1 / 0.45, with MGK, NMOS 0.6 / 2.5, 0.54 uA |
+| offset | RP, rhigh 0.5 / 70, 0.1 V | none |
+| follower | MFO, NMOS 40 / 0.45 | MGO, PMOS 40 / 0.45, well on VON |
+| follower bias | MFB, NMOS 1.2 / 2.5 on IREF, 1.1 uA | MGB, PMOS 4 / 2.5 on PBIAS, 1 uA |
+| hold capacitor | CP1 to CP3, 3 pF | CN1 and CN2, 2 pF |
 
 ## Hand-over in current
 
-Each complementary pair must hand over make before break in current: on every edge both switches carry more than 1% of I (1 uA) for a short time. A crossing of the gate voltages at VDD/2 says nothing about this, because P and N sit near OUT. With OUT at 1.5 V a PMOS switch conducts only with its gate below about 0.6 V, and an NMOS switch only with its gate above about 2.4 V. The thresholds move with OUT, by about 1.3 V across the range.
+Each complementary pair must hand over make before break in current: on every edge both switches carry more than 1% of I (1 uA) for a short time. In saturation, at the bottom of the range for the P pair and the top for the N pair, the source or sink node also follows the gates, which helps the hand-over. In triode, at the other end, both gates must lie inside the conduction window while they cross.
 
 benches/drivers.sp runs the whole circuit, with pump_core extracted, at OUT = 0.5, 1.5 and 2.5 V.
 
 - UP and DN come from the bench phase detector in benches/pfd.spice. REF and DIV are PWL sources with 150 ps edges at 40 MHz, each through 1 kOhm.
 - After a first cycle at 0 ns, which is left out, come two cycles each at +5 ns, -5 ns and 0 ns of phase error.
-- After the transient the deck sweeps a bench copy of each switch in DC, gate from 0.2 V below ground to 0.2 V above the supply and source within 1.2 V of OUT, drain at OUT. The circuit's supplies are off for these sweeps, which keeps them to about 30 s.
+- After the transient the deck sweeps a bench copy of each switch in DC, gate from 0.2 V below ground to 0.2 V above the supply and source within 1.2 V of OUT, drain at OUT. The circuit's supplies are off for these sweeps.
 - benches/drivers_post.py reads each switch's channel current off its table at the gate, P or N, and OUT or IDLE voltages of every time point. The drain is brought to the table's OUT by moving all three terminals together, which leaves out only the body effect of the shift (IDLE stays within 50 mV of OUT).
-- The overlap of a changeover runs from the instant the switch that turns on passes 1 uA to the instant the switch that turns off falls below it. A negative overlap is a break. The post script also prints the largest excursion of P and N at a changeover and the slowest 10 to 90% gate edge. It stops with an error if a gate does not cross VDD/2 twice in each cycle, if the switches do not hand over within the window, or if a voltage leaves the tables.
+- Each gate's edges are timed where it crosses the middle of its own swing, since the P gates never reach VDD/2 and the N gates never fall to it. The edge time is 10 to 90% of the gate's resting swing, the time-weighted median of each half of its range.
+- The overlap of a changeover runs from the instant the switch that turns on passes 1 uA to the instant the switch that turns off falls below it. A negative overlap is a break. The post script stops with an error if a gate swings less than 0.2 V, does not cross its mid level twice in each cycle, if the switches do not hand over within the window, or if a voltage leaves the tables.
+
+The drivers share VDD with the rest of the circuit, so the bench reads their power from a copy on its own supply. The copy has its own phase detector on the same clock sources, takes PBIAS, IREF and IDLE from the circuit, and drives bench copies of the four switches with their 8 fF wire loads, whose channel terminals follow the circuit's P, N, OUT and IDLE. The post script averages its supply power over five whole cycles from 35 ns, in each of which both pairs switch twice.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -66,89 +97,54 @@ benches/drivers.sp runs the whole circuit, with pump_core extracted, at OUT = 0.
 | pn_difference_ps | largest difference of P and N overlap on corresponding edges | |
 | p_excursion_mv, n_excursion_mv | largest step of P and N at a changeover | |
 | edge_ps | slowest 10 to 90% edge at the four gates | |
+| p_off_v, n_off_v | off level of the P gates (the lower of the two) and of the N gates (the higher) | |
+| power_uw | power of the drivers with their level circuits at 40 MHz | driver_power, at most 150 at tt |
 
 ## Results
 
-The drivers are the first cut's, skewed at VDD/2 for 10 ps of overlap in voltage. In current they break on most edges. The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`, on commit 26eeb60, with pump_core extracted and the other cells schematic. Run A of the README, with match_ota extracted too, gives the same figures within 6 ps.
+All figures below are from the whole circuit with pump_core and match_ota extracted and the other cells schematic, on the netlists of commit d0c8a10. The drivers figures come from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`. Overlaps are the least and the most over the twelve changeovers of each pair.
 
 | Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
 |---|---|---|---|---|---|---|---|---|---|
-| P overlap, least (ps) | -120.6 | -88.2 | 85.7 | -130.2 | -99.9 | 114.7 | -119.1 | -83.0 | 78.3 |
-| N overlap, least (ps) | 45.0 | -34.8 | -143.6 | 53.7 | -80.2 | -157.1 | 51.9 | -0.7 | -120.8 |
-| P excursion (mV) | 118.7 | 126.9 | 57.1 | 114.7 | 121.9 | 57.0 | 136.8 | 143.7 | 72.0 |
-| N excursion (mV) | 40.9 | 97.4 | 160.1 | 42.1 | 124.1 | 166.7 | 44.2 | 87.4 | 156.0 |
+| P overlap, least (ps) | 60.3 | 93.5 | 243.2 | 51.7 | 77.9 | 284.6 | 86.7 | 124.0 | 239.6 |
+| P overlap, most (ps) | 109.8 | 140.6 | 433.2 | 98.5 | 128.1 | 507.2 | 153.5 | 179.0 | 434.0 |
+| N overlap, least (ps) | 128.1 | 135.7 | 40.1 | 112.6 | 104.0 | 39.2 | 121.3 | 126.8 | 66.3 |
+| N overlap, most (ps) | 142.4 | 152.5 | 102.5 | 163.5 | 151.5 | 85.2 | 145.7 | 161.7 | 121.9 |
+| P excursion (mV) | 35.9 | 25.7 | 32.8 | 28.7 | 23.8 | 32.4 | 44.9 | 27.6 | 32.6 |
+| N excursion (mV) | 39.5 | 25.4 | 63.0 | 32.8 | 33.7 | 66.5 | 48.1 | 26.9 | 54.3 |
+| slowest edge (ps) | 252 | 244 | 326 | 275 | 335 | 405 | 255 | 256 | 328 |
+| P off level, VOP (V) | 0.584 | 0.719 | 1.896 | 0.569 | 0.678 | 1.874 | 0.634 | 0.818 | 1.979 |
+| N off level, VON (V) | 0.594 | 1.652 | 2.650 | 0.714 | 1.947 | 2.423 | 0.426 | 1.384 | 2.717 |
+| power (uW) | 133.4 | 125.4 | 148.9 | 106.2 | 98.1 | 123.8 | 167.9 | 160.1 | 181.7 |
 
-Both make-before-break rows are missed and stand in signoff/pending. During a break the source or sink charges its own node by up to 170 mV, and that charge goes to OUT or IDLE when the next switch closes. It is the same on every edge, so it shifts the charge per cycle by a constant and leaves the charge curve straight.
+Both pairs make before they break on every edge, at all three OUT and all three corners. The least overlap is 39.2 ps (N, slow_cold, 2.5 V), where the first cut's drivers broke by up to 161 ps. The steps of P and N at a changeover are at most 67 mV, against up to 167 mV with the first cut. The power row (driver_power, at most 150 uW) holds at tt alone, with 148.9 uW as its worst, at OUT = 2.5 V where the P gates swing 1.9 V. The fast_hot figures are printed for reference.
 
-## Attempts at make before break
+The P pair at the top of the range keeps long overlaps, 240 to 507 ps. There its switches are in triode, VOP sits only 0.2 V beyond their threshold, and the rising gate crosses the threshold near the end of its edge. Near the middle of the range, where the pump bench runs, the overlaps are 78 to 179 ps.
+
+Other benches on the same netlists:
+
+| Figure | Run | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|---|
+| sink_switch_mv, drop of XSD at 100 uA, OUT 0.5 V | `signoff sim signoff/brimatch.toml headroom --corner tt,slow_cold,fast_hot` | 15.9 | 14.1 | 19.2 | at most 30 |
+| source_switch_mv, drop of XSU at 100 uA, OUT 2.5 V | as above | 20.7 | 20.3 | 22.8 | at most 30 |
+| pump.inl_pct | `signoff sim signoff/brimatch.toml pump --corner tt` | 0.143 | | | at most 0.3 at tt |
+| pump.history_fc | as above | 1.61 | | | at most 2.5 |
+| pump.full_scale_fc | as above | 494.3 | | | 475 to 525 at tt |
+| pump.power_mw | as above | 1.90 | | | at most 2.1 at tt |
+| model.error_pp | `signoff sim signoff/brimatch.toml model --corner tt` | 0.0011 | | | at most 0.5 |
+
+The pump bench was not run at slow_cold or fast_hot. Against the first cut's drivers on the same core (inl_pct 0.102, history_fc 1.30, power_mw 1.92 at tt) the INL rises by 0.04% of full scale, within the 0.05% that the error budget allows for overlap, skew and injection together, and the history term by 0.3 fC. The whole circuit draws 20 uW less.
+
+## Earlier drivers
+
+The first cut's drivers were inverter chains with rail-to-rail outputs, skewed at VDD/2. In current they broke on most edges, by up to 131 ps (P pair, OUT at 0.5 V) and 161 ps (N pair, OUT at 2.5 V) at slow_cold, because the gates crossed at a fixed level while the switches' conduction thresholds moved with OUT.
+
+Three attempts before this design kept rail-to-rail outputs and are recorded in the design failures note "Make-before-break drivers bent the charge curve".
 
 | Attempt | Drivers | Hand-over | Pump bench at tt |
 |---|---|---|---|
-| 1 | each gate from a NOR (P pair) or NAND (N pair) of its request and the other gate, two inverters after it, so a switch lets go only once its partner conducts | make before break at all three OUT and all three corners, least 32 ps, most 566 ps (OUT at 2.5 V, slow_cold) | inl_pct 0.22, history_fc 22.8 |
-| 2 | attempt 1 with output stages twice as strong, edges of 150 ps, and the ten-to-one idle buffer | least 56 ps at tt, most 390 ps | inl_pct 0.46, full_scale_fc 479.8 |
-| first cut, for comparison | skewed at VDD/2 | breaks of up to 157 ps | inl_pct 0.16, full_scale_fc 493.9, with the ten-to-one idle buffer |
+| 1 | each gate from a NOR or NAND of its request and the partner's gate | least 32 ps, most 566 ps | inl_pct 0.22, history_fc 22.8 |
+| 2 | attempt 1 with output stages twice as strong | least 56 ps at tt, most 390 ps | inl_pct 0.46 |
+| 3 | a fixed lead from a tapped delay line, edges three times faster | least 24 ps, most 243 ps | inl_pct 0.213, history_fc 1.14, drivers about 50% over their power budget |
 
-The pump bench figures of this table are schematic runs (pump_core not yet extracted) of `signoff sim signoff/brimatch.toml pump --corner tt` on scratch copies of the tree. A guaranteed hand-over needs the switch that turns off to wait until its partner conducts. Because the conduction threshold moves by 1.3 V with OUT, the overlap that this costs grows to several hundred ps near the top of the range for the P pair and near the bottom for the N pair. During the overlap OUT and IDLE are joined through the two switches, while IDLE sits up to 38 mV from OUT at the end of a 5 ns pulse. The charge that flows between them grows with the pulse, which bent the charge curve (inl_pct 0.46% against 0.3% at tt) and took 4% off its slope. We keep the first cut's drivers. The third attempt, below, kept the overlap shorter with a fixed lead and faster edges.
-
-## Power
-
-The driver power budget is 150 uW at 40 MHz. The first cut drew 141 uW at tt and 178 uW at fast_hot on the schematic, from our own run of the same deck with the drivers on a separate supply, averaged over five cycles (32 um switches, before they were widened to 40 um).
-
-## Third attempt: a tapped delay line
-
-The third attempt times the hand-over open loop from a short delay line on each request, and drives the gates three times harder than the first cut. Its netlist is the device list xschem/src/switch_drivers.cir at commit 8d6d9f8, from before the schematics were drawn by hand.
-
-- UP passes through four inverters. SU_B comes from a NOR of the second and fourth taps, so it falls with the second tap and rises only with the fourth. SI_B comes from the third tap through a NOR of the same size with its other input held low.
-- DN passes through three inverters. SD comes from a NAND of the first and third taps, SI from the second tap through a NAND with its other input held high.
-- Each NOR or NAND is followed by a predriver at fanout 3 and the output inverter.
-
-On every edge the switch that turns on therefore starts one delay stage ahead of the switch that turns off, and the two paths after the taps are alike. In the UP line the lead is the falling delay of the third and fourth inverters, in the DN line the rising delay of the second and third. The stage that sets the lead of the falling DN edge has the lighter load, so its PMOS is 0.6 um against 1 um for the other.
-
-| Stage | UP path, NMOS / PMOS (um) | DN path, NMOS / PMOS (um) |
-|---|---|---|
-| input inverter | 1 / 2 | 1 / 2 |
-| second inverter | 1 / 2 | 0.6 / 1 |
-| later delay inverters | 0.6 / 1.2 | 0.6 / 0.6 |
-| NOR or NAND, each device | 1 / 3 | 1.5 / 2 |
-| predriver | 2 / 4 | 1 / 2 |
-| output inverter | 6 / 12 | 3 / 6 |
-
-A first version had 1.2 um PMOS in both DN delay stages. Its falling DN edges broke by 2.1 ps at OUT = 2.5 V and tt, with the rising DN edges at 21 to 33 ps.
-
-### Hand-over
-
-The figures are from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5` on the whole circuit, with pump_core and match_ota extracted. Overlaps are the least and the most over the twelve changeovers of each pair.
-
-| Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
-|---|---|---|---|---|---|---|---|---|---|
-| P overlap, least (ps) | 28.0 | 47.3 | 58.4 | 36.2 | 51.5 | 74.7 | 24.0 | 48.2 | 52.8 |
-| P overlap, most (ps) | 33.4 | 56.9 | 158.2 | 44.1 | 60.3 | 181.1 | 30.5 | 59.2 | 151.5 |
-| N overlap, least (ps) | 78.2 | 52.4 | 39.0 | 82.0 | 58.2 | 23.9 | 85.8 | 63.3 | 54.9 |
-| N overlap, most (ps) | 215.8 | 137.7 | 60.9 | 215.6 | 121.9 | 58.7 | 243.3 | 171.9 | 88.6 |
-| P excursion (mV) | 51.6 | 44.6 | 77.0 | 46.5 | 45.7 | 68.7 | 55.3 | 42.4 | 83.5 |
-| N excursion (mV) | 45.5 | 44.2 | 57.3 | 36.0 | 37.7 | 54.8 | 55.9 | 53.9 | 54.6 |
-| slowest edge (ps) | 132.5 | 113.4 | 116.6 | 143.4 | 117.9 | 132.1 | 135.9 | 120.3 | 120.1 |
-
-Both pairs make before break on every edge, at all three OUT and all three corners. The least overlap is 24 ps (P, fast_hot, 0.5 V) and the most 243 ps (N, fast_hot, 0.5 V).
-
-On the P pair the overlap grows from about 30 ps at OUT = 0.5 V to 60 ps at 2.5 V on most edges, where the first cut's moved by 209 ps across the range. The spread that is left comes from the end of the range where a pair works in triode, the P pair at 2.5 V and the N pair at 0.5 V. There some edges take 140 to 240 ps, while others in the same run stay near the least value. We have not traced which edges take long, or why.
-
-### Pump bench
-
-One run of `signoff sim signoff/brimatch.toml pump --corner tt` on this tree, with pump_core and match_ota extracted, compares as follows with the first cut on the same tree.
-
-| Figure | First cut | Third attempt |
-|---|---|---|
-| inl_pct | 0.102 | 0.213 |
-| full_scale_fc | 495.7 | 490.4 |
-| history_fc | 1.30 | 1.14 |
-
-The bench holds OUT at 1.5 V, where the overlaps are 47 to 57 ps (P) and 52 to 138 ps (N). With these overlaps the INL doubles, and its rise of 0.11% is more than twice what the error budget allows for switch overlap, skew and injection together. We did not separate the share of the overlap from that of the faster edges. The rows still pass (linearity_typical at most 0.3%). The other figures of the run are power_mw 1.99 and vbn_drift_uv 93.2, the latter near the first cut's pending 94.8 uV. We did not run the pump bench at slow_cold or fast_hot.
-
-### Power
-
-The three times stronger outputs cost power. In a deck of the drivers alone, on the schematic, loaded by copies of the four switches with 8 fF each and their terminals on sources (OUT and IDLE at 1.5 V), with UP and DN pulsing for 1 ns every 25 ns, the drivers draw 223 uW at tt against 151 uW for the first cut in the same deck. With outputs, predrivers and the NOR and NAND gates scaled to two thirds they draw 174 uW there. Their edges slow to 142 to 170 ps, the fixed lead no longer covers them, and at tt the least overlaps fall to 3.3 ps (P, 0.5 V) and -3.0 ps (N, 2.5 V).
-
-### Conclusion
-
-A fixed lead with faster edges gives make before break in current on every edge at all OUT and corners, with 24 to 243 ps of overlap, shorter than attempt 1's 32 to 566 ps. It is not short enough for the charge curve. With 50 to 140 ps of overlap at OUT = 1.5 V the INL at tt doubles, and the drivers are about 50% over their power budget. Shorter overlaps across the whole range need either still faster gate edges, which the power budget does not allow, or a sense of the partner's conduction. A replica of the partner switch needs P and N, which are not ports of switch_drivers, so that route means a port change. We keep the first cut's drivers.
+Attempts 1 and 2 were schematic runs, attempt 3 had pump_core and match_ota extracted. A lead or a guarded hand-over that does not know where the switch conducts must cover the whole 1.3 V movement of the thresholds, so its overlap grows at one end of the range or another. The present drivers move the crossing with the switched node instead.
