@@ -102,7 +102,7 @@ The drivers share VDD with the rest of the circuit, so the bench reads their pow
 
 ## Results
 
-All figures below are from the whole circuit with pump_core and match_ota extracted and the other cells schematic, on the netlists of commit d0c8a10. The drivers figures come from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`. Overlaps are the least and the most over the twelve changeovers of each pair.
+All figures below are from the whole circuit with pump_core and match_ota extracted and the other cells schematic, on the netlists of commit d0c8a10. The drivers bench at tt was run again on commit 576984b, whose deck also starts the power copy's phase detector clear, and gave the same figures to the printed digits. The drivers figures come from `signoff sim signoff/brimatch.toml drivers --corner X --at vout=0.5,1.5,2.5`. Overlaps are the least and the most over the twelve changeovers of each pair.
 
 | Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
 |---|---|---|---|---|---|---|---|---|---|
