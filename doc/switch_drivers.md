@@ -4,7 +4,7 @@ switch_drivers turns UP and DN into the four gate signals of the steering switch
 
 ![switch_drivers schematic](schematics/switch_drivers.png)
 
-The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py), which needs Xvfb. It was not redrawn for this revision and still shows the full-swing drivers.
+The picture is generated from the schematic by `make schematic-png` (xschem/plot_schematics.py), which needs Xvfb.
 
 ## Design
 
