@@ -1,10 +1,11 @@
-brimatch idle buffer loop gain, broken at its feedback input
+brimatch idle buffer loop gain, broken at its feedback input, beside a closed copy
 .include ../spice/brimatch.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 iref vdd iref 100u
+iref_closed vdd iref_closed 100u
 
 * REQUESTS
 eup up_src 0 vbench 0 1
@@ -27,25 +28,31 @@ vtest test 0 dc 0 ac 1
 * 1 TOhm link leaves the loop-gain run untouched.
 vhold hold 0 {vout}
 rhold hold idle 1e12
-.csparam idle_low = {vout - 0.1}
-.csparam idle_high = {vout + 0.1}
+.csparam idle_low = {vout - 0.05}
+.csparam idle_high = {vout + 0.05}
 
 xdut vdd 0 iref up dn out rep rep feedback idle brimatch_open
+
+* CLOSED COPY
+* The whole circuit once more, with its own reference and OUT, UP and DN as
+* in the mismatch bench. A failed operating point falls back to a transient
+* one, which the break's large L and C would leave far from DC, so the two
+* copies' IDLE are compared.
+xclosed vdd 0 iref_closed up dn out brimatch
 
 .control
 set num_threads=1
 
-* BREAK AT DC
-* A failed operating point falls back to a transient one, which the break's
-* large L and C would leave far from DC, so the break's own offset is printed.
+* OPERATING POINT
 op
-let offset = abs(v(idle) - v(feedback)) * 1e3
-echo "break_offset_mv = $&offset"
+let closed_offset = abs(v(idle) - v(xclosed.idle)) * 1e3
+echo "closed_offset_mv = $&closed_offset"
 
 * IDLE AGAINST OUT
-* The break is a short at DC, so this is the closed buffer's own offset.
-let idle_offset = (v(idle) - v(out)) * 1e3
+let idle_offset = (v(xclosed.idle) - v(out)) * 1e3
+let idle_offset_abs = abs(idle_offset)
 echo "idle_offset_mv = $&idle_offset"
+echo "idle_offset_abs_mv = $&idle_offset_abs"
 
 * OPEN LOOP
 ac dec 40 1k 1g
@@ -62,20 +69,19 @@ set wr_singlescale
 set wr_vecnames
 wrdata buffer_gain.dat gain_db phase
 
-* OUTPUT CURRENT AT 100 MV OF ERROR
-* IDLE, and through the break the feedback input with it, is held 100 mV below
-* and then above OUT, twice the error that a run of long pulses may leave.
-* Moving OUT instead would bring in the other input pair at the range ends.
-* UP and DN are high, so the pump's currents flow in OUT and the holding
-* source reads the buffer alone.
+* OUTPUT CURRENT AT 50 MV OF ERROR
+* IDLE, and through the break the feedback input with it, is held 50 mV below
+* and then above OUT. Moving OUT instead would bring in the other input pair
+* at the range ends. UP and DN are high, so the pump's currents flow in OUT
+* and the holding source reads the buffer alone.
 alter rhold = 1
 alter vhold dc = $&idle_low
 op
 let source_ua = i(vhold) * 1e6
-echo "source_100mv_ua = $&source_ua"
+echo "source_50mv_ua = $&source_ua"
 alter vhold dc = $&idle_high
 op
 let sink_ua = -i(vhold) * 1e6
-echo "sink_100mv_ua = $&sink_ua"
+echo "sink_50mv_ua = $&sink_ua"
 .endc
 .end

@@ -748,3 +748,60 @@ and printed an error each time a schematic was opened or drawn.
 
 Fix: each array is one instance with a comma list of names (MN1,MN2,...),
 which netlists to the same XMN1 to XMN8.
+
+Idle buffer: cascodes without a class AB output
+-----------------------------------------------
+
+Cascoding the buffer's mirrors (first step towards the class AB buffer)
+brought IDLE within 2.6 mV of OUT at tt, but the output current with IDLE
+50 mV off OUT stayed at 58 to 90 uA, since the output mirrors still copy
+what the tails give.
+
+Fix: the class AB boost described in the buffer's design note.
+
+Idle buffer: tails raised from the difference of A and B
+--------------------------------------------------------
+
+We first raised the input tails in proportion to the rectified difference of
+the currents in A and B. The boost passes through the pairs' transconductance,
+so its loop gain depends on the corner and the input's level. Where it stayed
+below one the buffer gave only 81 to 225 uA at 50 mV off OUT, because a larger
+tail raises both sides of the pair and M13 kept sourcing 110 uA while the
+buffer sank. Where it exceeded one, the operating point at slow_cold and
+0.5 V sat with IDLE at VDD.
+
+Fix: the rectified difference is fed into the mirror nodes A and B, adding to
+the side that leads and taking from the other. Its loop gain is a ratio of
+equal fingers (0.75 and 0.88), whatever the corner.
+
+Idle buffer: rectifier copies of unequal fingers
+------------------------------------------------
+
+The first copies of A and B were single 1 and 2 um fingers against the 8 and
+4 um fingers of M7 and M10. The narrow devices copied up to 1.5 times their
+share, the rectifiers conducted at rest, and at slow_cold the buffer settled
+with 20 degrees of phase margin and IDLE 7 mV below OUT.
+
+Fix: the copies are whole fingers of the mirror devices, under cascodes of
+their own, and explicit currents (MDZ1, MDZ2) set the dead zone.
+
+Idle buffer: operating point lost with 2 um output fingers
+----------------------------------------------------------
+
+With M13 and M14 drawn as 64 fingers of 2 and 1 um, the buffer bench's
+operating point failed at slow_cold and 0.5 V (gmin and source stepping), and
+the transient fallback left IDLE at VDD. We did not find the cause.
+
+Fix: 4 and 2 um fingers (32 each), with which every operating point of the
+buffer bench converged at the three corners.
+
+Idle buffer: short cascodes at fast_hot
+---------------------------------------
+
+With the cascodes at L = 0.5 um, IDLE sat 1.9 mV above OUT at fast_hot and
+0.5 V. At 125 C the cascode on M12 let its drain follow A, and M12 copied
+M11's current 1.3% high. A lower VCN, meant to give MC14 more headroom, put
+M10 and M14 in triode and made it worse (2.7 to 13 mV).
+
+Fix: every cascode at L = 1 um and twice its mirror device's width, with VCN
+kept at 1.14 V (tt).

@@ -64,8 +64,7 @@ class Blocks:
         subcircuits = netlist.read_subcircuits(path)
         core, core_nets = netlist.core_groups(netlist.need(subcircuits, "pump_core", netlist.CORE_PORTS))
         ota, ota_nets = netlist.ota_groups(netlist.need(subcircuits, "match_ota", netlist.OTA_PORTS), "inm", "pgate")
-        buffer, buffer_nets = netlist.ota_groups(netlist.need(subcircuits, "idle_buffer", netlist.BUFFER_PORTS),
-                                                 "fb", "idle")
+        buffer, buffer_nets = netlist.buffer_groups(netlist.need(subcircuits, "idle_buffer", netlist.BUFFER_PORTS))
         bias = netlist.bias_groups(netlist.need(subcircuits, "bias_mirrors", netlist.BIAS_PORTS))
         return cls(subcircuits, core, core_nets, ota, ota_nets, buffer, buffer_nets, bias)
 

@@ -322,6 +322,66 @@ def ota_groups(cell, inverting, output):
     return groups, nets
 
 
+def buffer_groups(cell):
+    """The cascoded complementary-input OTA of idle_buffer, by its input pairs and mirrors.
+
+    Each mirror device sits on its rail under a cascode of the same kind, and the groups
+    name the mirror devices with the roles of ota_groups, so that the mirror ratios and
+    G_m read the same. The class AB boost is off at rest and has no role in the model.
+    """
+    supplies = {"vdd", "vss"}
+    devices = [device for device in cell.mos() if not is_dummy(device, supplies)]
+
+    # INPUT PAIRS AND TAILS
+    pair_np = select(devices, "pair_n_plus", "nmos", "NMOS pair, INP side", lambda d: d.gate == "inp")
+    pair_nm = select(devices, "pair_n_minus", "nmos", "NMOS pair, FB side", lambda d: d.gate == "fb")
+    pair_pp = select(devices, "pair_p_plus", "pmos", "PMOS pair, INP side", lambda d: d.gate == "inp")
+    pair_pm = select(devices, "pair_p_minus", "pmos", "PMOS pair, FB side", lambda d: d.gate == "fb")
+
+    def common(plus, minus, what):
+        nets = {net for device in plus.devices + minus.devices for net in device.channel}
+        shared = [net for net in nets if all(net in device.channel for device in plus.devices + minus.devices)]
+        if len(shared) != 1:
+            raise MeasureError(f"the {what} should share one source net, found {sorted(shared) or 'none'}")
+        return shared[0]
+
+    tn = common(pair_np, pair_nm, "NMOS pair")
+    tp = common(pair_pp, pair_pm, "PMOS pair")
+    a = single_net(pair_np, lambda net: net != tn, "NMOS pair, INP side")
+    c = single_net(pair_nm, lambda net: net != tn, "NMOS pair, FB side")
+    b = single_net(pair_pp, lambda net: net != tp, "PMOS pair, INP side")
+    d_net = single_net(pair_pm, lambda net: net != tp, "PMOS pair, FB side")
+    tail_n = select(devices, "tail_n", "nmos", "NMOS tail", lambda dev: dev.gate == "nbias" and dev.channel == {"vss", tn})
+    tail_p = select(devices, "tail_p", "pmos", "PMOS tail", lambda dev: dev.gate == "pbias" and dev.channel == {"vdd", tp})
+
+    # CASCODED MIRRORS
+    def cascoded(kind, gate, rail, top, what):
+        """Devices on rail with their gate on gate, under a cascode of their kind that drains into top."""
+        def under_cascode(dev):
+            if dev.kind != kind or dev.gate != gate or rail not in dev.channel:
+                return False
+            middle = next(iter(dev.channel - {rail}), None)
+            return any(other is not dev and other.kind == kind and other.channel == {middle, top} for other in devices)
+        return select(devices, what, kind, what, under_cascode)
+
+    groups = {
+        "tail_n": tail_n, "tail_p": tail_p,
+        "pair_n_plus": pair_np, "pair_n_minus": pair_nm, "pair_p_plus": pair_pp, "pair_p_minus": pair_pm,
+        "diode_a": cascoded("pmos", a, "vdd", a, "PMOS mirror input on the NMOS pair's INP side"),
+        "diode_c": cascoded("pmos", c, "vdd", c, "PMOS mirror input on the NMOS pair's FB side"),
+        "diode_b": cascoded("nmos", b, "vss", b, "NMOS mirror input on the PMOS pair's INP side"),
+        "diode_d": cascoded("nmos", d_net, "vss", d_net, "NMOS mirror input on the PMOS pair's FB side"),
+        "mirror_c_to_b": cascoded("pmos", c, "vdd", b, "PMOS mirror from C into B"),
+        "mirror_d_to_a": cascoded("nmos", d_net, "vss", a, "NMOS mirror from D into A"),
+        "output_up": cascoded("pmos", a, "vdd", "idle", "PMOS output mirror"),
+        "output_down": cascoded("nmos", b, "vss", "idle", "NMOS output mirror"),
+    }
+    for role, group in groups.items():
+        group.role = role
+    nets = {"a": a, "b": b, "c": c, "d": d_net, "tn": tn, "tp": tp, "inm": "fb", "out": "idle"}
+    return groups, nets
+
+
 def bias_groups(cell):
     """Reference diode of VBN and the RC filter from it to VBN."""
     supplies = {"vdd", "vss"}

@@ -242,6 +242,28 @@ def test_ota_groups_and_passives():
     assert len(netlist.capacitors_between(ota, "cx", "cc")) == 2
 
 
+def test_buffer_groups_read_the_cascoded_mirrors():
+    buffer = netlist.read_subcircuits(CASES / "model_buffer.cir")["idle_buffer"]
+    groups, nets = netlist.buffer_groups(buffer)
+    assert nets["a"] == "a" and nets["c"] == "c" and nets["b"] == "b" and nets["d"] == "d"
+    assert nets["tn"] == "tn" and nets["tp"] == "tp"
+    names = {role: [device.name for device in group.devices] for role, group in groups.items()}
+    assert names["tail_n"] == ["xm5"] and names["tail_p"] == ["xm6"]
+    assert names["diode_a"] == ["xm7"] and names["output_up"] == ["xm13"]
+    assert names["diode_b"] == ["xm10"] and names["output_down"] == ["xm14"]
+    assert names["mirror_c_to_b"] == ["xm9"] and names["mirror_d_to_a"] == ["xm12"]
+    assert mismatch.mirror_ratios(groups) == pytest.approx((1.0, 1.0, 8.0, 8.0))
+
+
+def test_buffer_output_without_its_cascode_fails(tmp_path):
+    text = (CASES / "model_buffer.cir").read_text()
+    path = tmp_path / "no_cascode.cir"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XMC13 ")) + "\n")
+    buffer = netlist.read_subcircuits(path)["idle_buffer"]
+    with pytest.raises(MeasureError, match="PMOS output mirror"):
+        netlist.buffer_groups(buffer)
+
+
 def test_branching_resistor_chain_fails():
     ota = netlist.read_subcircuits(CASES / "model_ota_branch.cir")["match_ota"]
     with pytest.raises(MeasureError, match="branches"):
