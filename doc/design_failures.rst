@@ -805,3 +805,40 @@ M10 and M14 in triode and made it worse (2.7 to 13 mV).
 
 Fix: every cascode at L = 1 um and twice its mirror device's width, with VCN
 kept at 1.14 V (tt).
+
+Buffer break offset read across a short
+---------------------------------------
+
+The row buffer_break_dc read IDLE minus the feedback input at the buffer
+bench's operating point. That is the drop across the break inductor, a
+short whenever the operating point converges, so it printed about 1e-13 mV
+and could not fail, even where the operating point had fallen back to a
+transient one.
+
+Fix: the buffer bench holds a closed copy of the whole circuit beside the
+broken one, and the row buffer_closed_dc compares the two copies' IDLE.
+
+Idle buffer: faster rectifier for the runs of long pulses
+---------------------------------------------------------
+
+With the class AB buffer the acquisition bench still gave 81.4 and 70.3 mV at
+tt against 50 mV. We took the rectifier copies at half of A and B instead of
+a quarter, with the dead-zone currents and diodes doubled, so that X1 and X2
+charge twice as fast. The runs gave 81.2 and 70.9 mV, and the buffer drew
+another 6 uA at rest. The rectifier is not what lags: through a 20 ns pulse
+the pump ramps IDLE at 5 mV/ns, and a loop that crosses over at 10 to 16 MHz
+trails such a ramp by some 70 mV however much current it could give.
+
+Fix: none kept. The row stays open with its best figure.
+
+Idle buffer: capacitors on VCP and VCN
+--------------------------------------
+
+To hold the cascode gates against IDLE's steps we put 2 pF of MIM from VCP
+to VDD and from VCN to VSS. The 1.8 and 2.2 uA bias currents took over a
+microsecond to charge them, and when the acquisition bench's runs began IDLE
+was still 0.45 V (0.5 V) and 1.4 V (2.5 V) from OUT. Holding VCP and VCN at
+fixed voltages instead showed that they do not cause the slow tail after the
+runs either.
+
+Fix: no capacitors on VCP and VCN.

@@ -1,0 +1,71 @@
+# Idle buffer
+
+idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand the source and sink between two nodes at the same voltage. It is a single-stage OTA with complementary input pairs, cascoded mirrors into an eight-to-one push-pull output, and a class AB boost that adds to the output mirrors once the error grows. IDLE carries the 20 pF MIM hold capacitor, which sets the dominant pole. Its schematic, xschem/idle_buffer.sch, is drawn by hand from the kit's symbols, with every device labelled at its pins and the reason for its size beside it.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP | input | OUT in the top level |
+| FB | input | inverting input, IDLE in the top level, kept apart so that a bench can break the loop |
+| IDLE | output | idle node, with the hold capacitor |
+| NBIAS | input | gate of the NMOS tail, the reference diode (IREF in the top level) |
+| PBIAS | input | gate of the PMOS tail |
+| VDD, VSS | supply | analog supply and ground |
+
+## Design
+
+The NMOS pair (M1, M2) and the PMOS pair (M3, M4) each have a 12.5 uA tail, and the tail switches of the first cut still hand both tails to the pair that works at the ends of the range. The NMOS pair's currents enter the PMOS mirror inputs at A and C, the PMOS pair's the NMOS mirror inputs at B and D. M9 copies C into B and M12 copies D into A, so A carries the sum of the two pairs' INP-side and B the sum of their FB-side currents. M13 and M14 copy A and B eight times into IDLE.
+
+Every mirror device sits under a cascode at twice its width and length, biased from VCP and VCN. The mirror devices then see the same V_DS (about 0.4 V from their rail at tt) whatever OUT is, so the copies into B, A and IDLE follow neither OUT nor the tail switching at the ends of the range. The DC gain is 57 to 76 dB at tt, where the first cut had 37 to 45 dB and IDLE sat 9.4 mV above OUT at 0.5 V. The mirror devices are L = 0.5 um, which keeps the poles at A, B, C and D well above the crossover, and the cascodes at L = 1 um give the gain. VCP is a long PMOS diode on a 1.8 uA copy of NBIAS, and VCN a long NMOS diode on a 2.2 uA copy of PBIAS, so that M13's stack keeps 0.5 V at 2.5 V and slow_cold and M14's at 0.5 V.
+
+### Class AB boost
+
+The output mirrors alone give at most eight times the tails, and less with 50 mV of error. The boost compares quarter copies of A and B.
+
+- MA1 and MB1 (with their cascodes) meet at X1, which carries I_A/4 - I_B/4 less MDZ1's 0.8 uA. When that is positive it flows in the diode MD1, and MX1 takes twice MD1's current from A while MX4 takes it once from B. The buffer then sources more and sinks less.
+- MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds 2.5 times MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
+
+At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.75 for the source and 0.88 for the sink. Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 4 and 8 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
+
+### Sizes
+
+| Part | Devices | Size | Reason |
+|---|---|---|---|
+| NMOS pair | M1, M2 | 40/1 um, 4 fingers | gm/ID 22 at 6.2 uA (tt) |
+| PMOS pair | M3, M4 | 80/1 um, 8 fingers, own well | gm/ID 17 at 6.5 uA (tt) |
+| tails | M5, M6 | as the first cut | one sink and one source unit, 12.5 uA |
+| PMOS mirror inputs | M7, M8 | 16/0.5 and 12/0.5 um | gm/ID 10.5 at 12.8 uA and 12 at 6.2 uA (tt) |
+| NMOS mirror inputs | M10, M11 | 8/0.5 um | gm/ID 15 at 12.8 uA and 17.5 at 6.6 uA (tt) |
+| output mirrors | M13, M14 | 128/0.5 and 64/0.5 um, 32 fingers | eight times M7 and M10, 103 uA at rest |
+| cascodes | MC7 to MC14 | twice the mirror device's W at L = 1 um | gain at 125 C, where L = 0.5 um left 1.9 mV of offset |
+| cascode bias | MBP, MNB, MBN, MPB | 1/4 and 1/6 um diodes | VCP 1.37 V below VDD, VCN 1.14 V (tt) |
+| rectifier copies | MA1, MA2, MB1, MB2 | one finger of M7 and M10 | a quarter of I_A and I_B |
+| rectifier diodes | MD1, MP2 | two 1 um fingers | the unit of MX1 to MX4 |
+| boost | MX1, MX4, MX2, MX3 | 4, 2, 5 and 2 fingers | loop gains 0.75 and 0.88 |
+| dead zone | MDZ1, MDZ2 | 1/2 and 2/2 um | 0.8 and 0.6 uA (tt) |
+| hold capacitor | XCI1 to XCI4 | four 5 pF MIM units | 20 pF |
+
+The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0.5 V and 169.2 uA at 2.5 V, against 149.1, 155.3 and 165.2 uA for the first cut on commit f6afe07. Both come from an .op of the whole circuit at tt with the buffer on its own supply, plain ngspice on each commit's netlists.
+
+## Results
+
+The whole circuit, with pump_core and match_ota extracted and idle_buffer from its schematic, in `signoff sim signoff/brimatch.toml buffer --corner tt,slow_cold,fast_hot -j 1` and `signoff sim signoff/brimatch.toml acquisition --corner tt,slow_cold,fast_hot -j 2` on commit 1336736.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.48 | 0.36 | 0.97 |
+| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 352.2 | 330.3 | 351.3 |
+| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 352.5 | 348.3 | 342.1 |
+| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 76.2 | 77.1 | 72.5 |
+| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.4e-6 | 1.3e-6 | 1.5e-6 |
+| largest \|IDLE - OUT\| through ten 20 ns pulses, 0.5 and 2.5 V (mV) | at most 50 | 81.4, 70.3 | 72.1, 64.4 | 95.7, 87.6 |
+| first zero-error charge less the steady one, 0.5 and 2.5 V (fC) | at most 2.5 | 0.44, 3.26 | 1.22, 0.92 | 3.36, 0.96 |
+
+The acquisition rows are not met. Through the runs of long pulses the pump ramps IDLE at 5 mV/ns, and a loop that crosses over at 10 to 16 MHz on 20 pF lags such a ramp by 60 to 80 mV before the boost has turned on, although the buffer then drives more than 330 uA. The first cut reached 103.7 to 152.6 mV. After the runs OUT still moves while the synthesizer loop settles, and IDLE follows it 2 to 3 mV behind, which leaves up to 3.4 fC in the first zero-error cycle where the first cut left at most 1.82 fC. Holding a fixed VCP and VCN in place of their diodes did not change that tail.
+
+The start-up bench at slow_cold (`signoff sim signoff/brimatch.toml startup --corner slow_cold` on commit 1336736) reads 8.87 us against 10 us, and with the supply ramped from 0 V in 200 ns IDLE is within 0.4 mV of OUT at 4 us at 0.5 and 2.5 V (slow_cold, plain ngspice on the same netlists).
+
+The buffer bench holds the broken loop and a closed copy of the whole circuit (brimatch, UP and DN high, OUT at vout) in one deck. The offset is read from the closed copy, and the row on the two copies' IDLE shows that the broken loop's operating point is the closed circuit's.
+
+## Model
+
+The model reads the buffer through `netlist.buffer_groups`, which finds the pairs, the tails and each mirror device under its cascode, with the roles of the matching OTA's groups. Its transconductance is the class A one, and its current limit (`mismatch.ota_current_limit`) the class A bound of eight times the tails, which the boost exceeds. `signoff sim signoff/brimatch.toml model --corner tt` on commit 1336736 gives error_pp 0.0013 percentage points and sign ratios of 0.997 to 1.009, as before.
