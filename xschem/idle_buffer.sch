@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 1240 -920 0 0 {name=l29 lab=VCP}
 C {devices/lab_pin.sym} 1280 -950 0 1 {name=l30 lab=O1}
 C {devices/lab_pin.sym} 1280 -920 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1280 -890 0 1 {name=l32 lab=IDLE}
-T {8 times MC7, needs 0.5 V
-with M13 at 2.5 V, slow_cold} 1320 -940 0 0 0.2 0.2 {layer=10}
+T {8 times MC7, shares 0.5 V with
+M13 at 2.5 V, slow_cold} 1320 -940 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -1060 0 0 {name=MBP w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -1060 0 0 {name=l33 lab=VCP}
 C {devices/lab_pin.sym} 1600 -1090 0 1 {name=l34 lab=VDD}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1240 -320 0 0 {name=l91 lab=VCN}
 C {devices/lab_pin.sym} 1280 -350 0 1 {name=l92 lab=IDLE}
 C {devices/lab_pin.sym} 1280 -320 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1280 -290 0 1 {name=l94 lab=O2}
-T {8 times MC10, needs 0.5 V
+T {8 times MC10, shares 0.5 V
 with M14 at 0.5 V} 1320 -340 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -180 0 0 {name=M14 w=64u l=0.5u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -180 0 0 {name=l95 lab=B}
