@@ -62,6 +62,17 @@ The whole circuit, with pump_core and match_ota extracted and idle_buffer from i
 
 The acquisition rows are not met. Through the runs of long pulses the pump ramps IDLE at 5 mV/ns, and a loop that crosses over at 10 to 16 MHz on 20 pF lags such a ramp by 60 to 80 mV before the boost has turned on, although the buffer then drives more than 330 uA. The first cut reached 103.7 to 152.6 mV. After the runs OUT still moves while the synthesizer loop settles, and IDLE follows it 2 to 3 mV behind, which leaves up to 3.4 fC in the first zero-error cycle where the first cut left at most 1.82 fC. Holding a fixed VCP and VCN in place of their diodes did not change that tail.
 
+The pump bench at tt (`signoff sim signoff/brimatch.toml pump --corner tt` on commit 1336736) gives the whole circuit's power and the buffer's part in the charge per cycle.
+
+| Figure (pump bench, tt) | Limit | first cut, run P (25defd7) | class AB buffer (1336736) |
+|---|---|---|---|
+| power at 40 MHz (mW) | at most 2.1 | 1.92 | 1.932 |
+| charge linearity at 1.5 V (% of full scale) | at most 0.3 | 0.102 | 0.130 |
+| charge history (fC) | at most 2.5 | 1.29 | 2.419 |
+| IDLE step through a +5 ns and a -5 ns pulse (mV) | | -37.5, +35.4 | -34.9, +35.1 |
+
+The charge history nearly doubled and now sits 0.08 fC inside its limit at tt. We have not found why. The rest offset at 1.5 V fell from -1.37 to -0.13 mV, which changes the charge that C (V_IDLE - V_OUT) brings into OUT, but not by this much.
+
 The start-up bench at slow_cold (`signoff sim signoff/brimatch.toml startup --corner slow_cold` on commit 1336736) reads 8.87 us against 10 us, and with the supply ramped from 0 V in 200 ns IDLE is within 0.4 mV of OUT at 4 us at 0.5 and 2.5 V (slow_cold, plain ngspice on the same netlists).
 
 The buffer bench holds the broken loop and a closed copy of the whole circuit (brimatch, UP and DN high, OUT at vout) in one deck. The offset is read from the closed copy, and the row on the two copies' IDLE shows that the broken loop's operating point is the closed circuit's.
