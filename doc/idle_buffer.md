@@ -13,9 +13,9 @@ idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand t
 
 ## Design
 
-The NMOS pair (M1, M2) and the PMOS pair (M3, M4) each have a 12.5 uA tail, and the tail switches of the first cut still hand both tails to the pair that works at the ends of the range. The NMOS pair's currents enter the PMOS mirror inputs at A and C, the PMOS pair's the NMOS mirror inputs at B and D. M9 copies C into B and M12 copies D into A, so A carries the sum of the two pairs' INP-side and B the sum of their FB-side currents. M13 and M14 copy A and B eight times into IDLE.
+The NMOS pair (M1, M2) and the PMOS pair (M3, M4) each have a 12.5 uA tail, and the tail switches of the first cut still hand both tails to the pair that works at the ends of the range. The NMOS pair's currents enter the PMOS mirror inputs at A and C, the PMOS pair's the NMOS mirror inputs at B and D. M9 copies C into B and M12 copies D into A, so A carries the NMOS pair's INP-side and the PMOS pair's FB-side current, and B the other two. M13 and M14 copy A and B eight times into IDLE.
 
-Every mirror device sits under a cascode at twice its width and length, biased from VCP and VCN. The mirror devices then see the same V_DS (about 0.4 V from their rail at tt) whatever OUT is, so the copies into B, A and IDLE follow neither OUT nor the tail switching at the ends of the range. The DC gain is 57 to 76 dB at tt, where the first cut had 37 to 45 dB and IDLE sat 9.4 mV above OUT at 0.5 V. The mirror devices are L = 0.5 um, which keeps the poles at A, B, C and D well above the crossover, and the cascodes at L = 1 um give the gain. VCP is a long PMOS diode on a 1.8 uA copy of NBIAS, and VCN a long NMOS diode on a 2.2 uA copy of PBIAS, so that M13's stack keeps 0.5 V at 2.5 V and slow_cold and M14's at 0.5 V.
+Every mirror device sits under a cascode at twice its width and length, biased from VCP and VCN. The mirror devices then see the same V_DS (about 0.4 V from their rail at tt) whatever OUT is, so the copies into B, A and IDLE follow neither OUT nor the tail switching at the ends of the range. The DC gain is 57 to 76 dB at tt, where the first cut had 37 to 45 dB and IDLE sat 9.4 mV above OUT at 0.5 V. The mirror devices are L = 0.5 um, which keeps the poles at A, B, C and D well above the crossover, and the cascodes at L = 1 um give the gain. VCP is a long PMOS diode on a 1.8 uA copy of NBIAS, and VCN a long NMOS diode on a 2.2 uA copy of PBIAS. Each output stack (M13 with MC13, M14 with MC14) then works with the 0.5 V it has at its end of the range at slow_cold.
 
 ### Class AB boost
 
