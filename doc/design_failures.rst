@@ -871,3 +871,97 @@ as -0.40 fC.
 Fix: the post script of both charge benches fails when the waveform does not
 end at the sequence's stop time, and names the mismatch. A test runs it on a
 waveform of the three-cycle sequence.
+
+Idle buffer: cascodes without a class AB output
+-----------------------------------------------
+
+Cascoding the buffer's mirrors (first step towards the class AB buffer)
+brought IDLE within 2.6 mV of OUT at tt, but the output current with IDLE
+50 mV off OUT stayed at 58 to 90 uA, since the output mirrors still copy
+what the tails give.
+
+Fix: the class AB boost described in the buffer's design note.
+
+Idle buffer: tails raised from the difference of A and B
+--------------------------------------------------------
+
+We first raised the input tails in proportion to the rectified difference of
+the currents in A and B. The boost passes through the pairs' transconductance,
+so its loop gain depends on the corner and the input's level. Where it stayed
+below one the buffer gave only 81 to 225 uA at 50 mV off OUT, because a larger
+tail raises both sides of the pair and M13 kept sourcing 110 uA while the
+buffer sank. Where it exceeded one, the operating point at slow_cold and
+0.5 V sat with IDLE at VDD.
+
+Fix: the rectified difference is fed into the mirror nodes A and B, adding to
+the side that leads and taking from the other. Its loop gain is a ratio of
+equal fingers (0.75 and 0.88), whatever the corner.
+
+Idle buffer: rectifier copies of unequal fingers
+------------------------------------------------
+
+The first copies of A and B were single 1 and 2 um fingers against the 8 and
+4 um fingers of M7 and M10. The narrow devices copied up to 1.5 times their
+share, the rectifiers conducted at rest, and at slow_cold the buffer settled
+with 20 degrees of phase margin and IDLE 7 mV below OUT.
+
+Fix: the copies are whole fingers of the mirror devices, under cascodes of
+their own, and explicit currents (MDZ1, MDZ2) set the dead zone.
+
+Idle buffer: operating point lost with 2 um output fingers
+----------------------------------------------------------
+
+With M13 and M14 drawn as 64 fingers of 2 and 1 um, the buffer bench's
+operating point failed at slow_cold and 0.5 V (gmin and source stepping), and
+the transient fallback left IDLE at VDD. We did not find the cause.
+
+Fix: 4 and 2 um fingers (32 each), with which every operating point of the
+buffer bench converged at the three corners.
+
+Idle buffer: short cascodes at fast_hot
+---------------------------------------
+
+With the cascodes at L = 0.5 um, IDLE sat 1.9 mV above OUT at fast_hot and
+0.5 V. At 125 C the cascode on M12 let its drain follow A, and M12 copied
+M11's current 1.3% high. A lower VCN, meant to give MC14 more headroom, put
+M10 and M14 in triode and made it worse (2.7 to 13 mV).
+
+Fix: every cascode at L = 1 um and twice its mirror device's width, with VCN
+kept at 1.14 V (tt).
+
+Buffer break offset read across a short
+---------------------------------------
+
+The row buffer_break_dc read IDLE minus the feedback input at the buffer
+bench's operating point. That is the drop across the break inductor, a
+short whenever the operating point converges, so it printed about 1e-13 mV
+and could not fail, even where the operating point had fallen back to a
+transient one.
+
+Fix: the buffer bench holds a closed copy of the whole circuit beside the
+broken one, and the row buffer_closed_dc compares the two copies' IDLE.
+
+Idle buffer: faster rectifier for the runs of long pulses
+---------------------------------------------------------
+
+With the class AB buffer the acquisition bench still gave 81.4 and 70.3 mV at
+tt against 50 mV. We took the rectifier copies at half of A and B instead of
+a quarter, with the dead-zone currents and diodes doubled, so that X1 and X2
+charge twice as fast. The runs gave 81.2 and 70.9 mV, and the buffer drew
+another 6 uA at rest. The rectifier is not what lags: through a 20 ns pulse
+the pump ramps IDLE at 5 mV/ns, and a loop that crosses over at 10 to 16 MHz
+trails such a ramp by some 70 mV however much current it could give.
+
+Fix: none kept. The row stays open with its best figure.
+
+Idle buffer: capacitors on VCP and VCN
+--------------------------------------
+
+To hold the cascode gates against IDLE's steps we put 2 pF of MIM from VCP
+to VDD and from VCN to VSS. The 1.8 and 2.2 uA bias currents took over a
+microsecond to charge them, and when the acquisition bench's runs began IDLE
+was still 0.45 V (0.5 V) and 1.4 V (2.5 V) from OUT. Holding VCP and VCN at
+fixed voltages instead showed that they do not cause the slow tail after the
+runs either.
+
+Fix: no capacitors on VCP and VCN.
