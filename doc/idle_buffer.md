@@ -71,7 +71,7 @@ The pump bench at tt (`signoff sim signoff/brimatch.toml pump --corner tt` on co
 | charge history (fC) | at most 2.5 | 1.29 | 2.419 |
 | IDLE step through a +5 ns and a -5 ns pulse (mV) | | -37.5, +35.4 | -34.9, +35.1 |
 
-The charge history nearly doubled and now sits 0.08 fC inside its limit at tt. We have not found why. The rest offset at 1.5 V fell from -1.37 to -0.13 mV, which changes the charge that C (V_IDLE - V_OUT) brings into OUT, but not by this much.
+The charge history nearly doubled. It sits 0.08 fC inside its limit at tt and misses it at the other corners, 2.565 fC at slow_cold and 2.987 fC at fast_hot against 1.50 and 0.70 fC in run P (`signoff sim signoff/brimatch.toml pump --corner slow_cold,fast_hot -j 2` on commit 1336736). We have not found why. The rest offset at 1.5 V fell from -1.37 to -0.13 mV, which changes the charge that C (V_IDLE - V_OUT) brings into OUT, but not by this much.
 
 The start-up bench at slow_cold (`signoff sim signoff/brimatch.toml startup --corner slow_cold` on commit 1336736) reads 8.87 us against 10 us, and with the supply ramped from 0 V in 200 ns IDLE is within 0.4 mV of OUT at 4 us at 0.5 and 2.5 V (slow_cold, plain ngspice on the same netlists).
 
