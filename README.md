@@ -31,6 +31,17 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 | IDLE | idle_buffer | idle switches of pump_core, and the buffer's own feedback input FB |
 | OUT | pump_core | loop filter, match_ota's sense filter, idle_buffer's input |
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | analog supply, 3.0 to 3.6 V |
+| VSS | supply | ground and substrate |
+| IREF | input | 100 uA reference current into the IP, from a source tied to VDD |
+| UP | input | pump-up request from the phase detector, active high, VDD-level CMOS |
+| DN | input | pump-down request, active high, VDD-level CMOS |
+| OUT | output | pump output into the loop filter, 0.5 to 2.5 V in regulation, 0 V to VDD without damage |
+
 ## Results
 
 The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run P, `make signoff` on commit 25defd7, which ran `signoff run` on each configuration in 22 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Rows not met, and parts not built, are listed in `signoff/pending`.
@@ -78,6 +89,8 @@ make help     # every target, one line each
 
 `make` runs `signoff sim signoff/brimatch.toml BENCH --corner tt -j 1` for every bench of that configuration, JOBS at a time (the core count unless set), and goes on past a bench that fails. It then prints one line for each figure of each row of the locked limits, and of each project row whose bench ran, with a line for each combination of a row's conditions. A line gives the value, the limit and whether the row is met, not met or pending in `signoff/pending`. The benches that failed follow with their logs in build/typical/, and the last line is the time taken. The exit status is non-zero when a bench failed, or when a row has no bench and is not pending. `CORNER=slow_cold` or `CORNER=fast_hot` runs another corner, where a row set for tt alone is printed but not judged, and `BENCHES="mismatch headroom"` runs only those benches.
 
+A corner or bench that the configuration does not hold is refused before any bench starts, with the names that it does hold.
+
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets:
 
 | Target | What it does |
@@ -91,7 +104,7 @@ make help     # every target, one line each
 | `make montecarlo` | runs the spread bench with 300 fixed-seed samples at tt on the drawn core, outside CI |
 | `make gmid` | writes the gm/ID tables into build/gmid |
 | `make schematic-png` | redraws the schematic pictures in doc/schematics/ from the leaf schematics, outside CI (needs Xvfb) |
-| `make export` | writes the model's mismatch and noise against output voltage and its charge parameters for each corner into build/export |
+| `make export` | writes the model's mismatch and noise against output voltage and its charge parameters for each corner into build/export, from the last `make signoff`, or else from the corner that the last `make` ran, and names the run it needs when there is neither |
 | `make linearity` | runs the model bench at the three corners and the pump bench at tt, and writes the model's charge over +-5 ns at 0.5, 1.5 and 2.5 V, checked at three points against the pump bench, into doc/linearity.md, outside CI |
 | `make folding` | drives the model's charge curve with a third-order MASH modulator at 40 MHz and writes the in-band noise it folds, against an ideal pump, into doc/folding.md, outside CI |
 | `make figures` | redraws the datasheet's curves in doc/figures/ from a signoff run (SPEC) and the records' model runs, each labelled with the run named by RUN and RECORDS_RUN |
@@ -107,7 +120,7 @@ from model.export import mismatch_at
 eps = mismatch_at(1.2, "slow_cold")     # (Iup - Idn) / I as a fraction
 ```
 
-A voltage outside 0.5 to 2.5 V or a corner that was not exported raises ExportError. Long records take the charge of each cycle from the same parameters, with no simulator:
+Run these from the repository's root, where the package model/ lies. A voltage outside 0.5 to 2.5 V or a corner that was not exported raises ExportError. Long records take the charge of each cycle from the same parameters, with no simulator:
 
 ```
 from model.charge import load_parameters, delivered_charge
