@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 320 -680 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 320 -650 0 1 {name=l44 lab=TP}
 T {one source unit,
 12.5 uA tail} 360 -700 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=M4 w=80u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=M4 w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l45 lab=FB}
 C {devices/lab_pin.sym} 640 -710 0 1 {name=l46 lab=TP}
 C {devices/lab_pin.sym} 640 -680 0 1 {name=l47 lab=TP}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 640 -650 0 1 {name=l48 lab=D}
 T {gm/ID 17 at 6.5 uA, L=1u, tt,
 own well, wide so that 50 mV
 splits a boosted tail} 680 -700 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -680 0 0 {name=M3 w=80u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -680 0 0 {name=M3 w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -680 0 0 {name=l49 lab=INP}
 C {devices/lab_pin.sym} 960 -710 0 1 {name=l50 lab=TP}
 C {devices/lab_pin.sym} 960 -680 0 1 {name=l51 lab=TP}
@@ -126,13 +126,13 @@ C {devices/lab_pin.sym} 320 -520 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 320 -490 0 1 {name=l56 lab=VSS}
 T {one sink unit,
 12.5 uA tail} 360 -540 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -520 0 0 {name=M2 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -520 0 0 {name=M2 w=20u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -520 0 0 {name=l57 lab=FB}
 C {devices/lab_pin.sym} 640 -550 0 1 {name=l58 lab=C}
 C {devices/lab_pin.sym} 640 -520 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 640 -490 0 1 {name=l60 lab=TN}
 T {gm/ID 22 at 6.2 uA, L=1u, tt} 680 -540 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 -520 0 0 {name=M1 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -520 0 0 {name=M1 w=20u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -520 0 0 {name=l61 lab=INP}
 C {devices/lab_pin.sym} 960 -550 0 1 {name=l62 lab=A}
 C {devices/lab_pin.sym} 960 -520 0 1 {name=l63 lab=VSS}
