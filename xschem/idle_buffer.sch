@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 320 -680 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 320 -650 0 1 {name=l44 lab=TP}
 T {one source unit,
 12.5 uA tail} 360 -700 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=M4 w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=M4 w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l45 lab=FB}
 C {devices/lab_pin.sym} 640 -710 0 1 {name=l46 lab=TP}
 C {devices/lab_pin.sym} 640 -680 0 1 {name=l47 lab=TP}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 640 -650 0 1 {name=l48 lab=D}
 T {gm/ID 17 at 6.5 uA, L=1u, tt,
 own well, wide so that 50 mV
 splits a boosted tail} 680 -700 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -680 0 0 {name=M3 w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -680 0 0 {name=M3 w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -680 0 0 {name=l49 lab=INP}
 C {devices/lab_pin.sym} 960 -710 0 1 {name=l50 lab=TP}
 C {devices/lab_pin.sym} 960 -680 0 1 {name=l51 lab=TP}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 2620 -1060 0 1 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 2620 -1030 0 1 {name=l126 lab=X2}
 T {rectifier diode, two 1 um
 fingers, the unit of MX2, MX3} 2660 -1080 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=5u l=0.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=3u l=0.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -1060 0 0 {name=l127 lab=X2}
 C {devices/lab_pin.sym} 2940 -1090 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1060 0 1 {name=l129 lab=VDD}
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 2620 -180 0 1 {name=l157 lab=VSS}
 C {devices/lab_pin.sym} 2620 -150 0 1 {name=l158 lab=VSS}
 T {rectifier diode, two 1 um
 fingers, the unit of MX1, MX4} 2660 -200 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -180 0 0 {name=MX1 w=4u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -180 0 0 {name=MX1 w=3u l=0.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -180 0 0 {name=l159 lab=X1}
 C {devices/lab_pin.sym} 2940 -210 0 1 {name=l160 lab=A}
 C {devices/lab_pin.sym} 2940 -180 0 1 {name=l161 lab=VSS}
