@@ -965,3 +965,33 @@ fixed voltages instead showed that they do not cause the slow tail after the
 runs either.
 
 Fix: no capacitors on VCP and VCN.
+
+Idle buffer: symmetric boost for the charge history
+---------------------------------------------------
+
+With the class AB buffer the pump bench's charge history rose from 1.29 to
+2.42 fC at tt. The source and sink boosts differ (loop gains 0.75 and 0.88,
+dead zones 0.8 and 0.6 uA), so we first made them alike, both at 0.75 with
+0.4 uA dead zones (MX2 four fingers, MDZ1 0.5/2 um, MDZ2 1.3/2 um). In a
+shortened copy of the pump bench (the history pair alone after 1 us of
+zero-error cycles, the same netlists, tt, plain ngspice) the history went
+from 2.69 to 2.68 fC, and IDLE's recovery after either pulse was the same
+to 0.1 mV. The boost is not the cause.
+
+Fix: none kept from this attempt, see the next note.
+
+Idle buffer: charge history from the input pairs' gate area
+-----------------------------------------------------------
+
+Integrating the meter current of the two measured cycles showed that the
+history charge flows in the half cycle before the measured pulse (3.1 fC, of
+which the pulse and the rest of the cycle take back 0.4 fC), while IDLE is still recovering
+from the conditioning pulse and no switch changes over. IDLE moves the tails
+of the input pairs, and the pairs' gate capacitance carries that motion into
+OUT. The class AB buffer had doubled the pairs' gate area (40/1 and 80/1 um
+against 20/1 and 40/1 um in the first cut), and the first cut, with half the
+area and a slower recovery, left 1.61 fC in the same shortened copy.
+
+Fix: the pairs are 20/0.5 and 40/0.5 um, the same W/L at a quarter of the
+gate area, which gave 0.11 fC in the shortened copy. IDLE's recovery after
+the pulses did not change.

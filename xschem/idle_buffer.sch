@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 2620 -1060 0 1 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 2620 -1030 0 1 {name=l126 lab=X2}
 T {rectifier diode, two 1 um
 fingers, the unit of MX2, MX3} 2660 -1080 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=3u l=0.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=4u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -1060 0 0 {name=l127 lab=X2}
 C {devices/lab_pin.sym} 2940 -1090 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1060 0 1 {name=l129 lab=VDD}
