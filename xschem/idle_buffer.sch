@@ -22,9 +22,11 @@ T {X1 carries (I_A - I_B)/4 less the dead-zone current of MDZ1, and
 X2 (I_B - I_A)/4 less that of MDZ2. At rest both are off, so the
 boost leaves the offset and the small-signal loop alone. Past about
 3 uA of difference in A and B, MX1 and MX4 (or MX2 and MX3) add to
-the side that leads and take from the other. Their sum is 3 and 3.5
-times the rectifier diode, a loop gain of 0.75 and 0.88 through the
-quarter copies, so the boost is bounded and cannot latch.} 1900 -1250 0 0 0.2 0.2 {layer=8}
+the side that leads and take from the other. Their sum is 2.5 and 3
+times the rectifier diode, a loop gain of 0.625 and 0.75 through the
+quarter copies, so the boost is bounded and cannot latch. A higher
+gain slows the boost's release after long pulses, and IDLE then
+overshoots OUT.} 1900 -1250 0 0 0.2 0.2 {layer=8}
 C {devices/iopin.sym} 80 -1100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 80 -1060 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 80 -1020 0 0 {name=p3 lab=INP}
@@ -110,9 +112,11 @@ C {devices/lab_pin.sym} 600 -680 0 0 {name=l45 lab=FB}
 C {devices/lab_pin.sym} 640 -710 0 1 {name=l46 lab=TP}
 C {devices/lab_pin.sym} 640 -680 0 1 {name=l47 lab=TP}
 C {devices/lab_pin.sym} 640 -650 0 1 {name=l48 lab=D}
-T {gm/ID 17 at 6.5 uA, L=1u, tt,
-own well, wide so that 50 mV
-splits a boosted tail} 680 -700 0 0 0.2 0.2 {layer=10}
+T {own well, W/L 160 for gm at
+0.5 V, fast_hot, where it holds the
+offset. L=0.5u keeps the gate area
+small, since IDLE's recovery moves
+TP and the gate carries it into OUT} 680 -700 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 -680 0 0 {name=M3 w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -680 0 0 {name=l49 lab=INP}
 C {devices/lab_pin.sym} 960 -710 0 1 {name=l50 lab=TP}
@@ -131,7 +135,8 @@ C {devices/lab_pin.sym} 600 -520 0 0 {name=l57 lab=FB}
 C {devices/lab_pin.sym} 640 -550 0 1 {name=l58 lab=C}
 C {devices/lab_pin.sym} 640 -520 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 640 -490 0 1 {name=l60 lab=TN}
-T {gm/ID 22 at 6.2 uA, L=1u, tt} 680 -540 0 0 0.2 0.2 {layer=10}
+T {W/L 40 as at L=1u, a quarter
+of the gate area, as M4} 680 -540 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -520 0 0 {name=M1 w=20u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -520 0 0 {name=l61 lab=INP}
 C {devices/lab_pin.sym} 960 -550 0 1 {name=l62 lab=A}
@@ -245,8 +250,8 @@ C {devices/lab_pin.sym} 2900 -1060 0 0 {name=l127 lab=X2}
 C {devices/lab_pin.sym} 2940 -1090 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1060 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1030 0 1 {name=l130 lab=B}
-T {2.5 times MP2 into B,
-more sink} 2980 -1080 0 0 0.2 0.2 {layer=10}
+T {twice MP2 into B, more sink,
+at least 200 uA at 50 mV (tt)} 2980 -1080 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -1060 0 0 {name=MX3 w=2u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -1060 0 0 {name=l131 lab=X2}
 C {devices/lab_pin.sym} 3260 -1090 0 1 {name=l132 lab=VDD}
@@ -297,7 +302,7 @@ C {devices/lab_pin.sym} 2900 -180 0 0 {name=l159 lab=X1}
 C {devices/lab_pin.sym} 2940 -210 0 1 {name=l160 lab=A}
 C {devices/lab_pin.sym} 2940 -180 0 1 {name=l161 lab=VSS}
 C {devices/lab_pin.sym} 2940 -150 0 1 {name=l162 lab=VSS}
-T {twice MD1 from A,
+T {1.5 times MD1 from A,
 more source} 2980 -200 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3240 -180 0 0 {name=MX4 w=2u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -180 0 0 {name=l163 lab=X1}

@@ -13,7 +13,7 @@ idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand t
 
 ## Design
 
-The NMOS pair (M1, M2) and the PMOS pair (M3, M4) each have a 12.5 uA tail, and the tail switches of the first cut still hand both tails to the pair that works at the ends of the range. The NMOS pair's currents enter the PMOS mirror inputs at A and C, the PMOS pair's the NMOS mirror inputs at B and D. M9 copies C into B and M12 copies D into A, so A carries the NMOS pair's INP-side and the PMOS pair's FB-side current, and B the other two. M13 and M14 copy A and B eight times into IDLE.
+The NMOS pair (M1, M2) and the PMOS pair (M3, M4) each have a 12.5 uA tail, and the tail switches of the first cut still hand both tails to the pair that works at the ends of the range. Both pairs are drawn at L = 0.5 um. IDLE moves the tails TN and TP as it recovers from each pulse, and the pairs' gate capacitance carries that motion into OUT, where it appears as charge history. At L = 1 um and the same W/L the pairs put four times as much gate area on OUT, and the pump bench's history term was 2.4 fC at tt instead of 0.1 fC. The NMOS pair's currents enter the PMOS mirror inputs at A and C, the PMOS pair's the NMOS mirror inputs at B and D. M9 copies C into B and M12 copies D into A, so A carries the NMOS pair's INP-side and the PMOS pair's FB-side current, and B the other two. M13 and M14 copy A and B eight times into IDLE.
 
 Every mirror device sits under a cascode at twice its width and length, biased from VCP and VCN. The mirror devices then see the same V_DS (about 0.4 V from their rail at tt) whatever OUT is, so the copies into B, A and IDLE follow neither OUT nor the tail switching at the ends of the range. The DC gain is 57 to 76 dB at tt, where the first cut had 37 to 45 dB and IDLE sat 9.4 mV above OUT at 0.5 V. The mirror devices are L = 0.5 um, which keeps the poles at A, B, C and D well above the crossover, and the cascodes at L = 1 um give the gain. VCP is a long PMOS diode on a 1.8 uA copy of NBIAS, and VCN a long NMOS diode on a 2.2 uA copy of PBIAS. Each output stack (M13 with MC13, M14 with MC14) then works with the 0.5 V it has at its end of the range at slow_cold.
 
@@ -21,17 +21,17 @@ Every mirror device sits under a cascode at twice its width and length, biased f
 
 The output mirrors alone give at most eight times the tails, and less with 50 mV of error. The boost compares quarter copies of A and B.
 
-- MA1 and MB1 (with their cascodes) meet at X1, which carries I_A/4 - I_B/4 less MDZ1's 0.8 uA. When that is positive it flows in the diode MD1, and MX1 takes twice MD1's current from A while MX4 takes it once from B. The buffer then sources more and sinks less.
-- MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds 2.5 times MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
+- MA1 and MB1 (with their cascodes) meet at X1, which carries I_A/4 - I_B/4 less MDZ1's 0.8 uA. When that is positive it flows in the diode MD1, and MX1 takes 1.5 times MD1's current from A while MX4 takes it once from B. The buffer then sources more and sinks less.
+- MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds twice MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
 
-At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.75 for the source and 0.88 for the sink. Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 4 and 8 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
+At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.625 for the source and 0.75 for the sink. The gains are a compromise. The boost's own time constant grows as 1/(1 - gain), so a high gain makes it slow to let go at the end of a long pulse, and IDLE then overshoots OUT. With gains of 0.75 and 0.88 IDLE overshot by up to 38 mV after the acquisition bench's runs. A low gain gives too little drive, and 0.625 for the sink left 193 uA at 50 mV (tt, 0.5 V). Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 2.7 and 4 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
 
 ### Sizes
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
-| NMOS pair | M1, M2 | 40/1 um, 4 fingers | gm/ID 22 at 6.2 uA (tt) |
-| PMOS pair | M3, M4 | 80/1 um, 8 fingers, own well | gm/ID 17 at 6.5 uA (tt) |
+| NMOS pair | M1, M2 | 20/0.5 um, 2 fingers | W/L 40 at a quarter of the first class AB buffer's gate area, for the charge history |
+| PMOS pair | M3, M4 | 80/0.5 um, 8 fingers, own well | half the gate area of 80/1 um, and the gm that holds the offset at 0.5 V, fast_hot (40/0.5 um gave 1.58 mV) |
 | tails | M5, M6 | as the first cut | one sink and one source unit, 12.5 uA |
 | PMOS mirror inputs | M7, M8 | 16/0.5 and 12/0.5 um | gm/ID 10.5 at 12.8 uA and 12 at 6.2 uA (tt) |
 | NMOS mirror inputs | M10, M11 | 8/0.5 um | gm/ID 15 at 12.8 uA and 17.5 at 6.6 uA (tt) |
@@ -40,7 +40,7 @@ At rest both rectifiers are off by the dead-zone currents, about 3 uA of differe
 | cascode bias | MBP, MNB, MBN, MPB | 1/4 and 1/6 um diodes | VCP 1.37 V below VDD, VCN 1.14 V (tt) |
 | rectifier copies | MA1, MA2, MB1, MB2 | one finger of M7 and M10 | a quarter of I_A and I_B |
 | rectifier diodes | MD1, MP2 | two 1 um fingers | the unit of MX1 to MX4 |
-| boost | MX1, MX4, MX2, MX3 | 4, 2, 5 and 2 fingers | loop gains 0.75 and 0.88 |
+| boost | MX1, MX4, MX2, MX3 | 3, 2, 4 and 2 fingers | loop gains 0.625 and 0.75 |
 | dead zone | MDZ1, MDZ2 | 1/2 and 2/2 um | 0.8 and 0.6 uA (tt) |
 | hold capacitor | XCI1 to XCI4 | four 5 pF MIM units | 20 pF |
 
