@@ -45,7 +45,9 @@ let shift_max = vecmax(shift)
 let shift_min = vecmin(shift)
 
 * BACK FROM THE TOP RAIL
-tran 2n 8u 0 20n
+* Steps are held to 1 ns. OUT falls 28 mV/ns, and with 20 ns steps ngspice
+* stopped on a step too small during or just after the fall at some corners.
+tran 2n 8u 0 1n
 let source_return = i(vout) * 1e6
 meas tran return_max max source_return from=0.2u to=8u
 meas tran return_min min source_return from=0.2u to=8u

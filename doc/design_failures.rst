@@ -995,3 +995,36 @@ area and a slower recovery, left 1.61 fC in the same shortened copy.
 Fix: the pairs are 20/0.5 and 40/0.5 um, the same W/L at a quarter of the
 gate area, which gave 0.11 fC in the shortened copy. IDLE's recovery after
 the pulses did not change.
+
+Clamp bench stopped on a step too small
+---------------------------------------
+
+With the idle buffer's input pairs at L = 0.5 um (commit 49446b3), the clamp
+bench's return from the top rail stopped with "timestep too small" at tt
+(``signoff sim signoff/brimatch.toml clamp --corner tt,slow_cold,fast_hot``)
+and at three of the five crossings, during or just after OUT's fall of
+28 mV/ns, so the rows startup_clamp, startup_clamp_max, ceiling_clamp_max
+and ceiling_return_max had no value there. Run in plain ngspice with the
+transient's largest step at 1 ns instead of 20 ns, the same deck ran to the
+end at tt and fast_hot, and a run up to the point of the failure with
+0.2 ns steps showed IDLE and the bias nodes moving smoothly.
+
+Fix: the clamp bench holds its transient steps to 1 ns.
+
+VBN filter capacitance against the drift
+----------------------------------------
+
+The cycle averages of VBN follow OUT's level through the measured window,
+about 2.7 uV per mV at tt, and the history pair at the end takes OUT 20 mV
+above the sweep. We doubled the VBN filter's MIM capacitance from 10.8 to
+21.6 pF (sixteen 30 um units in place of eight) in a plain ngspice copy of
+``signoff sim signoff/brimatch.toml pump --corner tt`` on the cells of
+commit 49446b3. The drift fell from 90.7 to 44.4 uV, in proportion to the
+capacitance, and the INL, the history term and the zero-error charge moved
+by less than 0.03 fC or 0.001%. With 150 uV at fast_hot on the first cut,
+the row would need about four times the capacitance, 43 pF, which adds about
+29,000 um2 of MIM, as much as the whole IP's capacitors today. The drift
+moves main and replica together, and 90 uV changes the current by about
+0.07%, or 0.35 fC at full scale.
+
+Fix: none kept. The filter stays at 10.8 pF and the row stays pending.
