@@ -1006,8 +1006,9 @@ and at three of the five crossings, during or just after OUT's fall of
 28 mV/ns, so the rows startup_clamp, startup_clamp_max, ceiling_clamp_max
 and ceiling_return_max had no value there. Run in plain ngspice with the
 transient's largest step at 1 ns instead of 20 ns, the same deck ran to the
-end at tt and fast_hot, and a run up to the point of the failure with
-0.2 ns steps showed IDLE and the bias nodes moving smoothly.
+end at tt and fast_hot. A run with 0.2 ns steps up to the time of one
+failure (tt, with the boost sizes of commit f816d21, which failed as well)
+showed IDLE and the bias nodes moving smoothly.
 
 Fix: the clamp bench holds its transient steps to 1 ns.
 

@@ -407,3 +407,135 @@ replaced. The device comparison and netgen ran on the netlists of commit
        the junction areas that the kit computes differ from the old
        explicit ones in the last binary digit, at most 3.6e-16 of the
        value over all 130 MOS devices.
+
+Review of the large-signal behaviour
+------------------------------------
+
+A later review read the netlists, both layout scripts, the benches and the
+pump and buffer waveforms at tt, after a clean run in which every row of the
+specification was met at the three corners. The open rows were the
+large-signal ones, and two circuit faults sat behind most of them: an idle
+buffer that could not carry the pump current, and steering switches that
+broke before they made at the ends of the range. The charge had only been
+measured at 1.5 V, where both act least. The failing cases give the
+reviewer's figures. Our figures are from the whole circuit with pump_core
+and match_ota extracted and the other cells schematic, and each names the
+run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 26 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R25
+     - The buffer bench at tt gave IDLE - OUT = +9.42 mV at 0.5 V and
+       -9.71 mV at 2.5 V at rest, and with IDLE 100 mV off OUT the buffer
+       sank only 98.6 uA at 0.5 V, less than the 100 uA that the steering
+       hands it. In the pump bench IDLE moved by 37.5 and 35.4 mV during a
+       5 ns pulse, and the acquisition bench reached 104 to 153 mV. At the
+       ends of the range the node that the open switch leaves on IDLE
+       brings C (V_IDLE - V_OUT) into OUT every cycle, about 1.3 fC at
+       0.5 V.
+     - high
+     - A class AB idle buffer (Idle buffer note). Cascoded mirrors hold
+       the mirror devices' V_DS whatever OUT is, and a rectifier boost
+       adds to the side of the output that leads. The input pairs are
+       drawn at L = 0.5 um, since their gate capacitance carried IDLE's
+       recovery into OUT as charge history.
+     - Rows idle_offset (IDLE - OUT at rest, at most 1.5 mV), idle_source
+       and idle_sink (at least 200 uA with IDLE 50 mV off OUT) and
+       buffer_phase_margin from the buffer bench at 0.5, 1.5 and 2.5 V,
+       and acquisition_idle_error from the acquisition bench, every
+       corner.
+     - Offset, drive and margin met. ``signoff sim signoff/brimatch.toml
+       buffer --corner tt,slow_cold,fast_hot`` on commit 49446b3 gives at
+       most 1.33 mV (fast_hot, 0.5 V), at least 217.8 uA sourced and
+       228.5 uA sunk, and at least 73.3 degrees. acquisition_idle_error
+       is not met (70.7 and 63.0 mV at tt, ``signoff sim ...
+       acquisition --corner tt`` on the same commit) and stays pending.
+   * - R26
+     - In the drivers bench at slow_cold both PMOS switches were off for
+       up to 131 ps with OUT at 0.5 V and both NMOS switches for up to
+       161 ps at 2.5 V. The floating node jumped by about 175 mV (P) and
+       115 mV (N), and its charge went to whichever switch closed next.
+     - high
+     - Level-following drivers (Switch drivers note). Each pair's off
+       level comes from a replica of its own bias whose drain sits at
+       IDLE, so the gates cross inside both switches' conduction window
+       at every OUT and corner. The levels are not taken from PR or NR.
+     - Rows switch_make_p and switch_make_n from the drivers bench at
+       0.5, 1.5 and 2.5 V, every corner, and driver_power (at most
+       150 uW at tt) from a copy of the drivers on their own supply in
+       the same bench.
+     - Met. ``signoff sim signoff/brimatch.toml drivers --corner
+       tt,slow_cold,fast_hot`` on commit 576984b gives a least overlap
+       of 39.2 ps (N pair, slow_cold, 2.5 V) and 148.9 uW at tt. At
+       fast_hot the drivers draw 181.7 uW, printed only. The pending
+       line driver_power is gone.
+   * - R27
+     - The pump bench ran at OUT = 1.5 V only, and nothing held the kink
+       between the slopes of the positive and negative halves (0.32% at
+       1.5 V, against a DC mismatch of 0.006%).
+     - medium
+     - The charge bench (Charge bench note) at 0.5 and 2.5 V starts from
+       the operating point and runs three lead-in cycles, a 13-point
+       sweep within +-4 ns and the +-5 ns history pair. The pump bench
+       prints the same kink and zero-error charge at 1.5 V.
+     - Rows full_scale_ends, kink_ends, history_ends and
+       zero_charge_ends from the charge bench, kink_mid and
+       zero_charge_mid from the pump bench, every corner. The zero-error
+       charge is printed with the static phase offset it gives.
+     - Bench built. ``signoff sim signoff/brimatch.toml charge --corner
+       tt`` on commit 49446b3 gives full scale 481.4 and 504.8 fC, a kink
+       of -1.08 and +1.81%, a history term of 0.20 and 2.96 fC and a
+       zero-error charge of -3.78 and -5.44 fC at 0.5 and 2.5 V. The
+       pump bench on the same commit gives a kink of 0.41% and -2.76 fC
+       at 1.5 V. The rows not met are pending.
+   * - R28
+     - VBN dropped about 100 uV when the start-up bypass released at
+       0.86 us and then settled with a 3.3 us time constant through the
+       measured window, so about half of the 94.8 uV drift came from the
+       release.
+     - low
+     - None to the release, which lands VBN within 11 uV of its settled
+       level with the 0.5 um dummy (design failures note "VBN at the
+       release of its start-up bypass"). A 1 um dummy overshoots by
+       221 uV.
+     - Row vbn_drift from the pump bench. A plain ngspice run of the
+       pump bench's first 1.3 us at tt on the cells of commit 526e1ca,
+       with each dummy length.
+     - Not met. The cycle averages rise with the length of the DN pulses,
+       not with time or OUT, 90.7 uV at tt on commit 49446b3. The row
+       stays pending.
+   * - R29
+     - loop_break_dc and buffer_break_dc read across the break inductor
+       and printed about 1e-13 mV. The pending lines of switch_make_p,
+       vbn_drift and acquisition_idle_error gave causes that were not so,
+       and the INL at tt was quoted as three different figures without
+       their runs.
+     - low
+     - The loop and buffer benches hold a closed copy of the whole
+       circuit beside the broken one, and the rows loop_closed_dc
+       (PGATE) and buffer_closed_dc (IDLE) compare the two within 1 mV.
+       Each INL figure names its run, and the pending lines are
+       rewritten from the runs above.
+     - Loop and buffer benches, every corner.
+     - Met. The buffer bench on commit 49446b3 reads at most 1.4e-6 mV
+       between the copies.
+   * - R29a
+     - The padding XCPAD sets C_N against C_P, but that difference only
+       multiplies OUT's own step during a pulse.
+     - low
+     - None. C_N - C_P of 3.3 fF times OUT's 10.6 mV step is about
+       0.035 fC, 0.007% of full scale. The charge that matters is the
+       switched node's capacitance, about 141 fF, times IDLE - OUT at
+       rest, which R25 brings to at most 1.33 mV, or 0.19 fC. The
+       padding stays at l = 6.8 um.
+     - Row charge_sharing_match from pump_core's extraction, and the rows
+       of R27.
+     - Held. charge_sharing_match stays pending with 3.26 fF at tt.
