@@ -826,8 +826,9 @@ and a larger one makes the release a drift. The dummy stays at 0.5 um. The
 VBN drift of the pump bench comes instead from the measured cycles. In
 ``signoff sim signoff/brimatch.toml pump --corner tt`` on the same cells the
 cycle averages of VBN rise with the length of DN pulses, by about 8.8 uV per
-ns of negative phase error, and stay within 7 uV for positive ones, so the
-range follows the sweep's order rather than time or OUT.
+ns of negative phase error, and stay within 7 uV for positive ones. Between
+the pulses they follow OUT's level, as the note "VBN filter capacitance
+against the drift" shows.
 
 Zero-error charge at the ends of the output range
 -------------------------------------------------
