@@ -1030,3 +1030,46 @@ moves main and replica together, and 90 uV changes the current by about
 0.07%, or 0.35 fC at full scale.
 
 Fix: none kept. The filter stays at 10.8 pF and the row stays pending.
+
+Idle buffer: boost gains against the clamp bench and the settling
+-----------------------------------------------------------------
+
+With the boost gains at 0.625 (source) and 0.75 (sink) of commit 49446b3,
+the clamp bench's return from the top rail read 198.9 uA at fast_hot against
+200 uA. While OUT falls at 28 mV/ns, IDLE trails it by up to 170 mV, and the
+current into OUT grows with that lag. We ran three other pairs of gains on
+working copies of the same commit, each with ``signoff sim
+signoff/brimatch.toml clamp --corner fast_hot`` and ``signoff sim
+signoff/brimatch.toml acquisition --corner fast_hot -j 2`` (clamp bench with
+1 ns steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gains, source and sink
+     - Clamp return, fast_hot (uA)
+     - First zero-error cycle less the steady one, fast_hot, 0.5 and 2.5 V (fC)
+     - Least drive at 50 mV, sign-off corners (uA)
+   * - 0.625, 0.75 (commit 49446b3)
+     - 198.9
+     - 1.82, 4.61
+     - 217.8 source, 228.5 sink
+   * - 0.75, 0.875 (commit 1336736's gains)
+     - 132.2
+     - 1.96, 10.32
+     - 343.6
+   * - 0.75, 0.75
+     - 202.6
+     - 1.82, 10.34
+     -
+   * - 0.625, 0.875
+     - 139.0
+     - 1.94, 4.62
+     - 217.8 source, 344.8 sink
+
+The sink gain sets the clamp bench's figure and the source gain sets the
+settling after the runs, where the boost is slow to let go after the DN
+pulses at 2.5 V. No pair meets the settling row at fast_hot.
+
+Fix: gains of 0.625 and 0.875 (MX1 three fingers, MX2 five). The settling
+row stays pending.

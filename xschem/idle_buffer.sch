@@ -22,11 +22,11 @@ T {X1 carries (I_A - I_B)/4 less the dead-zone current of MDZ1, and
 X2 (I_B - I_A)/4 less that of MDZ2. At rest both are off, so the
 boost leaves the offset and the small-signal loop alone. Past about
 3 uA of difference in A and B, MX1 and MX4 (or MX2 and MX3) add to
-the side that leads and take from the other. Their sum is 2.5 and 3
-times the rectifier diode, a loop gain of 0.625 and 0.75 through the
+the side that leads and take from the other. Their sum is 2.5 and 3.5
+times the rectifier diode, a loop gain of 0.625 and 0.875 through the
 quarter copies, so the boost is bounded and cannot latch. A higher
-gain slows the boost's release after long pulses, and IDLE then
-overshoots OUT.} 1900 -1250 0 0 0.2 0.2 {layer=8}
+source gain slows its release after runs of DN pulses, and IDLE then
+overshoots OUT. A lower sink gain lets IDLE trail a fast fall of OUT.} 1900 -1250 0 0 0.2 0.2 {layer=8}
 C {devices/iopin.sym} 80 -1100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 80 -1060 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 80 -1020 0 0 {name=p3 lab=INP}
@@ -245,13 +245,14 @@ C {devices/lab_pin.sym} 2620 -1060 0 1 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 2620 -1030 0 1 {name=l126 lab=X2}
 T {rectifier diode, two 1 um
 fingers, the unit of MX2, MX3} 2660 -1080 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=4u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -1060 0 0 {name=MX2 w=5u l=0.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -1060 0 0 {name=l127 lab=X2}
 C {devices/lab_pin.sym} 2940 -1090 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1060 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 2940 -1030 0 1 {name=l130 lab=B}
-T {twice MP2 into B, more sink,
-at least 200 uA at 50 mV (tt)} 2980 -1080 0 0 0.2 0.2 {layer=10}
+T {2.5 times MP2 into B, more sink,
+holds the clamp bench's return
+current with OUT falling 28 mV/ns} 2980 -1080 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -1060 0 0 {name=MX3 w=2u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -1060 0 0 {name=l131 lab=X2}
 C {devices/lab_pin.sym} 3260 -1090 0 1 {name=l132 lab=VDD}

@@ -22,9 +22,9 @@ Every mirror device sits under a cascode at twice its width and length, biased f
 The output mirrors alone give at most eight times the tails, and less with 50 mV of error. The boost compares quarter copies of A and B.
 
 - MA1 and MB1 (with their cascodes) meet at X1, which carries I_A/4 - I_B/4 less MDZ1's 0.8 uA. When that is positive it flows in the diode MD1, and MX1 takes 1.5 times MD1's current from A while MX4 takes it once from B. The buffer then sources more and sinks less.
-- MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds twice MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
+- MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds 2.5 times MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
 
-At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.625 for the source and 0.75 for the sink. The gains are a compromise. The boost's own time constant grows as 1/(1 - gain), so a high gain makes it slow to let go at the end of a long pulse, and IDLE then overshoots OUT. With gains of 0.75 and 0.88 IDLE overshot by up to 38 mV after the acquisition bench's runs. A low gain gives too little drive, and 0.625 for the sink left 193 uA at 50 mV (tt, 0.5 V). Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 2.7 and 4 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
+At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.625 for the source and 0.875 for the sink. The gains are a compromise. The boost's own time constant grows as 1/(1 - gain), so a high gain makes it slow to let go at the end of a long pulse, and IDLE then overshoots OUT. A source gain of 0.75 left 10.3 fC in the first zero-error cycle after the acquisition bench's runs at fast_hot and 2.5 V, against 4.6 fC with 0.625. A low gain gives too little drive, and with a sink gain of 0.75 IDLE trailed the clamp bench's fall of OUT so far that OUT drew 199 to 203 uA at fast_hot, against 139 uA with 0.875 and a limit of 200 uA. Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 2.7 and 8 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
 
 ### Sizes
 
@@ -40,7 +40,7 @@ At rest both rectifiers are off by the dead-zone currents, about 3 uA of differe
 | cascode bias | MBP, MNB, MBN, MPB | 1/4 and 1/6 um diodes | VCP 1.37 V below VDD, VCN 1.14 V (tt) |
 | rectifier copies | MA1, MA2, MB1, MB2 | one finger of M7 and M10 | a quarter of I_A and I_B |
 | rectifier diodes | MD1, MP2 | two 1 um fingers | the unit of MX1 to MX4 |
-| boost | MX1, MX4, MX2, MX3 | 3, 2, 4 and 2 fingers | loop gains 0.625 and 0.75 |
+| boost | MX1, MX4, MX2, MX3 | 3, 2, 5 and 2 fingers | loop gains 0.625 and 0.875 |
 | dead zone | MDZ1, MDZ2 | 1/2 and 2/2 um | 0.8 and 0.6 uA (tt) |
 | hold capacitor | XCI1 to XCI4 | four 5 pF MIM units | 20 pF |
 
