@@ -212,7 +212,7 @@ def single_net(group, predicate, what):
 
 CORE_PORTS = ["VDD", "VSS", "PGATE", "VBN", "OUT", "IDLE", "REP", "SU_B", "SI_B", "SD", "SI"]
 OTA_PORTS = ["VDD", "VSS", "INP", "CC", "OUT", "PGATE", "NBIAS", "PBIAS", "STB", "STB_B"]
-BUFFER_PORTS = ["VDD", "VSS", "INP", "FB", "IDLE", "NBIAS", "PBIAS"]
+BUFFER_PORTS = ["VDD", "VSS", "INP", "FB", "IDLE", "NBIAS", "PBIAS", "UP", "DN"]
 BIAS_PORTS = ["VDD", "VSS", "IREF", "VBN", "PBIAS", "STB", "STB_B"]
 
 

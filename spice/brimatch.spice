@@ -12,7 +12,7 @@ xdrivers UP DN SU_B SI_B SD SI IDLE PBIAS IREF VDD VSS switch_drivers
 xbias VDD VSS IREF VBN PBIAS STB STB_B bias_mirrors
 xcore VDD VSS PGATE VBN OUT IDLE REP SU_B SI_B SD SI pump_core
 xota VDD VSS SENSE REP OUT PGATE IREF PBIAS STB STB_B match_ota
-xbuffer VDD VSS OUT FB IDLE IREF PBIAS idle_buffer
+xbuffer VDD VSS OUT FB IDLE IREF PBIAS UP DN idle_buffer
 
 * WIRE LOADS
 xwsub SU_B VSS cparasitic c=8f    ; 60 um of Metal2 from drivers to core
@@ -31,6 +31,8 @@ xwpbiasd PBIAS VSS cparasitic c=8f  ; 60 um, branch to the drivers' level bias
 xwirefd IREF VSS cparasitic c=8f    ; as PBIAS
 xwstb STB VSS cparasitic c=5f     ; bias to the sense bypass
 xwstbb STB_B VSS cparasitic c=5f  ; as STB
+xwup UP VSS cparasitic c=5f       ; 40 um, branch of UP to the buffer's feed-forward
+xwdn DN VSS cparasitic c=5f       ; as UP
 .ends brimatch_open
 
 * TOP LEVEL

@@ -15,7 +15,7 @@ COMPLAINTS = re.compile(r"error|not found|missing|can't|cannot|unmatched|shorted
 PORTS = {
     "pump_core": "VDD VSS PGATE VBN OUT IDLE REP SU_B SI_B SD SI",
     "match_ota": "VDD VSS INP CC OUT PGATE NBIAS PBIAS STB STB_B",
-    "idle_buffer": "VDD VSS INP FB IDLE NBIAS PBIAS",
+    "idle_buffer": "VDD VSS INP FB IDLE NBIAS PBIAS UP DN",
     "bias_mirrors": "VDD VSS IREF VBN PBIAS STB STB_B",
     "switch_drivers": "UP DN SU_B SI_B SD SI IDLE PBIAS IREF VDD VSS",
 }

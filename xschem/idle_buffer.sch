@@ -34,6 +34,8 @@ C {devices/ipin.sym} 80 -980 0 0 {name=p4 lab=FB}
 C {devices/opin.sym} 80 -940 0 0 {name=p5 lab=IDLE}
 C {devices/ipin.sym} 80 -900 0 0 {name=p6 lab=NBIAS}
 C {devices/ipin.sym} 80 -860 0 0 {name=p7 lab=PBIAS}
+C {devices/ipin.sym} 80 -820 0 0 {name=p8 lab=UP}
+C {devices/ipin.sym} 80 -780 0 0 {name=p9 lab=DN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1060 0 0 {name=M7 w=16u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -1060 0 0 {name=l1 lab=A}
 C {devices/lab_pin.sym} 320 -1090 0 1 {name=l2 lab=VDD}
@@ -370,3 +372,94 @@ C {devices/lab_pin.sym} 1360 340 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 1360 370 0 1 {name=l200 lab=VSS}
 T {doubles the NMOS tail at the
 top of the range} 1400 320 0 0 0.2 0.2 {layer=10}
+T {PULSE FEED-FORWARD} 260 560 0 0 0.4 0.4 {}
+T {While UP alone steers the source to OUT, the sink keeps taking I from IDLE, and while
+DN alone steers the sink, the source keeps giving I to IDLE. One tail unit steered into A
+or B for that time makes M13 or M14 give eight times it, so the output stage supplies
+that current as the pulse starts and the loop corrects only the rest. With both requests
+high or both low, each unit flows to its rail through its dump switches and leaves A and B
+alone. A unit switched off at its drain would dump its node into A or B when it turns on.} 260 600 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 960 0 0 {name=MIN1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 960 0 0 {name=l300 lab=DN}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l301 lab=DN_B}
+C {devices/lab_pin.sym} 320 960 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 320 990 0 1 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=MIP1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l304 lab=DN}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l305 lab=VDD}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l307 lab=DN_B}
+T {inverters on UP and DN, 1.5 um of
+gate each on the phase detector} 340 860 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1160 0 0 {name=MIN2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1160 0 0 {name=l308 lab=UP}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l309 lab=UP_B}
+C {devices/lab_pin.sym} 320 1160 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 320 1190 0 1 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MIP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l312 lab=UP}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l314 lab=VDD}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l315 lab=UP_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=MSN1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l316 lab=UP}
+C {devices/lab_pin.sym} 720 770 0 1 {name=l317 lab=A}
+C {devices/lab_pin.sym} 720 800 0 1 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 720 830 0 1 {name=l319 lab=FN2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=MSN2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 960 0 0 {name=l320 lab=DN_B}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l321 lab=FN2}
+C {devices/lab_pin.sym} 720 960 0 1 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 720 990 0 1 {name=l323 lab=FN}
+T {to A while UP is high and DN low} 760 860 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1160 0 0 {name=MFN w=14u l=2.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 1160 0 0 {name=l324 lab=NBIAS}
+C {devices/lab_pin.sym} 720 1130 0 1 {name=l325 lab=FN}
+C {devices/lab_pin.sym} 720 1160 0 1 {name=l326 lab=VSS}
+C {devices/lab_pin.sym} 720 1190 0 1 {name=l327 lab=VSS}
+T {one sink unit, as M5, 12.5 uA.
+M13 copies its share of A eight
+times, 100 uA into IDLE} 760 1140 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 800 0 0 {name=MKN1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l328 lab=UP_B}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l329 lab=VDD}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l331 lab=FN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 960 0 0 {name=MKN2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 960 0 0 {name=l332 lab=DN}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 1120 960 0 1 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} 1120 990 0 1 {name=l335 lab=FN}
+T {dump to VDD otherwise, so that
+the unit keeps its current and
+FN is not pulled to a rail} 1160 860 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MFP w=48u l=2.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l336 lab=PBIAS}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l337 lab=VDD}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l339 lab=FP}
+T {one source unit, as M6, 12.5 uA.
+M14 copies its share of B eight
+times, 100 uA out of IDLE} 1560 780 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 960 0 0 {name=MSP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=l340 lab=UP}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l341 lab=FP}
+C {devices/lab_pin.sym} 1520 960 0 1 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 1520 990 0 1 {name=l343 lab=FP2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1160 0 0 {name=MSP1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1160 0 0 {name=l344 lab=DN_B}
+C {devices/lab_pin.sym} 1520 1130 0 1 {name=l345 lab=FP2}
+C {devices/lab_pin.sym} 1520 1160 0 1 {name=l346 lab=VDD}
+C {devices/lab_pin.sym} 1520 1190 0 1 {name=l347 lab=B}
+T {to B while DN is high and UP low} 1560 1060 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 960 0 0 {name=MKP1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 960 0 0 {name=l348 lab=UP_B}
+C {devices/lab_pin.sym} 1920 930 0 1 {name=l349 lab=FP}
+C {devices/lab_pin.sym} 1920 960 0 1 {name=l350 lab=VDD}
+C {devices/lab_pin.sym} 1920 990 0 1 {name=l351 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1160 0 0 {name=MKP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1160 0 0 {name=l352 lab=DN}
+C {devices/lab_pin.sym} 1920 1130 0 1 {name=l353 lab=FP}
+C {devices/lab_pin.sym} 1920 1160 0 1 {name=l354 lab=VDD}
+C {devices/lab_pin.sym} 1920 1190 0 1 {name=l355 lab=VSS}
+T {dump to VSS otherwise} 1960 1060 0 0 0.2 0.2 {layer=10}

@@ -34,3 +34,9 @@ T {NBIAS} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=PBIAS dir=in}
 T {PBIAS} -55 34 0 0 0.2 0.2 {}
+L 4 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=UP dir=in}
+T {UP} 55 14 0 1 0.2 0.2 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=DN dir=in}
+T {DN} 55 34 0 1 0.2 0.2 {}
