@@ -995,3 +995,261 @@ area and a slower recovery, left 1.61 fC in the same shortened copy.
 Fix: the pairs are 20/0.5 and 40/0.5 um, the same W/L at a quarter of the
 gate area, which gave 0.11 fC in the shortened copy. IDLE's recovery after
 the pulses did not change.
+
+UP's charge short at the top of the range with level-following drivers
+----------------------------------------------------------------------
+
+With the level-following drivers of commit 858429a the charge bench at tt
+gave a zero-error charge of -1.26 fC at OUT 0.5 V and -12.16 fC at 2.5 V,
+a slope kink of 1.10 and 1.92% and a history term of 1.33 and 5.45 fC. The
+first cut's drivers had given +3.23 and +5.36 fC.
+
+We took the charge of each zero-error cycle in the drivers bench by
+integrating the channel currents of XSU and XSD, read off the bench's switch
+tables as its post script reads them, over the bench's last two cycles. At
+tt this gave +0.6 and -0.6 fC at 0.5 V and -11.6 and -13.0 fC at 2.5 V, close
+to the charge bench. A copy of the same deck with IDLE tied to OUT by a 0 V
+source, run in plain ngspice, gave -3.4 fC at 0.5 V and -6.9 fC at 2.5 V.
+
+Cause: two terms of about equal size at 2.5 V.
+
+- The exchange with IDLE. At 2.5 V IDLE then sat 9.3 mV below OUT, and the P
+  switches, in triode there, both conduct for 240 to 430 ps at each
+  changeover, which joins OUT to IDLE. P also moves by the same 9.3 mV each
+  time it changes from IDLE to OUT. Together about -5 fC a cycle, which the
+  idle buffer's offset set.
+- A shorter current on OUT for UP than for DN. With IDLE at OUT, UP's current
+  starts 93 ps after DN's and ends 28 ps after it at 2.5 V, and starts 100 ps
+  before and ends 140 ps before it at 0.5 V. The widths differ by 63 ps at
+  2.5 V and 35 ps at 0.5 V.
+
+The attempts on the output stages, each on the drivers bench at tt on a
+working copy of commit 858429a, with the charge from the integral above (two
+cycles, real IDLE):
+
+- Symmetric P edges from the pass gate. PMOS halves of the P pass gates
+  7.5 um in place of 2.5 um, pull-downs 2 um in place of 3 um. The P gates
+  crossed at mid-swing, and the charge at 2.5 V was -11.0 and -12.0 fC. The
+  power rose to 154.2 uW at 2.5 V.
+- VOP 50 mV nearer the threshold (RP 35 um in place of 70 um). The off edge
+  reached the threshold later, the P overlap at 2.5 V grew to 261 to 470 ps
+  and the charge was -11.8 and -13.1 fC.
+- Faster P edges both ways (pull-downs 5 um, pass gates 4 and 6 um). The
+  charge at 2.5 V fell to -14.3 and -15.6 fC and the power rose to 169 uW.
+- Slower P pull-downs. At 1.5 um the charge was -9.0 and -9.9 fC at 2.5 V and
+  -1.1 and -2.3 fC at 0.5 V, at 1 um -7.2 and -8.1 fC and -1.8 and -3.1 fC,
+  with the P overlap at 0.5 V down to 24 ps at tt. With IDLE tied to OUT the
+  1 um pull-downs gave -5.1 fC at 2.5 V.
+- Slower N pull-ups as well (1.25 um with the 1.5 um pull-downs), so that
+  both pairs have edges of one shape. The N pair broke by 3.1 ps at 2.5 V
+  and DN's charge grew at both ends.
+- P pull-downs 1.5 um and N pull-ups 4 um. The charge was -8.3 and -9.2 fC
+  at 2.5 V and 0.0 and -1.9 fC at 0.5 V, the N pair's least overlap at 2.5 V
+  rose from 40 to 78 ps and the power was 147.1 uW. On the charge bench at
+  tt (commit eec3924) these drivers gave a zero-error charge of -2.80 and
+  -8.72 fC, a kink of 1.58 and 1.46% and a history term of 2.84 and 4.41 fC
+  at 0.5 and 2.5 V.
+
+Fix: none kept. Every edge strength we tried moved the zero-error charge
+from one end of the range to the other without removing it, and the last
+set improved the top of the range on every figure and lost on every figure
+at the bottom. The output stages stay at 3 um (P pull-downs) and 2.5 um (N
+pull-ups).
+
+Slope kink at the ends from IDLE's excursion
+--------------------------------------------
+
+On commit 49446b3 (class AB idle buffer with short input pairs) the charge
+bench at tt gave a kink of -1.08% at 0.5 V and +1.81% at 2.5 V, a history
+term of +0.20 and -2.96 fC and a zero-error charge of -3.78 and -5.44 fC.
+IDLE now rests within 1.33 mV of OUT, but it still moves by about 6 mV per
+ns of a pulse (-29.7 and +35.8 mV at 5 ns and 2.5 V).
+
+We measured on a plain ngspice copy of the run folder of ``signoff sim
+signoff/brimatch.toml charge --corner tt --at vout=2.5`` on that commit
+(extracted pump_core and match_ota, the deck's own options), with OUT set
+to 0.5 V for the bottom of the range. The copy runs three lead-in cycles,
+then a +4 ns and a -4 ns point, each after two zero-error cycles, and has
+0 V ammeters in the OUT and IDLE legs of the four steering switches, in the
+buffer's input and output, in match_ota's OUT input and in the drivers'
+IDLE pin. The slopes are the charge per ns of each point against the
+zero-error cycle before it. The copy reads the charge bench's zero-error
+charge to 0.01 fC and its kinks to 0.05%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy (tt)
+     - kink at 0.5 V (%)
+     - kink at 2.5 V (%)
+     - zero-error charge at 0.5 and 2.5 V (fC)
+   * - as the circuit is
+     - -1.13
+     - +1.86
+     - -3.79, -5.45
+   * - IDLE driven from OUT by an ideal unity-gain source
+     - +0.16
+     - -0.48
+     - -3.77, -6.91
+   * - only the drivers' level replicas on an ideal copy of OUT
+     -
+     - +1.87
+     - -5.41 at 2.5 V
+   * - hold capacitor 60 pF in place of 20 pF
+     - -0.43
+     - +1.16
+     - -3.62, -5.91
+   * - RP 140 um in place of 70 um (VOP deeper)
+     - -1.13
+     - +1.75
+     - -3.98, -5.65
+
+Cause: the switch pair that is in triode at each end (P at 2.5 V, N at
+0.5 V) exchanges charge between OUT and the displaced IDLE at its
+changeovers, and does so more for the pulse that starts late than for the
+one that leads. The late pulse finds IDLE displaced at both of its edges,
+and at its start it also moves its node from IDLE to OUT, so the node's
+capacitance takes its charge from OUT. The leading pulse finds IDLE
+displaced only at its end, where the node's charge comes from IDLE.
+Integrating the switch currents edge by edge against the copy with ideal
+IDLE gives, at 2.5 V, +11.2 fC into OUT through XSU at the start of the late
+UP pulse (IDLE 26 to 31 mV above OUT) and +7.9 fC at its end, against
+-6.8 fC at the end of a leading UP pulse (IDLE 23 mV below OUT). At 0.5 V the N pair
+gives -4.9 and -1.9 fC at the start and end of a late DN pulse and +1.9 fC
+at the end of a leading one. The sink and source currents on OUT are
+otherwise within 0.1 fC/ns of the ideal copy.
+
+The candidates that the measurements rule out:
+
+- The drivers' off levels. Replicas on an ideal copy of OUT moved the kink
+  by 0.01%, so VOP and VON following IDLE do not matter.
+- The buffer's input pairs. Their gate capacitance takes 0.20 to 0.28 fC
+  per ns from OUT for both signs of pulse, a loss of 0.2% on both slopes
+  that leaves the kink alone. Of the 1.13 fC that it takes during a +4 ns
+  cycle at 0.5 V, 0.84 fC comes back in the next cycle, which is a part of
+  the history term.
+- PGATE and VBN. With IDLE ideal the sink and source slopes are 103.69 and
+  103.18 fC/ns at 2.5 V against 103.8 uA of cell current, so neither cell
+  loses current to an edge.
+
+Overlap is not the whole of it. We estimate the node's charge at the start
+of the late pulse (C_P times IDLE's step, about 5 fC at 2.5 V) alone at a
+kink near 1.2%, and a deeper VOP, meant to shorten the P overlap, moved the
+kink by 0.1%. A hold capacitor three times larger took out 38% of the kink
+at 2.5 V and 62% at 0.5 V but slowed IDLE's recovery, so that the first zero-error cycle after the
++4 ns point carried -5.0 fC more than the steady one at 2.5 V, against
+-1.3 fC with 20 pF.
+
+Fix: a feed-forward of the pump's own steering into the idle buffer (Idle
+buffer, Pulse feed-forward). While UP alone is high, one tail unit is steered
+out of the mirror node A, and M13 gives eight times it, 100 uA, into IDLE.
+While DN alone is high, a unit is steered into B and M14 takes 100 uA out of
+IDLE. The loop corrects only the rest. The buffer takes UP and DN as two new
+ports, and the model's list of the buffer's ports follows. The copies below
+ran the same sequence at tt on the netlists of commit 49446b3 with the
+buffer changed as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed-forward (copy, tt)
+     - kink at 0.5 and 2.5 V (%)
+     - zero-error charge at 0.5 and 2.5 V (fC)
+     - first zero-error cycle after +4 ns, less the steady one, at 2.5 V (fC)
+   * - none
+     - -1.13, +1.86
+     - -3.79, -5.45
+     - -1.31
+   * - a unit switched at its drain into A on UP and into B on DN
+     - -0.26, -0.96
+     - -5.27, -10.14
+     - -1.22
+   * - the same, active only for UP without DN and DN without UP
+     - -0.37, -3.08
+     - -3.93, -5.18
+     - -0.21
+   * - as above, with half units
+     - -0.55, -1.00
+     - -4.16, -5.58
+     - -0.89
+   * - as above with full units, and quarter units that take the feed-forward
+       back out of the rectifier nodes X1 and X2
+     - -0.23, -2.95
+     - -4.32, -5.64
+     - -0.39
+   * - units steered to A or B or to their rail, so that they never stop
+     - -0.62, +0.07
+     - -3.85, -5.58
+     - -0.16
+   * - as above with 0.5 and 1 um switches (kept)
+     - -0.57, +0.15
+     - -3.82, -5.49
+     - -0.24
+
+Driven alone for the whole pulse, the first version moved IDLE at the
+zero-error pulses, where the A and B paths did not cancel, and the zero-error
+charge grew. Gating each unit by the other request left the zero-error
+cycles alone. A unit that is switched off at its drain lets that node go to
+a rail, and at the next pulse the node's charge lands on B, where M14 turns
+it into a sink that we estimate at 370 uA for the first nanosecond (IDLE
+fell 16 mV at 2.5 V during a lone DN). The quarter units in the rectifier did not change
+that, so the boost was not the cause. Units that flow to their rail through
+dump switches between pulses bring both kinks within 0.7%. They draw 25 uA
+more from VDD.
+
+The charge bench at tt on commit e2c666d (``signoff sim
+signoff/brimatch.toml charge --corner tt -j 2``) gave a kink of -0.43 and
++0.09%, a history term of -0.11 and -0.53 fC and a zero-error charge of
+-3.83 and -5.53 fC at 0.5 and 2.5 V. The runs at every corner are in the
+idle buffer's note (Idle buffer, Results).
+
+Current windows of UP and DN from the branch logic
+--------------------------------------------------
+
+With IDLE held at OUT by an ideal source (copy above), the charge through
+XSU in a zero-error cycle exceeds the phase detector's 976 ps pulse by
+27 ps at 0.5 V and 14 ps at 2.5 V, and that through XSD by 66 and 81 ps, so
+DN's current window is 39 and 67 ps longer than UP's. The phase detector's
+UP and DN edges agree within 0.1 ps.
+
+The branch nodes of the drivers account for 33 ps of it at 2.5 V and 29 ps
+at 0.5 V. SU_B's
+pull-down turns on at the rise of up_even and SI_B's at the rise of up_odd,
+52 ps later than the pulse. SD's pull-up turns on at the fall of dn_odd and
+SI's at the fall of dn_even, 85 ps later. The first inverter's slower rise
+lengthens both windows alike, but UP's pair reaches its pull-downs through
+an inverter rise at the start and a pass-gate rise at the end, while DN's
+pair takes a pass-gate fall at the start and an inverter fall at the end.
+The rest, 34 ps at 2.5 V and 11 ps at 0.5 V, comes from the output stages
+and the switches.
+
+We gave the DN path two output inverters at the true branch's sizes, from
+dn_even and dn_odd, and drove each N output stage from them (working copy
+of commit 49446b3). SD then turns on at a fall after the rise of dn_even,
+as SU_B turns on at the rise of up_even, so both pairs' windows pass the
+same sequence of logic transitions. In the probe copy at tt the zero-error
+charge went from -3.79 to -2.59 fC at 0.5 V and from -5.45 to -2.97 fC at
+2.5 V, and the kink at 0.5 V from -1.13 to -0.85% (1.90% at 2.5 V). The
+drivers bench at tt (``signoff sim signoff/brimatch.toml drivers --corner
+tt -j 2`` on the working copy) kept make before break with N overlaps of
+91 to 101 ps at 0.5 V and 31 to 43 ps at 2.5 V, but read 156.4 uW at 2.5 V
+against 150 uW.
+
+With the feed-forward buffer of commit e2c666d and the two inverters at
+half size (1 and 0.5 um), the probe copy gave -2.54 fC at 0.5 V and
+-3.00 fC at 2.5 V and kinks of -0.42 and +0.22%. The drivers bench at tt and
+2.5 V (``signoff sim signoff/brimatch.toml drivers --corner tt --at
+vout=2.5`` on that working copy) read 150.35 uW, with N overlaps of 57 to
+75 ps.
+
+At 1.5 V the same window difference leaves -2.86 fC in a zero-error cycle
+of the probe copy at tt with the buffer of commit 49446b3 and -2.90 fC with
+the feed-forward buffer, and the pump bench on commit e2c666d reads -2.81 fC
+against the 2.5 fC of zero_charge_mid. The level-following drivers already
+missed that row, and the feed-forward moves it by 0.04 fC.
+
+Fix: not kept. Both versions miss driver_power at tt, and neither brings
+the zero-error charge at 2.5 V within 2.5 fC. The output-stage part, which
+the logic cannot balance, remains. Smaller branch stages in the DN path,
+whose load the inverters halve, would buy the power back but no longer
+match the UP path's transitions.

@@ -1,6 +1,6 @@
 # Idle buffer
 
-idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand the source and sink between two nodes at the same voltage. It is a single-stage OTA with complementary input pairs, cascoded mirrors into an eight-to-one push-pull output, and a class AB boost that adds to the output mirrors once the error grows. IDLE carries the 20 pF MIM hold capacitor, which sets the dominant pole. Its schematic, xschem/idle_buffer.sch, is drawn by hand from the kit's symbols, with every device labelled at its pins and the reason for its size beside it.
+idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand the source and sink between two nodes at the same voltage. It is a single-stage OTA with complementary input pairs, cascoded mirrors into an eight-to-one push-pull output, a class AB boost that adds to the output mirrors once the error grows, and a feed-forward of UP and DN into the output mirrors. IDLE carries the 20 pF MIM hold capacitor, which sets the dominant pole. Its schematic, xschem/idle_buffer.sch, is drawn by hand from the kit's symbols, with every device labelled at its pins and the reason for its size beside it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -9,6 +9,8 @@ idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand t
 | IDLE | output | idle node, with the hold capacitor |
 | NBIAS | input | gate of the NMOS tail, the reference diode (IREF in the top level) |
 | PBIAS | input | gate of the PMOS tail |
+| UP | input | pump-up request from the phase detector, for the feed-forward |
+| DN | input | pump-down request from the phase detector, for the feed-forward |
 | VDD, VSS | supply | analog supply and ground |
 
 ## Design
@@ -25,6 +27,18 @@ The output mirrors alone give at most eight times the tails, and less with 50 mV
 - MA2 and MB2 meet at X2, which carries I_B/4 - I_A/4 less MDZ2's 0.6 uA into the diode MP2. MX2 adds twice MP2's current to B and MX3 once to A, so the buffer sinks more and sources less.
 
 At rest both rectifiers are off by the dead-zone currents, about 3 uA of difference between A and B or 15 mV at the input. The boost leaves the offset and the small-signal loop alone. Past the dead zone each boost sees its own output through the quarter copies, with a loop gain of 0.625 for the source and 0.75 for the sink. The gains are a compromise. The boost's own time constant grows as 1/(1 - gain), so a high gain makes it slow to let go at the end of a long pulse, and IDLE then overshoots OUT. With gains of 0.75 and 0.88 IDLE overshot by up to 38 mV after the acquisition bench's runs. A low gain gives too little drive, and 0.625 for the sink left 193 uA at 50 mV (tt, 0.5 V). Both are ratios of equal fingers, which hold at every corner, so the boost multiplies the excess by 2.7 and 4 and is bounded, and it cannot latch. For that reason M7 and M13 are drawn in equal 4 um fingers and M10 and M14 in equal 2 um fingers, and each copy is one whole finger.
+
+### Pulse feed-forward
+
+While UP alone is high, the source current goes to OUT and the sink keeps taking I from IDLE. While DN alone is high, the sink current comes from OUT and the source keeps giving I to IDLE. A loop that crosses over at 10 to 16 MHz lets IDLE run off at up to 6 mV per ns of such a pulse, and the steering pair that is in triode at each end of the range (P at the top, N at the bottom) then exchanges charge between OUT and the displaced IDLE at its changeovers. The late pulse of a cycle meets the displaced IDLE at both of its edges and the leading pulse only at its end, so the exchange bent the two halves of the charge curve apart by about 1% at each end of the range (design failures note "Slope kink at the ends from IDLE's excursion").
+
+The feed-forward gives the output stage that current directly.
+
+- MFN is one sink unit on NBIAS, 12.5 uA. While UP is high and DN low, MSN1 and MSN2 steer it out of A, so M7 carries 12.5 uA more and M13 gives 100 uA more into IDLE.
+- MFP is one source unit on PBIAS. While DN is high and UP low, MSP1 and MSP2 steer it into B, and M14 takes 100 uA more out of IDLE.
+- Otherwise each unit flows to its rail through its dump switches (MKN1 and MKN2 to VDD, MKP1 and MKP2 to VSS). A unit that was switched off at its drain let that node reach a rail, and its charge landed on B at the next pulse as a sink of several hundred uA.
+
+With both requests high, as in every reset overlap and in the buffer bench, neither unit acts, since the pump then takes nothing from IDLE. The amount is the ratio of a tail unit to the pump's unit and the output mirrors' ratio of eight, so it holds at every corner. The loop corrects the rest, and IDLE now moves by about 3 mV per ns of a lone pulse. UP and DN each drive 1.5 um of gate in the buffer's inverters and 1.5 um in its switches, beside the drivers' 3 um.
 
 ### Sizes
 
@@ -43,10 +57,44 @@ At rest both rectifiers are off by the dead-zone currents, about 3 uA of differe
 | boost | MX1, MX4, MX2, MX3 | 3, 2, 4 and 2 fingers | loop gains 0.625 and 0.75 |
 | dead zone | MDZ1, MDZ2 | 1/2 and 2/2 um | 0.8 and 0.6 uA (tt) |
 | hold capacitor | XCI1 to XCI4 | four 5 pF MIM units | 20 pF |
+| feed-forward units | MFN, MFP | as M5 and M6 | one tail unit each, 12.5 uA, eight times that at the output |
+| feed-forward switches | MSN1, MSN2, MKN1, MKN2 and MSP1, MSP2, MKP1, MKP2 | NMOS 0.5/0.45 um, PMOS 1/0.45 um | 12.5 uA with little gate on UP and DN |
+| request inverters | MIP1, MIN1, MIP2, MIN2 | PMOS 1/0.45 um, NMOS 0.5/0.45 um | DN_B and UP_B for the steering |
 
-The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0.5 V and 169.2 uA at 2.5 V, against 149.1, 155.3 and 165.2 uA for the first cut on commit f6afe07. Both come from an .op of the whole circuit at tt with the buffer on its own supply, plain ngspice on each commit's netlists.
+The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0.5 V and 169.2 uA at 2.5 V, against 149.1, 155.3 and 165.2 uA for the first cut on commit f6afe07. Both come from an .op of the whole circuit at tt with the buffer on its own supply, plain ngspice on each commit's netlists. The feed-forward units add two tail units, 25 uA, to these figures.
 
 ## Results
+
+### With the pulse feed-forward
+
+All figures in this part come from the whole circuit with pump_core and match_ota extracted and the other cells from their schematics, on commit e2c666d. The charge figures are from `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2`.
+
+| Corner | OUT (V) | kink_pct | history_signed_fc | zero_fc | full_scale_fc | idle_step_pos_mv, idle_step_neg_mv | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 0.5 | -0.427 | -0.11 | -3.83 | 486.73 | -16.4, +10.9 | 1.946 |
+| tt | 2.5 | +0.090 | -0.53 | -5.53 | 510.50 | -14.8, +15.8 | 2.072 |
+| slow_cold | 0.5 | -0.367 | +0.18 | -2.88 | 484.32 | -13.8, +9.4 | 1.721 |
+| slow_cold | 2.5 | +0.098 | -0.79 | -2.55 | 506.31 | -12.6, +13.5 | 1.774 |
+| fast_hot | 0.5 | -0.524 | -0.36 | -4.49 | 489.02 | -20.9, +13.5 | 2.217 |
+| fast_hot | 2.5 | +0.023 | +0.18 | -6.36 | 510.78 | -19.1, +18.5 | 2.294 |
+
+On commit 49446b3 the same bench at tt gave kinks of -1.08 and +1.81%, history terms of +0.20 and -2.96 fC and IDLE steps of -31.8 and +30.6 mV at 0.5 V and -29.7 and +35.8 mV at 2.5 V. The rows kink_ends (at most 1%) and history_ends (at most 2.5 fC) now hold at every corner, with 0.52% and 0.79 fC as the worst. The zero-error charge does not follow IDLE. It is the difference of UP's and DN's current windows (Switch drivers, Current windows of UP and DN), and zero_charge_ends stays unmet with 2.55 to 6.36 fC.
+
+The buffer bench, `signoff sim signoff/brimatch.toml buffer --corner tt,slow_cold,fast_hot -j 1`:
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 |
+| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 251.8 | 256.7 | 217.8 |
+| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 276.1 | 274.1 | 228.5 |
+| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 |
+| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.3e-6 | 1.2e-6 | 1.4e-6 |
+
+The bench holds UP and DN high, so the feed-forward units flow to their rails, and its figures are those of the buffer without them. A plain ngspice copy of the tt, 0.5 V run with the buffer of commit 49446b3 gave the same offset, output currents and phase margin to 0.01. The output currents are lower than in the table below, which was made before the input pairs and the boost gains were changed to those of commit 49446b3.
+
+The pump bench at tt, `signoff sim signoff/brimatch.toml pump --corner tt`, gave an INL of 0.133% of full scale, a history term of +0.71 fC, a kink of -0.28%, a zero-error charge of -2.81 fC, a full scale of 499.29 fC, IDLE steps of -18.8 and +13.5 mV and 2.010 mW for the whole circuit, against 2.1 mW.
+
+### Before the feed-forward
 
 The whole circuit, with pump_core and match_ota extracted and idle_buffer from its schematic, in `signoff sim signoff/brimatch.toml buffer --corner tt,slow_cold,fast_hot -j 1` and `signoff sim signoff/brimatch.toml acquisition --corner tt,slow_cold,fast_hot -j 2` on commit 1336736.
 

@@ -121,7 +121,24 @@ Both pairs make before they break on every edge, at all three OUT and all three 
 
 The P pair at the top of the range keeps long overlaps, 240 to 507 ps. There its switches are in triode, VOP sits only 0.2 V beyond their threshold, and the rising gate crosses the threshold near the end of its edge. Near the middle of the range, where the pump bench runs, the overlaps are 78 to 179 ps.
 
-Other benches on the same netlists:
+The same drivers with the pulse feed-forward in the idle buffer (Idle buffer, Pulse feed-forward), which adds 3 um of gate to UP and DN, gave the figures below in `signoff sim signoff/brimatch.toml drivers --corner tt,slow_cold,fast_hot -j 2` on commit e2c666d, from the schematic with pump_core and match_ota extracted.
+
+| Figure | tt 0.5 V | tt 1.5 V | tt 2.5 V | slow_cold 0.5 V | slow_cold 1.5 V | slow_cold 2.5 V | fast_hot 0.5 V | fast_hot 1.5 V | fast_hot 2.5 V |
+|---|---|---|---|---|---|---|---|---|---|
+| P overlap, least (ps) | 63.2 | 87.7 | 285.2 | 48.3 | 67.6 | 348.1 | 88.4 | 118.8 | 292.8 |
+| P overlap, most (ps) | 110.6 | 136.6 | 429.9 | 96.7 | 121.9 | 490.5 | 150.8 | 177.2 | 435.1 |
+| N overlap, least (ps) | 128.5 | 134.6 | 42.2 | 132.9 | 110.9 | 38.6 | 129.7 | 124.6 | 67.3 |
+| N overlap, most (ps) | 142.7 | 152.3 | 92.0 | 161.1 | 144.7 | 89.2 | 142.0 | 148.2 | 114.7 |
+| P excursion (mV) | 35.8 | 24.7 | 19.2 | 28.5 | 24.0 | 21.6 | 45.0 | 26.6 | 23.3 |
+| N excursion (mV) | 14.0 | 10.9 | 63.7 | 11.4 | 27.2 | 66.0 | 20.3 | 15.8 | 54.2 |
+| slowest edge (ps) | 252 | 243 | 317 | 275 | 326 | 398 | 254 | 250 | 316 |
+| P off level, VOP (V) | 0.583 | 0.719 | 1.900 | 0.568 | 0.678 | 1.883 | 0.632 | 0.818 | 1.982 |
+| N off level, VON (V) | 0.595 | 1.653 | 2.652 | 0.710 | 1.948 | 2.424 | 0.427 | 1.383 | 2.724 |
+| power (uW) | 133.5 | 124.9 | 148.6 | 106.3 | 97.8 | 123.7 | 168.0 | 159.5 | 181.4 |
+
+Both pairs still make before they break everywhere, with 48.3 ps (P, slow_cold, 0.5 V) and 38.6 ps (N, slow_cold, 2.5 V) as the least overlaps. driver_power holds at tt with 148.6 uW. The fast_hot power is printed for reference, as before.
+
+Other benches on the netlists of commit d0c8a10:
 
 | Figure | Run | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|---|
@@ -134,6 +151,21 @@ Other benches on the same netlists:
 | model.error_pp | `signoff sim signoff/brimatch.toml model --corner tt` | 0.0011 | | | at most 0.5 |
 
 The pump bench was not run at slow_cold or fast_hot. Against the first cut's drivers on the same core (inl_pct 0.102, history_fc 1.30, power_mw 1.92 at tt) the INL rises by 0.04% of full scale, within the 0.05% that the error budget allows for overlap, skew and injection together, and the history term by 0.3 fC. The whole circuit draws 20 uW less.
+
+## Current windows of UP and DN
+
+The charge of a zero-error cycle is I times the difference of UP's and DN's current windows on OUT. With IDLE held at OUT by an ideal source, in a shortened copy of the charge bench at tt on commit 49446b3, the window of XSU exceeds the phase detector's 976 ps pulse by 27 ps at 0.5 V and 14 ps at 2.5 V, and that of XSD by 66 and 81 ps. UP and DN from the phase detector agree within 0.1 ps. DN's window is therefore 39 ps longer than UP's at 0.5 V and 67 ps longer at 2.5 V, which gives the zero-error charge of -3.8 and -5.5 fC that the charge bench reads at tt. At 1.5 V the same difference leaves -2.8 fC in the pump bench at tt (commit e2c666d), against 2.5 fC for zero_charge_mid.
+
+About 30 ps of it comes from the branch logic. Each pair's on-level devices are switched by edges of the branch nodes, and the two paths use different transitions.
+
+| Pair | Window opens at | Window closes at | Lengthening at 2.5 V, tt (ps) |
+|---|---|---|---|
+| P (UP) | rise of up_even, inverter after the input inverter's fall | rise of up_odd, pass gate after the input inverter's rise | 52 |
+| N (DN) | fall of dn_odd, pass gate after the input inverter's fall | fall of dn_even, inverter after the input inverter's rise | 85 |
+
+The input inverter's slow rise lengthens both windows alike. The rest, DN's window less UP's, is the inverter's rise and fall less the pass gate's, 27 ps at tt and 2.5 V. The remaining 34 ps at 2.5 V and 11 ps at 0.5 V come from the output stages and the switches, largest where the 40 um P switch is in triode, whose channel charge we estimate at about three times that of the N switch at the bottom of the range.
+
+Two output inverters on dn_even and dn_odd make the N pair's windows pass the same transitions as the P pair's, and took the zero-error charge to -2.5 and -3.0 fC in the shortened copy at tt. At tt and 2.5 V they cost 7.5 uW at the true branch's sizes and 1.7 uW at half of them, which put the drivers at 156.4 and 150.4 uW, over driver_power, so they are not in the schematic (design failures note "Current windows of UP and DN from the branch logic").
 
 ## Earlier drivers
 
