@@ -391,16 +391,16 @@ C {devices/lab_pin.sym} 320 800 0 1 {name=l306 lab=VDD}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l307 lab=DN_B}
 T {inverters on UP and DN, 1.5 um of
 gate each on the phase detector} 340 860 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1160 0 0 {name=MIN2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1160 0 0 {name=l308 lab=UP}
-C {devices/lab_pin.sym} 320 1130 0 1 {name=l309 lab=UP_B}
-C {devices/lab_pin.sym} 320 1160 0 1 {name=l310 lab=VSS}
-C {devices/lab_pin.sym} 320 1190 0 1 {name=l311 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MIP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l312 lab=UP}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l313 lab=VDD}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l314 lab=VDD}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l315 lab=UP_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1320 0 0 {name=MIN2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1320 0 0 {name=l308 lab=UP}
+C {devices/lab_pin.sym} 320 1290 0 1 {name=l309 lab=UP_B}
+C {devices/lab_pin.sym} 320 1320 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 320 1350 0 1 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1160 0 0 {name=MIP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1160 0 0 {name=l312 lab=UP}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 320 1160 0 1 {name=l314 lab=VDD}
+C {devices/lab_pin.sym} 320 1190 0 1 {name=l315 lab=UP_B}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=MSN1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l316 lab=UP}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l317 lab=A}

@@ -128,3 +128,5 @@ The buffer bench holds the broken loop and a closed copy of the whole circuit (b
 ## Model
 
 The model reads the buffer through `netlist.buffer_groups`, which finds the pairs, the tails and each mirror device under its cascode, with the roles of the matching OTA's groups. Its transconductance is the class A one, and its current limit (`mismatch.ota_current_limit`) the class A bound of eight times the tails, which the boost exceeds. `signoff sim signoff/brimatch.toml model --corner tt` on commit 1336736 gives error_pp 0.0013 percentage points and sign ratios of 0.997 to 1.009, as before.
+
+The model's list of the buffer's ports includes UP and DN, and the feed-forward devices take no role in its groups. On commit e2c666d the same command gives error_pp 0.0011 percentage points and sign ratios of 0.997 to 1.009.
