@@ -1331,3 +1331,19 @@ pulses at 2.5 V. No pair meets the settling row at fast_hot.
 
 Fix: gains of 0.625 and 0.875 (MX1 three fingers, MX2 five). The settling
 row stays pending.
+
+Model bench's output node at 2.5 V
+----------------------------------
+
+The model bench's deck for the capacitance at OUT drove OUT through a copy of
+the pump bench's NMOS join switch, whose gate sits at VDD. At 2.5 V that
+switch is off, and at slow_cold the operating point failed (``make signoff``
+on commit 66d07b2), so the model rows had no value there. At tt the same deck
+had converged with OUT only weakly held and read 85 fF at 2.5 V against
+657 fF at 1.5 V.
+
+Fix: the meter drives OUT at the pin, and a second source with the same AC
+drives the join switch's far side, so that the sum of both currents gives
+the node's charge as before. At 0.5 and 1.5 V the capacitances are those of
+the old deck within 0.02 fF at tt and slow_cold, and at 2.5 V the deck reads
+339 fF at tt and 341 fF at slow_cold.

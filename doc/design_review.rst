@@ -446,7 +446,10 @@ run that made it.
        the mirror devices' V_DS whatever OUT is, and a rectifier boost
        adds to the side of the output that leads. The input pairs are
        drawn at L = 0.5 um, since their gate capacitance carried IDLE's
-       recovery into OUT as charge history.
+       recovery into OUT as charge history. UP and DN feed the buffer
+       forward, so that its output stage gives IDLE at once the current
+       that a lone request takes from it, and IDLE moves by half as much
+       during a pulse.
      - Rows idle_offset (IDLE - OUT at rest, at most 1.5 mV), idle_source
        and idle_sink (at least 200 uA with IDLE 50 mV off OUT) and
        buffer_phase_margin from the buffer bench at 0.5, 1.5 and 2.5 V,
@@ -527,7 +530,7 @@ run that made it.
      - Loop and buffer benches, every corner.
      - Met. The buffer bench on commit 49446b3 reads at most 1.4e-6 mV
        between the copies.
-   * - R29a
+   * - C_N
      - The padding XCPAD sets C_N against C_P, but that difference only
        multiplies OUT's own step during a pulse.
      - low

@@ -371,8 +371,13 @@ vrelease release 0 0
 vhold hold_src 0 dc 1.5
 {switches}
 
-* OUT DRIVEN WHERE THE FILTER JOINS
-vmeter meter 0 dc 1.5 ac 1
+* OUT DRIVEN AT THE PIN
+* The meter drives OUT itself, and the join switch's far side moves with it,
+* so that both sources' currents together give the node's charge. Behind the
+* NMOS join switch OUT was held only up to VDD less a threshold, and at 2.5 V
+* and slow_cold the deck found no operating point.
+vmeter out 0 dc 1.5 ac 1
+vfar meter 0 dc 1.5 ac 1
 
 .control
 set num_threads=1
@@ -382,9 +387,10 @@ set num_threads=1
 """
 
 OUTPUT_NODE_STEP = """alter vmeter dc={level}
+alter vfar dc={level}
 alter vhold dc={level}
 ac lin 1 {frequency} {frequency}
-let c_out_{label} = -imag(i(vmeter)) / (2 * pi * {frequency})
+let c_out_{label} = -imag(i(vmeter) + i(vfar)) / (2 * pi * {frequency})
 print c_out_{label} >> {output}"""
 
 

@@ -15,7 +15,8 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
                                          |            |--PGATE------>| PGATE     |
                                          |                           |      IDLE |
                                          v                           +-----------+
-            OUT --------------->[ idle_buffer ]--IDLE--------------------------^
+            OUT --------------->[             ]
+            UP, DN ------------>[ idle_buffer ]--IDLE--------------------------^
                                   ^          |
                                   +---FB-----+
 ```
@@ -29,6 +30,7 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 | REP | replica branch of pump_core | match_ota's sense input INP (SENSE in brimatch_open) and its Miller terminal CC |
 | PGATE | match_ota | gates of the source arrays in pump_core |
 | IDLE | idle_buffer | idle switches of pump_core, and the buffer's own feedback input FB |
+| UP, DN | the IP's pins | switch_drivers, and the feed-forward of idle_buffer, which gives IDLE the current that a lone request takes from it |
 | OUT | pump_core | loop filter, match_ota's sense filter, idle_buffer's input |
 
 ## Pins
