@@ -455,12 +455,12 @@ run that made it.
        buffer_phase_margin from the buffer bench at 0.5, 1.5 and 2.5 V,
        and acquisition_idle_error from the acquisition bench, every
        corner.
-     - Offset, drive and margin met. ``signoff sim signoff/brimatch.toml
-       buffer --corner tt,slow_cold,fast_hot`` on commit 49446b3 gives at
-       most 1.33 mV (fast_hot, 0.5 V), at least 217.8 uA sourced and
-       228.5 uA sunk, and at least 73.3 degrees. acquisition_idle_error
-       is not met (70.7 and 63.0 mV at tt, ``signoff sim ...
-       acquisition --corner tt`` on the same commit) and stays pending.
+     - Offset, drive and margin met. ``make signoff`` on commit 66d07b2
+       gives at most 1.33 mV (fast_hot, 0.5 V), at least 217.8 uA sourced
+       and 344.8 uA sunk, and at least 73.3 degrees. The settling after
+       the runs of long pulses is met (at most 1.22 fC), and so is the
+       charge history (at most 0.72 fC at 1.5 V). acquisition_idle_error
+       is not met, 66.9 to 106.9 mV, and stays pending.
    * - R26
      - In the drivers bench at slow_cold both PMOS switches were off for
        up to 131 ps with OUT at 0.5 V and both NMOS switches for up to
@@ -475,11 +475,11 @@ run that made it.
        0.5, 1.5 and 2.5 V, every corner, and driver_power (at most
        150 uW at tt) from a copy of the drivers on their own supply in
        the same bench.
-     - Met. ``signoff sim signoff/brimatch.toml drivers --corner
-       tt,slow_cold,fast_hot`` on commit 576984b gives a least overlap
-       of 39.2 ps (N pair, slow_cold, 2.5 V) and 148.9 uW at tt. At
-       fast_hot the drivers draw 181.7 uW, printed only. The pending
-       line driver_power is gone.
+     - Met. ``make signoff`` on commit 66d07b2 gives a least overlap of
+       38.6 ps (N pair, slow_cold, 2.5 V) and at most 148.6 uW at tt. At
+       fast_hot the drivers draw up to 181.4 uW, printed only (``signoff
+       sim signoff/brimatch.toml drivers --corner fast_hot`` on commit
+       e2c666d). The pending line driver_power is gone.
    * - R27
      - The pump bench ran at OUT = 1.5 V only, and nothing held the kink
        between the slopes of the positive and negative halves (0.32% at
@@ -493,12 +493,15 @@ run that made it.
        zero_charge_ends from the charge bench, kink_mid and
        zero_charge_mid from the pump bench, every corner. The zero-error
        charge is printed with the static phase offset it gives.
-     - Bench built. ``signoff sim signoff/brimatch.toml charge --corner
-       tt`` on commit 49446b3 gives full scale 481.4 and 504.8 fC, a kink
-       of -1.08 and +1.81%, a history term of 0.20 and 2.96 fC and a
-       zero-error charge of -3.78 and -5.44 fC at 0.5 and 2.5 V. The
-       pump bench on the same commit gives a kink of 0.41% and -2.76 fC
-       at 1.5 V. The rows not met are pending.
+     - Bench built. On commit 49446b3 the charge bench at tt gave a kink
+       of -1.08 and +1.81% at 0.5 and 2.5 V, which IDLE's excursion during
+       a pulse caused (the feed-forward of R25 removes it). ``make
+       signoff`` on commit 66d07b2 meets full scale (484.3 to 510.8 fC),
+       kink_ends (at most 0.52%), kink_mid (at most 0.39%) and
+       history_ends (at most 0.80 fC) at every corner. The zero-error
+       charge is -1.02 to -6.36 fC, since DN's current window is 39 to
+       67 ps longer than UP's, and zero_charge_ends and zero_charge_mid
+       stay pending.
    * - R28
      - VBN dropped about 100 uV when the start-up bypass released at
        0.86 us and then settled with a 3.3 us time constant through the
@@ -512,9 +515,10 @@ run that made it.
      - Row vbn_drift from the pump bench. A plain ngspice run of the
        pump bench's first 1.3 us at tt on the cells of commit 526e1ca,
        with each dummy length.
-     - Not met. The cycle averages rise with the length of the DN pulses,
-       not with time or OUT, 90.7 uV at tt on commit 49446b3. The row
-       stays pending.
+     - Not met. The cycle averages follow OUT's level, about 2.7 uV per
+       mV, and rise in the cycles of DN pulses. ``make signoff`` on commit
+       66d07b2 gives 62.7 to 148.0 uV. A doubled filter capacitance halved
+       the drift, and the row would need about 43 pF. It stays pending.
    * - R29
      - loop_break_dc and buffer_break_dc read across the break inductor
        and printed about 1e-13 mV. The pending lines of switch_make_p,
@@ -528,8 +532,8 @@ run that made it.
        Each INL figure names its run, and the pending lines are
        rewritten from the runs above.
      - Loop and buffer benches, every corner.
-     - Met. The buffer bench on commit 49446b3 reads at most 1.4e-6 mV
-       between the copies.
+     - Met. ``make signoff`` on commit 66d07b2 reads at most 3.5e-6 mV
+       (loop) and 1.5e-6 mV (buffer) between the copies.
    * - C_N
      - The padding XCPAD sets C_N against C_P, but that difference only
        multiplies OUT's own step during a pulse.
@@ -537,7 +541,9 @@ run that made it.
      - None. C_N - C_P of 3.3 fF times OUT's 10.6 mV step is about
        0.035 fC, 0.007% of full scale. The charge that matters is the
        switched node's capacitance, about 141 fF, times IDLE - OUT at
-       rest, which R25 brings to at most 1.33 mV, or 0.19 fC. The
+       rest, which R25 brings to at most 1.33 mV, or 0.19 fC. The rows
+       of R27 that the padding could move, kink and history, are met, and
+       the zero-error charge comes from the current windows, so the
        padding stays at l = 6.8 um.
      - Row charge_sharing_match from pump_core's extraction, and the rows
        of R27.
