@@ -46,32 +46,39 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run P, `make signoff` on commit 25defd7, which ran `signoff run` on each configuration in 22 minutes on 8 cores (SIGNOFF OPEN for brimatch and pump_core, SIGNOFF PASS for match_ota). Rows not met, and parts not built, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run F, `make signoff` on commit 66d07b2, which ran `signoff run` on each configuration in 46 minutes on 8 cores shared with other runs. The model rows come from run G, `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot` on commit 08ad3fb, whose model bench measures OUT's capacitance at 2.5 V correctly (run F found no operating point there at slow_cold). A row marked pending is listed, with its reason, in `signoff/pending`.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.009 | 0.007 | 0.023 |
-| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.008 |
-| mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 | 0.617 | | |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.102 | 0.096 | 0.119 |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 495.7 | 496.7 | 493.8 |
-| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 |
-| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 |
-| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 70.7 | 72.0 | 68.2 |
-| power at 40 MHz (mW) | at most 2.1 at tt | 1.92 | 1.71 | 2.15 |
-| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.93 | 8.88 | 4.70 |
-| model against circuit, largest difference of mismatch (percentage points) | at most 0.5 | 0.0013 | 0.0021 | 0.0017 |
-| model's change of mismatch over the circuit's for SENSE 10 mV above REP | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 |
-| the same point by point over 0.5 to 2.5 V, least and largest (`signoff sim ... model` on a6abd1b) | 0.8 to 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 |
-| charge history, +5 ns after +5 ns against after -5 ns (fC) | at most 2.5 | 1.29 | 1.50 | 0.70 |
-| VBN drift across the pump bench's window (uV) | at most 40 | 94.8 | 67.6 | 150.2 |
-| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 125.3, 103.7 | 111.3, 105.7 | 152.6, 121.7 |
-| switch hand-over in current, P pair, least of OUT 0.5, 1.5, 2.5 V (ps) | at least 0 | -122.3 | -130.6 | -117.7 |
-| switch hand-over in current, N pair, least (ps) | at least 0 | -145.7 | -161.4 | -126.4 |
-| C_N against C_P, pump_core alone (fF) | at most 3 | 3.26 | 2.96 | 3.32 |
-| sense time constant, match_ota alone (us) | at least 2 | 4.99 | 7.94 | 2.64 |
+| Figure | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.009 | 0.007 | 0.022 | met |
+| mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.007 | met |
+| mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 at tt | 0.503 | | | met |
+| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.133 | 0.088 | 0.181 | met |
+| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 499.3 | 500.5 | 497.4 | met |
+| full-scale charge at 0.5 and 2.5 V (fC) | 450 to 550 | 486.7, 510.5 | 484.3, 506.3 | 489.0, 510.8 | met |
+| slope kink at 0.5, 1.5 and 2.5 V (%) | at most 1 | 0.43, 0.28, 0.09 | 0.37, 0.17, 0.10 | 0.52, 0.39, 0.02 | met |
+| charge history at 0.5, 1.5 and 2.5 V (fC) | at most 2.5 | 0.10, 0.72, 0.53 | 0.14, 0.62, 0.80 | 0.34, 0.67, 0.21 | met |
+| zero-error charge at 0.5, 1.5 and 2.5 V (fC) | magnitude at most 2.5 | -3.83, -2.81, -5.53 | -2.88, -1.02, -2.55 | -4.49, -3.40, -6.36 | pending |
+| output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 | met |
+| matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 | met |
+| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 | met |
+| IDLE - OUT at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 | met |
+| idle buffer current with IDLE 50 mV off OUT, least of source and sink (uA) | at least 200 | 251.8 | 256.6 | 217.8 | met |
+| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 70.9, 85.7 | 66.9, 78.2 | 90.4, 106.9 | pending |
+| first zero-error cycle after those pulses, less the steady one (fC) | at most 2.5 | 0.43, 0.28 | 0.39, 1.22 | 0.85, 0.20 | met |
+| switch hand-over in current, least of P and N pairs (ps) | at least 0 | 42.2 | 38.6 | 67.3 | met |
+| switch drivers' power, worst of 0.5 to 2.5 V (uW) | at most 150 at tt | 148.6 | | | met |
+| power at 40 MHz (mW) | at most 2.1 at tt | 2.01 | | | met |
+| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.90 | 8.85 | 4.68 | met |
+| VBN drift across the pump bench's window (uV) | at most 40 | 92.8 | 62.7 | 148.0 | pending |
+| C_N against C_P, pump_core alone (fF) | at most 3 | 3.26 | 2.96 | 3.32 | pending |
+| sense time constant, whole circuit in place (us) | at least 2 | 4.92 | 7.85 | 2.65 | met |
+| sense time constant, match_ota alone (us) | at least 2 | 4.99 | 7.94 | 2.64 | met |
+| model against circuit, largest difference of mismatch (percentage points), run G | at most 0.5 | 0.0011 | 0.0020 | 0.0026 | met |
+| model's change of mismatch over the circuit's for SENSE 10 mV above REP, run G | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 | met |
+| the same point by point over 0.5 to 2.5 V, least and largest, run G | 0.8 to 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 | met |
 
-Power and the mismatch sigma are rows at tt alone; the other corners' power is printed for reference. The 300-sample Monte Carlo of `make montecarlo` (commit 4507bd5) gives a sigma of 0.531 to 0.537% at 0.5 to 2.5 V and single samples from -2.056% to +1.581%, with no sample past 3%. The stretch row (mismatch at most 1% over the range) is met at every corner. All three planted circuit faults and the layout fault were caught in run P.
+Power and the mismatch sigma are rows at tt alone. The two sense time constants come from different benches: the filters bench of brimatch reads the low-pass in place with the whole circuit around it, and match_ota's own row reads the block alone from its extracted layout. All three planted circuit faults and the layout fault were caught in run F except replica_sink_short_model, whose row could not fail there because the model bench had no value at slow_cold. The stretch row (mismatch at most 1% over the range) is met at every corner. The 300-sample Monte Carlo of `make montecarlo` has not been run on these cells. Its last complete run (commit 4507bd5, first cut) gave a sigma of 0.531 to 0.537%.
 
 pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both (62 devices, 10 ports, 40,891 um2). Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
 

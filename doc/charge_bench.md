@@ -97,44 +97,46 @@ The six runs that CI adds take 26 minutes of CPU time together, about two pump b
 
 ## Results
 
-Charge bench: `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2` on commit ad95bc1. The 1.5 V lines are the pump bench, `signoff sim signoff/brimatch.toml pump --corner tt` (figures as in the check above) and `signoff sim signoff/brimatch.toml pump --corner slow_cold,fast_hot -j 2` on commit 715cabf. All come from the whole circuit with pump_core and match_ota extracted from their layouts and the other cells from their schematics. The same command at tt alone on commit 9e07933 gave the same figures to the printed digits.
+Run F of the datasheet, `make signoff` on commit 66d07b2: the charge bench at 0.5 and 2.5 V and the pump bench at 1.5 V, whole circuit with pump_core and match_ota extracted from their layouts and the other cells from their schematics. That commit holds the idle buffer's feed-forward of UP and DN and the level-following drivers.
 
-| Corner | OUT (V) | full_scale_fc | full_scale_neg_fc | slope_neg_fc_per_ns | slope_pos_fc_per_ns | kink_pct | inl_pct | history_signed_fc | zero_fc | zero_offset_ps |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 483.69 | 487.06 | 97.43 | 96.69 | -0.756 | 0.220 | -0.24 | 3.23 | 32.3 |
-| tt | 1.5 | 495.66 | 497.29 | 99.44 | 99.12 | -0.321 | 0.102 | +1.29 | 1.14 | 11.4 |
-| tt | 2.5 | 513.50 | 509.90 | 101.95 | 102.69 | +0.725 | 0.200 | -2.30 | 5.36 | 53.6 |
-| slow_cold | 0.5 | 482.55 | 485.56 | 97.11 | 96.49 | -0.642 | 0.182 | +0.27 | 2.55 | 25.5 |
-| slow_cold | 1.5 | 496.67 | 498.05 | 99.60 | 99.32 | -0.281 | 0.096 | +1.50 | 2.31 | 23.1 |
-| slow_cold | 2.5 | 509.04 | 504.82 | 100.96 | 101.80 | +0.826 | 0.232 | -2.69 | 5.66 | 56.6 |
-| fast_hot | 0.5 | 484.51 | 488.85 | 97.77 | 96.83 | -0.964 | 0.276 | -1.54 | 4.43 | 44.3 |
-| fast_hot | 1.5 | 493.79 | 495.74 | 99.11 | 98.75 | -0.366 | 0.119 | +0.70 | 0.78 | 7.8 |
-| fast_hot | 2.5 | 512.45 | 510.22 | 102.01 | 102.43 | +0.408 | 0.121 | -0.31 | 3.56 | 35.6 |
+| Corner | OUT (V) | full_scale_fc | full_scale_neg_fc | slope_neg_fc_per_ns | slope_pos_fc_per_ns | kink_pct | inl_pct | history_signed_fc | zero_fc | zero_offset_ps | idle_step_pos_mv, idle_step_neg_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 486.72 | 488.59 | 97.73 | 97.31 | -0.429 | 0.140 | -0.10 | -3.83 | -38.3 | -16.4, +11.0 |
+| tt | 1.5 | 499.29 | 500.68 | 100.13 | 99.85 | -0.281 | 0.133 | +0.72 | -2.81 | -28.1 | -18.8, +13.5 |
+| tt | 2.5 | 510.51 | 510.09 | 102.07 | 102.16 | +0.090 | 0.226 | -0.53 | -5.53 | -55.3 | -14.8, +15.9 |
+| slow_cold | 0.5 | 484.30 | 485.93 | 97.20 | 96.84 | -0.367 | 0.140 | +0.14 | -2.88 | -28.8 | -13.8, +9.4 |
+| slow_cold | 1.5 | 500.53 | 501.34 | 100.27 | 100.10 | -0.168 | 0.088 | +0.62 | -1.02 | -10.2 | -16.6, +12.7 |
+| slow_cold | 2.5 | 506.33 | 505.50 | 101.19 | 101.29 | +0.102 | 0.223 | -0.80 | -2.55 | -25.5 | -12.6, +13.5 |
+| fast_hot | 0.5 | 489.02 | 491.23 | 98.25 | 97.74 | -0.522 | 0.165 | -0.34 | -4.49 | -44.9 | -20.9, +13.5 |
+| fast_hot | 1.5 | 497.40 | 499.38 | 99.85 | 99.45 | -0.394 | 0.181 | +0.67 | -3.40 | -34.0 | -23.4, +16.5 |
+| fast_hot | 2.5 | 510.77 | 510.68 | 102.15 | 102.17 | +0.023 | 0.251 | +0.21 | -6.36 | -63.6 | -19.1, +18.5 |
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| full_scale_ends | 450 to 550 fC | 482.55 fC | slow_cold, 0.5 V | met |
-| kink_ends | at most 1% | 0.964% | fast_hot, 0.5 V | met |
-| kink_mid | at most 1% | 0.366% | fast_hot | met |
-| history_ends | at most 2.5 fC | 2.69 fC | slow_cold, 2.5 V | not met, pending |
-| zero_charge_ends | at most 2.5 fC | 5.66 fC | slow_cold, 2.5 V | not met at any corner, pending |
-| zero_charge_mid | at most 2.5 fC | 2.31 fC | slow_cold | met |
+| full_scale_ends | 450 to 550 fC | 484.30 fC | slow_cold, 0.5 V | met |
+| kink_ends | at most 1% | 0.522% | fast_hot, 0.5 V | met |
+| kink_mid | at most 1% | 0.394% | fast_hot | met |
+| history_ends | at most 2.5 fC | 0.80 fC | slow_cold, 2.5 V | met |
+| zero_charge_ends | at most 2.5 fC | 6.36 fC | fast_hot, 2.5 V | not met at any corner, pending |
+| zero_charge_mid | at most 2.5 fC | 3.40 fC | fast_hot | not met at tt and fast_hot, pending |
 
-The 1.5 V figures come from the pump bench, whose ammeter reads 1.2% low as the check above shows. The kink changes sign across the range, from the negative half steeper at 0.5 V to the positive half steeper at 2.5 V, and comes within 0.04% of its limit at fast_hot and 0.5 V. The zero-error charge is positive everywhere. It is smallest at 1.5 V, where IDLE sits within 1.8 mV of OUT, and grows toward both ends, where IDLE is 7.7 to 10.7 mV away (above OUT at 0.5 V and below it at 2.5 V, from the leakage bench) and the steering switches break before they make. The history term takes the sign of the pump bench's at 1.5 V and the opposite sign at 2.5 V.
+The 1.5 V lines come from the pump bench, whose ammeter reads 1.2% low as the check above shows. The zero-error charge is negative everywhere. DN's current window is 39 to 67 ps longer than UP's, about half of it from the drivers' branch logic and the rest from the output stages and the switches (Switch drivers, Current windows of UP and DN). With IDLE held by the feed-forward, the kink and the history term no longer follow IDLE's excursion.
+
+Before the feed-forward, on commit ad95bc1 with the first cut's buffer and drivers, the same benches gave a positive zero-error charge of 0.78 to 5.66 fC, kinks of -0.96 to +0.83% and a history term of -2.69 fC at slow_cold and 2.5 V. On commit 49446b3, with the class AB buffer and the level-following drivers, the charge bench at tt gave kinks of -1.08 and +1.81%.
 
 ## Leakage and reference spur
 
 The leakage bench holds UP and DN low through 1 kOhm, so that switch_drivers keep both currents on IDLE, and sets OUT from a bench source to 0.5, 1.5 and 2.5 V in turn. At each operating point it prints the current that the IP drives out of OUT (leak_low_na, leak_mid_na, leak_high_na, positive when it charges the loop filter up) and IDLE less OUT. The project's 1 TOhm node shunt would add 44 pS at OUT through the sense resistor's nodes, 66 pA at 1.5 V, so this bench sets the shunt to 1000 TOhm. There is no row on the leakage, and its figures are printed only.
 
-`signoff sim signoff/brimatch.toml leakage --corner tt,slow_cold,fast_hot -j 2` on commit 452efbb, extracted core:
+Run L, `signoff sim signoff/brimatch.toml leakage --corner tt,slow_cold,fast_hot -j 2` on commit 08ad3fb, extracted core:
 
 | Corner | at 0.5 V (nA) | at 1.5 V (nA) | at 2.5 V (nA) | IDLE - OUT at 0.5, 1.5, 2.5 V (mV) |
 |---|---|---|---|---|
-| tt | 0.0312 | -0.000002 | -0.0006 | 9.37, -1.37, -9.70 |
-| slow_cold | 0.0002 | -0.00002 | -0.0184 | 8.09, -1.74, -9.76 |
-| fast_hot | 2.467 | 0.230 | 0.122 | 10.72, -0.96, -7.68 |
+| tt | 0.278 | 0.188 | 0.302 | 0.80, -0.31, 0.38 |
+| slow_cold | no operating point | | | |
+| fast_hot | 3.870 | 1.257 | 1.326 | 1.33, -0.26, -0.33 |
 
-The leakage is largest at fast_hot and 0.5 V (2.47 nA out of OUT), where IDLE stands 10.7 mV above OUT. We have not split it between the off switches' channels and their junctions.
+At slow_cold the operating point failed at every voltage, and no figure was printed. The first cut's cells (commit 452efbb) leaked under 0.04 nA at tt and 2.47 nA at fast_hot and 0.5 V. The level-following drivers hold each off switch only about 0.2 V beyond its threshold at one end of the range, which is a possible path, but we have not split the leakage between the off switches' channels and their junctions.
 
 In lock, the charge that the loop must balance each cycle is at most Q = |I_leak| T + |q0|, with T = 25 ns and q0 the zero-error charge. Counting q0 at full size gives a bound. In lock the phase error cancels q0 with charge delivered within a nanosecond of the same edge, which leaves a much smaller ripple. The charge arrives at the reference edge and leaves evenly over the cycle. At 40 MHz the filter is its 47 pF shunt C2 (84.7 Ohm, against 10 kOhm in the series branch), and R C2 is 19 periods, so OUT carries a sawtooth of
 
@@ -144,18 +146,15 @@ where V_1 is its fundamental. It frequency-modulates the VCO by K_VCO V_1, and t
 
     spur = 20 log10(K_VCO V_1 / (2 f_ref))    dBc
 
-which is -141.4 dBc for 1 fC at 1 MHz/V and rises by 20 dB for every factor of 10 in K_VCO. benches/spur.py computes the table below from the runs' logs: `python3 benches/spur.py LEAKAGE CHARGE PUMP --corner CORNER`, each argument the spec folder of one of the runs named above.
+which is -141.4 dBc for 1 fC at 1 MHz/V and rises by 20 dB for every factor of 10 in K_VCO. benches/spur.py computes the table below from the logs of run L and run F (the datasheet's runs): `python3 benches/spur.py build/.../leakage/spec build/signoff/brimatch/spec --corner CORNER`.
 
 | Corner | OUT (V) | leakage (nA) | q0 (fC) | V_pp (uV) | V_1 (uV) | spur at 1 MHz/V (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 0.5 | 0.031 | 3.23 | 68.8 | 21.9 | -131.3 |
-| tt | 1.5 | 0.000 | 1.14 | 24.3 | 7.7 | -140.3 |
-| tt | 2.5 | -0.001 | 5.36 | 114 | 36.3 | -126.9 |
-| slow_cold | 0.5 | 0.000 | 2.55 | 54.2 | 17.2 | -133.3 |
-| slow_cold | 1.5 | 0.000 | 2.31 | 49.1 | 15.6 | -134.2 |
-| slow_cold | 2.5 | -0.018 | 5.66 | 120 | 38.3 | -126.4 |
-| fast_hot | 0.5 | 2.467 | 4.43 | 95.7 | 30.5 | -128.4 |
-| fast_hot | 1.5 | 0.230 | 0.78 | 16.8 | 5.3 | -143.5 |
-| fast_hot | 2.5 | 0.122 | 3.56 | 75.8 | 24.1 | -130.4 |
+| tt | 0.5 | 0.278 | -3.83 | 81.5 | 26.0 | -129.8 |
+| tt | 1.5 | 0.188 | -2.81 | 60.0 | 19.1 | -132.4 |
+| tt | 2.5 | 0.302 | -5.53 | 118 | 37.5 | -126.6 |
+| fast_hot | 0.5 | 3.870 | -4.49 | 97.5 | 31.0 | -128.2 |
+| fast_hot | 1.5 | 1.257 | -3.40 | 73.0 | 23.2 | -130.7 |
+| fast_hot | 2.5 | 1.326 | -6.36 | 136 | 43.3 | -125.3 |
 
-Leakage alone at fast_hot gives 0.062 fC a cycle at 0.5 V and 0.006 fC at 1.5 V, so the zero-error charge sets the spur everywhere. At 0.5 V and fast_hot the leakage gives 1.3 uV peak to peak (-166 dBc at 1 MHz/V).
+Leakage alone at fast_hot gives 0.097 fC a cycle at 0.5 V and 0.031 fC at 1.5 V, so the zero-error charge sets the spur everywhere. At 0.5 V and fast_hot the leakage gives 2.1 uV peak to peak.

@@ -65,9 +65,27 @@ The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0
 
 ## Results
 
+### Sign-off run
+
+The figures below come from run F of the datasheet, `make signoff` on commit 66d07b2, with pump_core and match_ota extracted and the other cells from their schematics. That commit holds the feed-forward and the boost gains of 0.625 and 0.875.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 |
+| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 251.8 | 256.6 | 217.8 |
+| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 364.1 | 344.8 | 360.8 |
+| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 |
+| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.3e-6 | 1.2e-6 | 1.5e-6 |
+| largest \|IDLE - OUT\| through ten 20 ns pulses, 0.5 and 2.5 V (mV) | at most 50 | 70.9, 85.7 | 66.9, 78.2 | 90.4, 106.9 |
+| first zero-error charge less the steady one, 0.5 and 2.5 V (fC) | at most 2.5 | 0.43, 0.28 | 0.39, 1.22 | 0.85, 0.20 |
+| charge history at 0.5, 1.5 and 2.5 V (fC) | at most 2.5 | 0.10, 0.72, 0.53 | 0.14, 0.62, 0.80 | 0.34, 0.67, 0.21 |
+| largest source current after OUT falls from the top rail (uA) | at most 200 | 155.2 | 124.8 | 165.8 |
+
+Every row is met except the IDLE error through the runs of 20 ns pulses, which stays pending. The feed-forward halves IDLE's excursion during a pulse of the pump bench, but a 20 ns pulse still outlasts the loop, and at 2.5 V the error grew from 63.0 to 85.7 mV at tt against commit 49446b3.
+
 ### With the pulse feed-forward
 
-All figures in this part come from the whole circuit with pump_core and match_ota extracted and the other cells from their schematics, on commit e2c666d. The charge figures are from `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2`.
+All figures in this part come from the whole circuit with pump_core and match_ota extracted and the other cells from their schematics, on commit e2c666d, whose sink boost gain was 0.75. The charge figures are from `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2`.
 
 | Corner | OUT (V) | kink_pct | history_signed_fc | zero_fc | full_scale_fc | idle_step_pos_mv, idle_step_neg_mv | power_mw |
 |---|---|---|---|---|---|---|---|
