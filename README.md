@@ -78,7 +78,7 @@ The datasheet (doc/datasheet.md) gives every row with its least, typical and lar
 | model's change of mismatch over the circuit's for SENSE 10 mV above REP, run G | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 | met |
 | the same point by point over 0.5 to 2.5 V, least and largest, run G | 0.8 to 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 | met |
 
-Power and the mismatch sigma are rows at tt alone. The two sense time constants come from different benches: the filters bench of brimatch reads the low-pass in place with the whole circuit around it, and match_ota's own row reads the block alone from its extracted layout. All three planted circuit faults and the layout fault were caught in run F except replica_sink_short_model, whose row could not fail there because the model bench had no value at slow_cold. The stretch row (mismatch at most 1% over the range) is met at every corner. The 300-sample Monte Carlo of `make montecarlo` has not been run on these cells. Its last complete run (commit 4507bd5, first cut) gave a sigma of 0.531 to 0.537%.
+Power and the mismatch sigma are rows at tt alone. The two sense time constants come from different benches: the filters bench of brimatch reads the low-pass in place with the whole circuit around it, and match_ota's own row reads the block alone from its extracted layout. Run F caught two of the three planted circuit faults and the layout fault. The third, replica_sink_short_model, is judged on a model row that had no value at slow_cold in run F, so it could not be caught there. Commit 08ad3fb repairs that deck, and run G meets the model rows at all three corners. The stretch row (mismatch at most 1% over the range) is met at every corner. The 300-sample Monte Carlo of `make montecarlo` has not been run on these cells. Its last complete run (commit 4507bd5, first cut) gave a sigma of 0.531 to 0.537%.
 
 pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both (62 devices, 10 ports, 40,891 um2). Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
 
@@ -96,7 +96,7 @@ make test     # pytest, our own layout rule script, signoff run on each configur
 make help     # every target, one line each
 ```
 
-`make` runs `signoff sim signoff/brimatch.toml BENCH --corner tt -j 1` for every bench of that configuration, JOBS at a time (the core count unless set), and goes on past a bench that fails. It then prints one line for each figure of each row of the locked limits, and of each project row whose bench ran, with a line for each combination of a row's conditions. A line gives the value, the limit and whether the row is met, not met or pending in `signoff/pending`. The benches that failed follow with their logs in build/typical/, and the last line is the time taken. The exit status is non-zero when a bench failed, or when a row has no bench and is not pending. `CORNER=slow_cold` or `CORNER=fast_hot` runs another corner, where a row set for tt alone is printed but not judged, and `BENCHES="mismatch headroom"` runs only those benches.
+`make` runs `signoff sim signoff/brimatch.toml BENCH --corner tt -j 1` for every bench of that configuration, JOBS at a time (the core count unless set), and goes on past a bench that fails. On commit f816d21 it took 36 minutes 50 seconds on 8 cores shared with other runs, with the 30-sample spread bench as its longest. It then prints one line for each figure of each row of the locked limits, and of each project row whose bench ran, with a line for each combination of a row's conditions. A line gives the value, the limit and whether the row is met, not met or pending in `signoff/pending`. The benches that failed follow with their logs in build/typical/, and the last line is the time taken. The exit status is non-zero when a bench failed, or when a row has no bench and is not pending. `CORNER=slow_cold` or `CORNER=fast_hot` runs another corner, where a row set for tt alone is printed but not judged, and `BENCHES="mismatch headroom"` runs only those benches.
 
 A corner or bench that the configuration does not hold is refused before any bench starts, with the names that it does hold.
 
