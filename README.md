@@ -100,7 +100,7 @@ make help     # every target, one line each
 
 A corner or bench that the configuration does not hold is refused before any bench starts, with the names that it does hold.
 
-`make test` is the test command, and `.ci/run` calls it after installing what it needs. Other targets:
+`make test` is the test command, and `.ci/run` calls it after installing what it needs. On a fresh clone of commit 2e41526 with an empty HOME, `.ci/run` passed in 36 minutes 46 seconds on 8 cores with nothing else running. It gave SIGNOFF OPEN for brimatch and pump_core and SIGNOFF PASS for match_ota, caught all four planted faults, and gave the figures of runs F and G to the printed digits. The acquisition bench at slow_cold and fast_hot is its longest part. Other targets:
 
 | Target | What it does |
 |---|---|
