@@ -78,7 +78,7 @@ The datasheet (doc/datasheet.md) gives every row with its least, typical and lar
 | model's change of mismatch over the circuit's for SENSE 10 mV above REP, run G | 0.8 to 1.2 | 1.002 | 1.003 | 1.001 | met |
 | the same point by point over 0.5 to 2.5 V, least and largest, run G | 0.8 to 1.2 | 0.997, 1.009 | 0.994, 1.009 | 0.999, 1.005 | met |
 
-Power and the mismatch sigma are rows at tt alone. The two sense time constants come from different benches: the filters bench of brimatch reads the low-pass in place with the whole circuit around it, and match_ota's own row reads the block alone from its extracted layout. Run F caught two of the three planted circuit faults and the layout fault. The third, replica_sink_short_model, is judged on a model row that had no value at slow_cold in run F, so it could not be caught there. Commit 08ad3fb repairs that deck, and run G meets the model rows at all three corners. The stretch row (mismatch at most 1% over the range) is met at every corner. The 300-sample Monte Carlo of `make montecarlo` has not been run on these cells. Its last complete run (commit 4507bd5, first cut) gave a sigma of 0.531 to 0.537%.
+Power and the mismatch sigma are rows at tt alone. The two sense time constants come from different benches: the filters bench of brimatch reads the low-pass in place with the whole circuit around it, and match_ota's own row reads the block alone from its extracted layout. Run F caught two of the three planted circuit faults and the layout fault. The third, replica_sink_short_model, is judged on a model row that had no value at slow_cold in run F, so it could not be caught there. Commit 08ad3fb repairs that deck, and run G meets the model rows at all three corners. The stretch row (mismatch at most 1% over the range) is met at every corner. The 300-sample Monte Carlo of `make montecarlo` (run M, commit 2e41526) gives a sigma of 0.525 to 0.535% at 0.5 to 2.5 V and single samples from -1.640% to +1.499%, with no sample past 3%.
 
 pump_core passes DRC and LVS (43 devices, 11 ports, 10,667 um2) and match_ota passes both (62 devices, 10 ports, 40,891 um2). Our own rule script measures at most 8.95 um (pump_core) and 6.45 um (match_ota) from any N+ area to a substrate tie, against the 20 um of LU.b, and finds no metal beside a wide line closer than the wide-metal rules allow. The layouts are in doc/pump_core_layout.md and doc/match_ota_layout.md, and the crossing corners in doc/crossings.md.
 

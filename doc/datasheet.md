@@ -55,11 +55,11 @@ Every figure below names one of these runs. E marks the whole circuit with pump_
 | G | `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot -j 2`, then `make export MODEL_RUNS=...` on its folders | 08ad3fb | the model's rows, its mismatch and noise curves and the charge parameters of the model's curve |
 | L | `signoff sim signoff/brimatch.toml leakage --corner tt,slow_cold,fast_hot -j 2` | 08ad3fb | OUT's leakage with both currents off |
 | C | `signoff sim signoff/crossings/brimatch_crossings.toml BENCH --corner CROSSINGS -j 4` for the drivers, buffer, clamp and loop benches (doc/crossings.md) | 08ad3fb | the changed blocks at the crossings |
-| M | `signoff sim signoff/brimatch.toml spread --corner tt --samples 300` (as `make montecarlo`) | 4507bd5 | the Monte Carlo histogram, first cut |
+| M | `signoff sim signoff/brimatch.toml spread --corner tt --samples 300 -j 8` (as `make montecarlo`) | 2e41526 | the Monte Carlo histogram |
 | R | `make linearity` and `make folding` | ec07cff | the model's charge over +-5 ns at 0.5, 1.5 and 2.5 V and doc/linearity.md and doc/folding.md, first cut |
 | X | `signoff sim signoff/crossings/brimatch_crossings.toml headroom --corner CROSSING` for the five crossings of doc/crossings.md | e97beb8 | the headroom at the crossings |
 
-Commit 08ad3fb differs from 66d07b2 in the model bench's deck for the capacitance at OUT, which in run F found no operating point at 2.5 V and slow_cold, and in documents. pump_core, match_ota and bias_mirrors have not changed since run X, so the headroom at the crossings stands. Runs M and R used the first cut's idle buffer and drivers. The DC mismatch of run M does not depend on them, but its samples were drawn in another device order. The model's records of run R have not been repeated.
+Commit 08ad3fb differs from 66d07b2 in the model bench's deck for the capacitance at OUT, which in run F found no operating point at 2.5 V and slow_cold, and in documents. pump_core, match_ota and bias_mirrors have not changed since run X, so the headroom at the crossings stands. Commit 2e41526 holds the cells of 66d07b2. Run R used the first cut's idle buffer and drivers, and the model's records have not been repeated.
 
 ## Electrical characteristics
 
@@ -123,7 +123,7 @@ plots/electrical.py tabulates the rows from run F's values, with the model's row
 | C_N against C_P, the capacitance that UP or DN alone adds at OUT over the idle state, extracted core | at most 3 | 2.955 | 3.256 | 3.324 | fF | pump_core E, run F, pending |
 | time constant of the low-pass from OUT to the inverting input, 10 mV steps at 0.5, 1.5 and 2.5 V, extracted block | at least 2 | 2.636 | 4.986 | 7.936 | us | match_ota E, run F, met |
 
-The 30-sample Monte Carlo of run F gives a sigma of 0.494 to 0.503% at the five output voltages. The 300-sample run of `make montecarlo` was not repeated on these cells, and its last complete run (run M, first cut) gave 0.531 to 0.537%. Power is a row at tt alone, and the pump bench of run F printed 1.79 mW at slow_cold and 2.25 mW at fast_hot for reference.
+The 30-sample Monte Carlo of run F gives a sigma of 0.494 to 0.503% at the five output voltages, and the 300 samples of run M give 0.525 to 0.535%, with single samples from -1.640% to +1.499%. Power is a row at tt alone, and the pump bench of run F printed 1.79 mW at slow_cold and 2.25 mW at fast_hot for reference.
 
 ## Headroom
 
@@ -181,7 +181,7 @@ Start-up from the supply ramp with the loop filter at 0 V and UP held high, E, r
 
 ![Start-up](figures/startup.png)
 
-Signed mismatch of 300 fixed-seed samples at tt, E, run M, first cut.
+Signed mismatch of 300 fixed-seed samples at tt, E, run M.
 
 ![Monte Carlo histogram](figures/montecarlo.png)
 
