@@ -533,7 +533,11 @@ run that made it.
        rewritten from the runs above.
      - Loop and buffer benches, every corner.
      - Met. ``make signoff`` on commit 66d07b2 reads at most 3.5e-6 mV
-       (loop) and 1.5e-6 mV (buffer) between the copies.
+       (loop) and 1.5e-6 mV (buffer) between the copies. Neither row has
+       been seen to fail. With both operating points converged the copies
+       agree to about 1e-6 mV by construction, so the rows catch only an
+       operating point that differs between the copies, such as a
+       fallback in one of them.
    * - C_N
      - The padding XCPAD sets C_N against C_P, but that difference only
        multiplies OUT's own step during a pulse.
