@@ -464,3 +464,72 @@ C {devices/lab_pin.sym} 1920 1130 0 1 {name=l353 lab=FP}
 C {devices/lab_pin.sym} 1920 1160 0 1 {name=l354 lab=VDD}
 C {devices/lab_pin.sym} 1920 1190 0 1 {name=l355 lab=VSS}
 T {dump to VSS otherwise} 1960 1060 0 0 0.2 0.2 {layer=10}
+T {RECTIFIER SHARE OF THE FEED-FORWARD} 2300 560 0 0 0.4 0.4 {}
+T {The quarter copies see a feed-forward unit in A or B as a quarter unit of difference, past
+the dead zone, and the boost would take it for an error. Its positive loops then raise the
+crossover to 30 MHz and more, and hold IDLE 30 to 50 mV off OUT for as long as the request
+lasts. While UP alone is high, MFX1 takes that quarter out of X1, and while DN alone is high,
+MFX2 gives it to X2, with half a quarter more in each. The copies carry twice their resting
+current in a lone request, and the wider dead zone keeps the rectifier off under their
+mismatch. The other rectifier of each state is pushed off by the unit's quarter.} 2300 600 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 800 0 0 {name=MSX1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 800 0 0 {name=l356 lab=UP}
+C {devices/lab_pin.sym} 2320 770 0 1 {name=l357 lab=X1}
+C {devices/lab_pin.sym} 2320 800 0 1 {name=l358 lab=VSS}
+C {devices/lab_pin.sym} 2320 830 0 1 {name=l359 lab=FX1A}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 960 0 0 {name=MSX2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 960 0 0 {name=l360 lab=DN_B}
+C {devices/lab_pin.sym} 2320 930 0 1 {name=l361 lab=FX1A}
+C {devices/lab_pin.sym} 2320 960 0 1 {name=l362 lab=VSS}
+C {devices/lab_pin.sym} 2320 990 0 1 {name=l363 lab=FX1}
+T {from X1 while UP is high and DN low} 2360 860 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1160 0 0 {name=MFX1 w=5.25u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1160 0 0 {name=l364 lab=NBIAS}
+C {devices/lab_pin.sym} 2320 1130 0 1 {name=l365 lab=FX1}
+C {devices/lab_pin.sym} 2320 1160 0 1 {name=l366 lab=VSS}
+C {devices/lab_pin.sym} 2320 1190 0 1 {name=l367 lab=VSS}
+T {3/8 of MFN, 4.7 uA, the quarter
+of MFN that MA1 copies into X1
+and half that again} 2360 1140 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 800 0 0 {name=MKX1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l368 lab=UP_B}
+C {devices/lab_pin.sym} 2720 770 0 1 {name=l369 lab=VDD}
+C {devices/lab_pin.sym} 2720 800 0 1 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} 2720 830 0 1 {name=l371 lab=FX1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 960 0 0 {name=MKX2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2680 960 0 0 {name=l372 lab=DN}
+C {devices/lab_pin.sym} 2720 930 0 1 {name=l373 lab=VDD}
+C {devices/lab_pin.sym} 2720 960 0 1 {name=l374 lab=VSS}
+C {devices/lab_pin.sym} 2720 990 0 1 {name=l375 lab=FX1}
+T {dump to VDD otherwise, as
+MKN1 and MKN2} 2760 860 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 800 0 0 {name=MFX2 w=18u l=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 800 0 0 {name=l376 lab=PBIAS}
+C {devices/lab_pin.sym} 3120 770 0 1 {name=l377 lab=VDD}
+C {devices/lab_pin.sym} 3120 800 0 1 {name=l378 lab=VDD}
+C {devices/lab_pin.sym} 3120 830 0 1 {name=l379 lab=FX2}
+T {3/8 of MFP, 4.7 uA, the quarter
+of MFP that MB2 copies out of X2
+and half that again} 3160 780 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 960 0 0 {name=MSX4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 960 0 0 {name=l380 lab=UP}
+C {devices/lab_pin.sym} 3120 930 0 1 {name=l381 lab=FX2}
+C {devices/lab_pin.sym} 3120 960 0 1 {name=l382 lab=VDD}
+C {devices/lab_pin.sym} 3120 990 0 1 {name=l383 lab=FX2A}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 1160 0 0 {name=MSX3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 1160 0 0 {name=l384 lab=DN_B}
+C {devices/lab_pin.sym} 3120 1130 0 1 {name=l385 lab=FX2A}
+C {devices/lab_pin.sym} 3120 1160 0 1 {name=l386 lab=VDD}
+C {devices/lab_pin.sym} 3120 1190 0 1 {name=l387 lab=X2}
+T {to X2 while DN is high and UP low} 3160 1060 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 960 0 0 {name=MKX3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 960 0 0 {name=l388 lab=UP_B}
+C {devices/lab_pin.sym} 3520 930 0 1 {name=l389 lab=FX2}
+C {devices/lab_pin.sym} 3520 960 0 1 {name=l390 lab=VDD}
+C {devices/lab_pin.sym} 3520 990 0 1 {name=l391 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1160 0 0 {name=MKX4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 1160 0 0 {name=l392 lab=DN}
+C {devices/lab_pin.sym} 3520 1130 0 1 {name=l393 lab=FX2}
+C {devices/lab_pin.sym} 3520 1160 0 1 {name=l394 lab=VDD}
+C {devices/lab_pin.sym} 3520 1190 0 1 {name=l395 lab=VSS}
+T {dump to VSS otherwise} 3560 1060 0 0 0.2 0.2 {layer=10}
