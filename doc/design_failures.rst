@@ -1347,3 +1347,92 @@ drives the join switch's far side, so that the sum of both currents gives
 the node's charge as before. At 0.5 and 1.5 V the capacitances are those of
 the old deck within 0.02 fF at tt and slow_cold, and at 2.5 V the deck reads
 339 fF at tt and 341 fF at slow_cold.
+
+Idle buffer: class AB boost on with a lone request
+--------------------------------------------------
+
+The buffer bench held UP and DN high, where the feed-forward units flow to
+their rails. With UP or DN alone, the unit steered into A or B reached the
+boost's quarter copies as 3.1 uA of difference between A and B, past the
+dead zones of 0.8 uA (X1) and 0.6 uA (X2), so the boost ran for as long as
+the request lasted. At tt and 1.5 V, X1 rose from 0.09 to 0.68 V with UP
+alone and X2 fell from 3.19 to 2.52 V with DN alone. The boost's positive
+loops multiplied the output stage's transconductance and moved the
+crossover from 13 to 17 MHz up to 24 to 38 MHz, where the poles of the
+mirror and cascode nodes took the margin. The same overdrive held IDLE off
+OUT at DC.
+
+The bench now runs the loop gain in every request state (commit a00312a).
+On the cells of that commit, from plain ngspice copies of the bench's run
+folder without the closed copy (the figures at tt and 1.5 V are those of
+``signoff sim signoff/brimatch.toml buffer --corner tt --at vout=1.5``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP alone, least over 0.5 to 2.5 V (deg)
+     - DN alone, least (deg)
+     - IDLE - OUT at 1.5 V, UP alone and DN alone (mV)
+   * - tt
+     - 22.3
+     - 7.9
+     - +27.3, -37.2
+   * - slow_cold
+     - 25.6
+     - 10.3
+     - +21, -31
+   * - fast_hot
+     - 14.4
+     - 3.0
+     - +36, -48
+
+The static overdrive was also most of the pending IDLE error through the
+acquisition bench's runs of 20 ns pulses (66.9 to 106.9 mV in run F), which
+the documents had put down to the loop's lag.
+
+We tried two sizes of a unit that takes the feed-forward's share back out of
+the rectifier node, steered and dumped like the feed-forward units. The
+quarter units that the slope-kink work tried (note above) were switched off
+at their drains and were dropped because they did not move the kink. Their
+effect on the loop was not measured then.
+
+- The quarter alone, 3.1 uA. The buffer bench on the extracted core met
+  every state at the three corners with at least 73.3 deg, and IDLE sat
+  within 3.5 mV of OUT with a lone request. In 20 schematic mismatch
+  samples at ss, 3.0 V, -40 C with DN alone, two kept the sink rectifier
+  conducting and read 28.0 and 31.8 deg (plain ngspice, the bench's loop
+  with the kit's mismatch models, seeds 1 to 20). In a lone request the
+  copies carry twice their resting current, and their mismatch grows with
+  it against a dead zone of 0.6 uA.
+- Twice the quarter, 6.25 uA. Margins as above, but IDLE rose to 29.1 mV
+  above OUT at 0.5 V in the acquisition bench at fast_hot, against 26.3 mV
+  with the size kept, since the boost comes in later.
+
+Fix: MFX1 takes 4.7 uA out of X1 while UP alone is high, and MFX2 gives
+4.7 uA to X2 while DN alone is high, the quarter and half that again (Idle
+buffer, Rectifier share of the feed-forward). In the same plain ngspice
+runs, 60 mismatch samples at ss, 3.0 V, -40 C and 1.5 V read at least
+78.3 deg with DN alone and 79.0 deg with UP alone. 20 samples at each of
+0.5, 1.5 and 2.5 V read at least 77.9 deg at tt, 78.5 deg at ss, 3.0 V,
+-40 C and 74.6 deg at ff, 3.6 V, 125 C, in both lone states. One sample at
+ss and 2.5 V found no operating point with DN alone. The same sample in a
+closed-loop deck with both requests low found none either, with the old
+buffer as well as the new one. The figures
+of the sign-off corners are in the idle buffer's note.
+
+Buffer bench's operating points at -40 C
+----------------------------------------
+
+With the loop gain run in all four request states, each run of the buffer
+bench solves ten operating points of the two copies of the whole circuit.
+At slow_cold and 1.5 V the one with both requests low was not found: gmin
+stepping, source stepping and the transient start all failed, also from a
+fresh start of the deck. At tt, 3.0 V, -40 C and 2.0 V, and at tt, 3.6 V,
+-40 C and 0.5 and 1.0 V, the operating points with IDLE held 50 mV off OUT
+failed in the same way. The same solves from the same deck converged at
+every other corner and output voltage.
+
+Fix: the bench gives both copies' IDLE a starting point at OUT
+(``.nodeset``). Every one of these points then converged, with the figures
+of the points that had converged before unchanged to the printed digits.
