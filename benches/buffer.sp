@@ -48,7 +48,7 @@ xclosed vdd 0 iref_closed up dn out brimatch
 * STARTING POINT
 * Both copies' IDLE start from OUT, where the buffer holds them. Without this
 * hint some operating points at -40 C were not found, with both requests low
-* at slow_cold and 1.5 V and with IDLE held 50 mV off OUT at 0.5 V and 3.6 V.
+* at slow_cold and with IDLE held 50 mV off OUT at the typical crossings.
 .nodeset v(idle)={vout} v(xclosed.idle)={vout}
 
 .control

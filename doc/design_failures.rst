@@ -1201,8 +1201,8 @@ more from VDD.
 The charge bench at tt on commit e2c666d (``signoff sim
 signoff/brimatch.toml charge --corner tt -j 2``) gave a kink of -0.43 and
 +0.09%, a history term of -0.11 and -0.53 fC and a zero-error charge of
--3.83 and -5.53 fC at 0.5 and 2.5 V. The runs at every corner are in the
-idle buffer's note (Idle buffer, Results).
+-3.83 and -5.53 fC at 0.5 and 2.5 V. The idle buffer's note gives the
+charge rows of the present cells at every corner (Idle buffer, Results).
 
 Current windows of UP and DN from the branch logic
 --------------------------------------------------

@@ -552,3 +552,10 @@ run that made it.
      - Row charge_sharing_match from pump_core's extraction, and the rows
        of R27.
      - Held. charge_sharing_match stays pending with 3.26 fF at tt.
+   * - R30
+     - With UP or DN alone the boost ran and the margin fell to 3 to 26
+       degrees.
+     - high
+     - Rectifier share of the feed-forward.
+     - Rows buffer_phase_margin and buffer_margin_lone, every request state.
+     - Met on commit 241b71d, at least 73.3 degrees.

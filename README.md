@@ -46,31 +46,32 @@ brimatch is a current-matched charge pump for the fractional-N synthesizer of a 
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run F, `make signoff` on commit 66d07b2, which ran `signoff run` on each configuration in 46 minutes on 8 cores shared with other runs. The model rows come from run G, `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot` on commit 08ad3fb, whose model bench measures OUT's capacitance at 2.5 V correctly (run F found no operating point there at slow_cold). A row marked pending is listed, with its reason, in `signoff/pending`.
+The datasheet (doc/datasheet.md) gives every row with its least, typical and largest value, the headroom of the current cells at every corner and crossing, and the curves. The main figures are below. They come from the whole circuit with pump_core and match_ota extracted from their layouts and the other three cells schematic, in run F, `make signoff` on commit 66d07b2, which ran `signoff run` on each configuration in 46 minutes on 8 cores shared with other runs. The model rows come from run G, `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot` on commit 08ad3fb, whose model bench measures OUT's capacitance at 2.5 V correctly (run F found no operating point there at slow_cold). The rows that the idle buffer's rectifier share of the feed-forward moves come from two later runs on the same cells, each marked in the table. Run T is `signoff sim signoff/brimatch.toml BENCH --corner CORNER -j 1` for the pump, charge, acquisition, clamp, start-up, recovery and drivers benches at the three corners on commit 72571cd, and run B the same command for the buffer bench on commit 241b71d. A row marked pending is listed, with its reason, in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | mismatch over 0.5 to 2.5 V (%) | at most 3 | 0.009 | 0.007 | 0.022 | met |
 | mismatch at 1.5 V (%) | at most 1.5 | 0.006 | 0.004 | 0.007 | met |
 | mismatch sigma, 30 samples, worst of 0.5 to 2.5 V (%) | at most 1.5 at tt | 0.503 | | | met |
-| charge linearity at 1.5 V (% of full scale) | at most 0.5, 0.3 at tt | 0.133 | 0.088 | 0.181 | met |
-| full-scale charge at +5 ns (fC) | 450 to 550, 475 to 525 at tt | 499.3 | 500.5 | 497.4 | met |
-| full-scale charge at 0.5 and 2.5 V (fC) | 450 to 550 | 486.7, 510.5 | 484.3, 506.3 | 489.0, 510.8 | met |
-| slope kink at 0.5, 1.5 and 2.5 V (%) | at most 1 | 0.43, 0.28, 0.09 | 0.37, 0.17, 0.10 | 0.52, 0.39, 0.02 | met |
-| charge history at 0.5, 1.5 and 2.5 V (fC) | at most 2.5 | 0.10, 0.72, 0.53 | 0.14, 0.62, 0.80 | 0.34, 0.67, 0.21 | met |
-| zero-error charge at 0.5, 1.5 and 2.5 V (fC) | magnitude at most 2.5 | -3.83, -2.81, -5.53 | -2.88, -1.02, -2.55 | -4.49, -3.40, -6.36 | pending |
+| charge linearity at 1.5 V (% of full scale), run T | at most 0.5, 0.3 at tt | 0.125 | 0.079 | 0.169 | met |
+| full-scale charge at +5 ns (fC), run T | 450 to 550, 475 to 525 at tt | 499.3 | 500.5 | 497.4 | met |
+| full-scale charge at 0.5 and 2.5 V (fC), run T | 450 to 550 | 486.7, 510.6 | 484.3, 506.4 | 489.0, 510.8 | met |
+| slope kink at 0.5, 1.5 and 2.5 V (%), run T | at most 1 | 0.47, 0.32, 0.09 | 0.41, 0.21, 0.09 | 0.59, 0.48, 0.21 | met |
+| charge history at 0.5, 1.5 and 2.5 V (fC), run T | at most 2.5 | 0.13, 0.75, 0.51 | 0.11, 0.66, 0.80 | 0.43, 0.47, 0.01 | met |
+| zero-error charge at 0.5, 1.5 and 2.5 V (fC), run T | magnitude at most 2.5 | -3.77, -2.78, -5.52 | -2.85, -0.98, -2.51 | -4.41, -3.34, -6.31 | pending |
 | output noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 12 | 7.39 | 6.87 | 7.88 | met |
 | matching loop phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 93.2 | 98.8 | 85.2 | met |
-| idle buffer phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 | met |
-| IDLE - OUT at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 | met |
-| idle buffer current with IDLE 50 mV off OUT, least of source and sink (uA) | at least 200 | 251.8 | 256.6 | 217.8 | met |
-| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV) | at most 50 | 70.9, 85.7 | 66.9, 78.2 | 90.4, 106.9 | pending |
-| first zero-error cycle after those pulses, less the steady one (fC) | at most 2.5 | 0.43, 0.28 | 0.39, 1.22 | 0.85, 0.20 | met |
-| switch hand-over in current, least of P and N pairs (ps) | at least 0 | 42.2 | 38.6 | 67.3 | met |
-| switch drivers' power, worst of 0.5 to 2.5 V (uW) | at most 150 at tt | 148.6 | | | met |
-| power at 40 MHz (mW) | at most 2.1 at tt | 2.01 | | | met |
-| start-up to 0.5 V on the 470 pF capacitor (us) | at most 10 | 6.90 | 8.85 | 4.68 | met |
-| VBN drift across the pump bench's window (uV) | at most 40 | 92.8 | 62.7 | 148.0 | pending |
+| idle buffer phase margin, worst of 0.5 to 2.5 V and of the request states (deg), run B | at least 55 | 77.0 | 77.7 | 73.3 | met |
+| the same with UP and DN both high, both low, UP alone and DN alone (deg), run B | at least 55 | 77.0, 77.3, 79.2, 78.4 | 77.7, 77.9, 79.7, 79.0 | 73.3, 73.9, 77.1, 75.1 | met |
+| IDLE - OUT at rest, worst of 0.5, 1.5 and 2.5 V (mV), run B | at most 1.5 | 0.79 | 0.59 | 1.32 | met |
+| idle buffer current with IDLE 50 mV off OUT, least of source and sink (uA), run B | at least 200 | 251.8 | 256.7 | 217.8 | met |
+| largest IDLE - OUT through 20 ns pulses, at 0.5 and 2.5 V (mV), run T | at most 50 | 25.0, 27.8 | 21.1, 25.2 | 26.3, 33.5 | met |
+| first zero-error cycle after those pulses, less the steady one (fC), run T | at most 2.5 | 0.26, 0.62 | 0.31, 0.87 | 0.54, 0.96 | met |
+| switch hand-over in current, least of P and N pairs (ps), run T | at least 0 | 41.6 | 36.6 | 64.4 | met |
+| switch drivers' power, worst of 0.5 to 2.5 V (uW), run T | at most 150 at tt | 148.7 | | | met |
+| power at 40 MHz (mW), run T | at most 2.1 at tt | 2.045 | | | met |
+| start-up to 0.5 V on the 470 pF capacitor (us), run T | at most 10 | 6.88 | 8.82 | 4.67 | met |
+| VBN drift across the pump bench's window (uV), run T | at most 40 | 92.4 | 62.6 | 146.2 | pending |
 | C_N against C_P, pump_core alone (fF) | at most 3 | 3.26 | 2.96 | 3.32 | pending |
 | sense time constant, whole circuit in place (us) | at least 2 | 4.92 | 7.85 | 2.65 | met |
 | sense time constant, match_ota alone (us) | at least 2 | 4.99 | 7.94 | 2.64 | met |

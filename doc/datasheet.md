@@ -51,19 +51,22 @@ Every figure below names one of these runs. E marks the whole circuit with pump_
 
 | Run | Command | Commit | What it gives |
 |---|---|---|---|
-| F | `make signoff` (signoff run on each configuration in signoff/, 46 minutes on 8 cores shared with other runs) | 66d07b2 | every row at the three sign-off corners except the model's, the electrical table, the headroom at the corners, and the curves of loop, buffer, start-up and measured charge |
+| F | `make signoff` (signoff run on each configuration in signoff/, 46 minutes on 8 cores shared with other runs) | 66d07b2 | the rows of the benches that runs T and B did not repeat, at the three sign-off corners except the model's, the headroom at the corners, and the curves of loop, buffer, start-up and measured charge |
 | G | `signoff sim signoff/brimatch.toml model --corner tt,slow_cold,fast_hot -j 2`, then `make export MODEL_RUNS=...` on its folders | 08ad3fb | the model's rows, its mismatch and noise curves and the charge parameters of the model's curve |
 | L | `signoff sim signoff/brimatch.toml leakage --corner tt,slow_cold,fast_hot -j 2` | 08ad3fb | OUT's leakage with both currents off |
-| C | `signoff sim signoff/crossings/brimatch_crossings.toml BENCH --corner CROSSINGS -j 4` for the drivers, buffer, clamp and loop benches (doc/crossings.md) | 08ad3fb | the changed blocks at the crossings |
+| C | `signoff sim signoff/crossings/brimatch_crossings.toml BENCH --corner CROSSINGS -j 4` for the drivers, buffer, clamp and loop benches (doc/crossings.md) | 08ad3fb | the loop at the crossings |
 | M | `signoff sim signoff/brimatch.toml spread --corner tt --samples 300 -j 8` (as `make montecarlo`) | 2e41526 | the Monte Carlo histogram |
 | R | `make linearity` and `make folding` | ec07cff | the model's charge over +-5 ns at 0.5, 1.5 and 2.5 V and doc/linearity.md and doc/folding.md, first cut |
 | X | `signoff sim signoff/crossings/brimatch_crossings.toml headroom --corner CROSSING` for the five crossings of doc/crossings.md | e97beb8 | the headroom at the crossings |
+| T | `signoff sim signoff/brimatch.toml BENCH --corner CORNER -j 1` for the pump, charge, acquisition, clamp, startup, recovery and drivers benches at the three corners, and the model bench at tt | 72571cd | the rows of those benches with the present idle buffer |
+| B | `signoff sim signoff/brimatch.toml buffer --corner CORNER -j 1` at the three corners | 241b71d | the buffer's rows and its margin in each request state |
+| K | `signoff sim signoff/crossings/brimatch_crossings.toml BENCH --corner CROSSING -j 1` for the buffer bench at fourteen crossings and the clamp and drivers benches at five | 241b71d | the buffer, clamp and drivers at the crossings |
 
-Commit 08ad3fb differs from 66d07b2 in the model bench's deck for the capacitance at OUT, which in run F found no operating point at 2.5 V and slow_cold, and in documents. pump_core, match_ota and bias_mirrors have not changed since run X, so the headroom at the crossings stands. Commit 2e41526 holds the cells of 66d07b2. Run R used the first cut's idle buffer and drivers, and the model's records have not been repeated.
+Commit 08ad3fb differs from 66d07b2 in the model bench's deck for the capacitance at OUT, which in run F found no operating point at 2.5 V and slow_cold, and in documents. pump_core, match_ota and bias_mirrors have not changed since run X, so the headroom at the crossings stands. Commit 2e41526 holds the cells of 66d07b2. Run R used the first cut's idle buffer and drivers, and the model's records have not been repeated. Commits 72571cd and 241b71d add the idle buffer's rectifier share of the feed-forward, and runs T, B and K repeat every bench whose figures it can move. The runs before them hold the buffer without it. The model bench at tt in run T reads the same figures as run G to the printed digits.
 
 ## Electrical characteristics
 
-plots/electrical.py tabulates the rows from run F's values, with the model's rows from run G. Min and max are taken over the three sign-off corners and over every condition of a row (the output voltages of the loop, buffer and charge benches, both range ends of the acquisition bench, and so on). Typ is the tt value, or the range of the tt values where a row has several conditions. Rows with a limit at tt alone are judged there.
+plots/electrical.py tabulates the rows from run F's values, with the model's rows from run G and the rows of the benches that runs T and B repeated on the present cells from theirs. Min and max are taken over the three sign-off corners and over every condition of a row (the output voltages of the loop, buffer and charge benches, both range ends of the acquisition bench, and so on). Typ is the tt value, or the range of the tt values where a row has several conditions. Rows with a limit at tt alone are judged there.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -71,22 +74,23 @@ plots/electrical.py tabulates the rows from run F's values, with the model's row
 | \|Iup - Idn\| / I at 1.5 V output, extracted core | at most 1.5 | 0.00443 | 0.005898 | 0.006578 | % | E, run F, met |
 | sigma of the signed mismatch at each output voltage, fixed-seed Monte Carlo | at most 1.5 at tt | 0.4941 | 0.4941 to 0.5031 | 0.5031 | % | E, run F, met |
 | stretch goal for the mismatch over 0.5 to 2.5 V output | at most 1 | 0.006686 | 0.009097 | 0.02194 | % | E, run F, met |
-| largest deviation of charge per cycle from its best straight line over -5 to +5 ns at 1.5 V, whole circuit | at most 0.5 | 0.08831 | 0.1327 | 0.1808 | % of full scale | E, run F, met |
-| charge-versus-phase linearity at the typical corner | at most 0.3 at tt | 0.1327 | 0.1327 | 0.1327 | % of full scale | E, run F, met |
-| charge delivered in one cycle at +5 ns phase error, whole circuit with its phase detector and loop filter | 475 to 525 at tt | 499.3 | 499.3 | 499.3 | fC | E, run F, met |
-| the main function on transistors at every corner | 450 to 550 | 497.4 | 499.3 | 500.5 | fC | E, run F, met |
+| largest deviation of charge per cycle from its best straight line over -5 to +5 ns at 1.5 V, whole circuit | at most 0.5 | 0.07883 | 0.1249 | 0.1691 | % of full scale | E, run T, met |
+| charge-versus-phase linearity at the typical corner | at most 0.3 at tt | 0.1249 | 0.1249 | 0.1249 | % of full scale | E, run T, met |
+| charge delivered in one cycle at +5 ns phase error, whole circuit with its phase detector and loop filter | 475 to 525 at tt | 499.3 | 499.3 | 499.3 | fC | E, run T, met |
+| the main function on transistors at every corner | 450 to 550 | 497.4 | 499.3 | 500.5 | fC | E, run T, met |
 | output current noise at 1 MHz, both currents on, 1.5 V output, an estimate from .noise | at most 12 | 6.865 | 7.387 | 7.883 | pA/rtHz | E, run F, met |
 | phase margin of the current-matching loop | at least 55 | 85.18 | 93.22 to 96.75 | 107.5 | deg | E, run F, met |
-| phase margin of the unity-gain idle buffer with its load | at least 55 | 73.28 | 76.95 to 79.5 | 80.55 | deg | E, run F, met |
-| average power from the analog supply, reference current included, at 40 MHz | at most 2.1 at tt | 2.01 | 2.01 | 2.01 | mW | E, run F, met |
-| time from the supply reaching its corner value until OUT, starting at 0 V in the loop filter with UP held high, passes 0.5 V | at most 10 | 4.676 | 6.895 | 8.846 | us | E, run F, met |
+| phase margin of the unity-gain idle buffer with its load | at least 55 | 73.29 | 76.96 to 81.78 | 82.43 | deg | E, run B, met |
+| average power from the analog supply, reference current included, at 40 MHz | at most 2.1 at tt | 2.045 | 2.045 | 2.045 | mW | E, run T, met |
+| time from the supply reaching its corner value until OUT, starting at 0 V in the loop filter with UP held high, passes 0.5 V | at most 10 | 4.669 | 6.879 | 8.822 | us | E, run T, met |
 | largest difference between the model's and the extracted circuit's mismatch over 0.5 to 2.5 V | at most 0.5 | 0.001065 | 0.001065 | 0.002625 | percentage points | model against E, run G, met |
-| least source current with UP alone for OUT from 0 to 0.5 V, the clamp below the range | at least 50 | 94.09 | 95.62 | 96.94 | uA | E, run F, met |
+| least source current with UP alone for OUT from 0 to 0.5 V, the clamp below the range | at least 50 | 94.09 | 95.62 | 96.94 | uA | E, run T, met |
 | PGATE of the broken loop against a closed copy held as in the mismatch bench, so the margin describes the loop at its DC state | at most 1 | 5.349e-07 | 6.085e-07 to 2.947e-06 | 3.527e-06 | mV | E, run F, met |
-| \|IDLE of the broken copy - IDLE of the closed copy\| at the operating point of the buffer bench, so the margin describes the closed circuit's state | at most 1 | 2.546e-07 | 2.873e-07 to 1.31e-06 | 1.499e-06 | mV | E, run F, met |
-| \|IDLE - OUT\| at rest, whole circuit with UP and DN high | at most 1.5 | 0.2609 | 0.3142 to 0.7934 | 1.325 | mV | E, run F, met |
-| current the idle buffer sources into IDLE held 50 mV below OUT | at least 200 | 217.8 | 251.8 to 281.9 | 281.9 | uA | E, run F, met |
-| current the idle buffer sinks from IDLE held 50 mV above OUT | at least 200 | 344.8 | 364.1 to 385 | 386.8 | uA | E, run F, met |
+| \|IDLE of the broken copy - IDLE of the closed copy\| at the operating point of the buffer bench, so the margin describes the closed circuit's state | at most 1 | 2.478e-07 | 2.832e-07 to 1.332e-06 | 1.433e-06 | mV | E, run B, met |
+| phase margin of the idle buffer with UP alone (request = 1) and DN alone (request = 2), where the feed-forward drives the output mirrors | at least 55 | 75.11 | 78.41 to 81.78 | 82.43 | deg | E, run B, met |
+| \|IDLE - OUT\| at rest, whole circuit with UP and DN high | at most 1.5 | 0.2609 | 0.3142 to 0.7934 | 1.325 | mV | E, run B, met |
+| current the idle buffer sources into IDLE held 50 mV below OUT | at least 200 | 217.8 | 251.8 to 281.9 | 281.9 | uA | E, run B, met |
+| current the idle buffer sinks from IDLE held 50 mV above OUT | at least 200 | 344.8 | 364.1 to 385 | 386.8 | uA | E, run B, met |
 | V_DS - V_DSAT of the main sink with OUT at 0.5 V, both currents on | at least 0.1 | 0.235 | 0.2749 | 0.2962 | V | E, run F, met |
 | V_DS - V_DSAT of the replica sink with OUT at 0.5 V | at least 0.1 | 0.2384 | 0.2762 | 0.2971 | V | E, run F, met |
 | V_SD - V_SDSAT of the main source with OUT at 2.5 V, both currents on | at least 0.1 | 0.3235 | 0.5966 | 0.8549 | V | E, run F, met |
@@ -95,27 +99,27 @@ plots/electrical.py tabulates the rows from run F's values, with the model's row
 | drop across the main source's steering switch at 100 uA with OUT at 2.5 V | at most 30 | 20.27 | 20.68 | 22.83 | mV | E, run F, met |
 | gm/ID of a main sink unit with OUT at 0.5 V | at least 8 at tt | 8.194 | 8.194 | 8.194 | 1/V | E, run F, met |
 | gm/ID of a main source unit with OUT at 2.5 V | at least 8 at tt | 8.18 | 8.18 | 8.18 | 1/V | E, run F, met |
-| least time for which both PMOS steering switches carry more than 1% of I, on every edge of UP (make before break in current) | at least 0 | 48.26 | 63.18 to 285.2 | 347.4 | ps | E, run F, met |
-| least time for which both NMOS steering switches carry more than 1% of I, on every edge of DN | at least 0 | 38.63 | 42.17 to 134.6 | 134.6 | ps | E, run F, met |
-| power of switch_drivers with its level circuits at 40 MHz, from a copy on its own supply in the drivers bench | at most 150 at tt | 124.9 | 124.9 to 148.6 | 148.6 | uW | E, run F, met |
-| largest source current with UP alone for OUT from 0 to 0.5 V, with the OTA offset at 0 and +-10 mV | at most 200 | 97.92 | 98.45 | 99.06 | uA | E, run F, met |
-| largest source current with UP alone for OUT from 2.5 V to VDD, with the OTA offset at 0 and +-10 mV | at most 200 | 103 | 104.7 | 106.7 | uA | E, run F, met |
-| largest source current with UP alone in the 8 us after OUT drops from VDD - 30 mV to 0.5 V, the sensed OUT lagging | at most 200 | 124.8 | 155.2 | 165.8 | uA | E, run F, met |
-| charge drawn from OUT in the first cycle with DIV 2 ns ahead, after OUT has sat at 0.1 V (top = 0) or VDD - 30 mV (top = 1) | at least 0 | 54.56 | 94.47 to 762.3 | 912.4 | fC | E, run F, met |
-| least charge drawn from OUT in the first four cycles with DIV 2 ns ahead, after OUT has sat at either rail | at least 0 | 47.54 | 92.85 to 762.3 | 912.4 | fC | E, run F, met |
+| least time for which both PMOS steering switches carry more than 1% of I, on every edge of UP (make before break in current) | at least 0 | 50.51 | 60.43 to 287.6 | 350.8 | ps | E, run T, met |
+| least time for which both NMOS steering switches carry more than 1% of I, on every edge of DN | at least 0 | 36.62 | 41.62 to 139.7 | 139.7 | ps | E, run T, met |
+| power of switch_drivers with its level circuits at 40 MHz, from a copy on its own supply in the drivers bench | at most 150 at tt | 124.9 | 124.9 to 148.7 | 148.7 | uW | E, run T, met |
+| largest source current with UP alone for OUT from 0 to 0.5 V, with the OTA offset at 0 and +-10 mV | at most 200 | 97.92 | 98.45 | 99.06 | uA | E, run T, met |
+| largest source current with UP alone for OUT from 2.5 V to VDD, with the OTA offset at 0 and +-10 mV | at most 200 | 103 | 103.9 | 104.3 | uA | E, run T, met |
+| largest source current with UP alone in the 8 us after OUT drops from VDD - 30 mV to 0.5 V, the sensed OUT lagging | at most 200 | 116.4 | 136.4 | 136.4 | uA | E, run T, met |
+| charge drawn from OUT in the first cycle with DIV 2 ns ahead, after OUT has sat at 0.1 V (top = 0) or VDD - 30 mV (top = 1) | at least 0 | 55.25 | 95.64 to 755.5 | 905.4 | fC | E, run T, met |
+| least charge drawn from OUT in the first four cycles with DIV 2 ns ahead, after OUT has sat at either rail | at least 0 | 50.87 | 94.03 to 755.5 | 905.4 | fC | E, run T, met |
 | time constant of the OTA's sense low-pass, from its -3 dB corner in place | at least 2 | 2.65 | 4.921 | 7.85 | us | E, run F, met |
 | -3 dB corner of the VBN filter in place, from the reference diode to the sink gates | at most 100 | 22.32 | 35.19 | 64.39 | kHz | E, run F, met |
-| range of the cycle averages of VBN across the pump bench's measured cycles | at most 40 | 62.68 | 92.84 | 148 | uV | E, run F, pending |
-| the +5 ns charge after a +5 ns cycle against after a -5 ns cycle, the charge history that IDLE and the core's nodes leave | at most 2.5 | 0.6154 | 0.7173 | 0.7173 | fC | E, run F, met |
-| \|slope of the positive half less that of the negative half\| over their mean at 1.5 V, each a least-squares line through its half of the sweep, zero phase in both | at most 1 | 0.1681 | 0.2814 | 0.3937 | % | E, run F, met |
-| \|charge of a zero-error cycle\| at 1.5 V, mean of the zero-error cycles before the first phase error | at most 2.5 | 1.017 | 2.814 | 3.4 | fC | E, run F, pending |
-| charge delivered in one cycle at +5 ns phase error near each end of the output range, whole circuit | 450 to 550 | 484.3 | 486.7 to 510.5 | 510.8 | fC | E, run F, met |
-| slope kink between the positive and negative halves of the charge curve near each end of the output range, taken as at 1.5 V | at most 1 | 0.02309 | 0.09009 to 0.4286 | 0.5216 | % | E, run F, met |
-| the +5 ns charge after a +5 ns cycle against after a -5 ns cycle near each end of the output range | at most 2.5 | 0.09858 | 0.09858 to 0.5321 | 0.802 | fC | E, run F, met |
-| \|charge of a zero-error cycle\| near each end of the output range | at most 2.5 | 2.548 | 3.825 to 5.534 | 6.359 | fC | E, run F, pending |
-| mean of OUT over the pump bench's measured windows | 1.49 to 1.51 | 1.499 | 1.499 | 1.5 | V | E, run F, met |
-| largest \|IDLE - OUT\| through ten 20 ns UP cycles, ten 20 ns DN cycles and the return to zero phase error near each end of the range, whole circuit | at most 50 | 66.87 | 70.88 to 85.72 | 106.9 | mV | E, run F, pending |
-| charge of the first zero-error cycle after the runs of long pulses, less the steady zero-error charge | at most 2.5 | 0.2009 | 0.2833 to 0.4327 | 1.215 | fC | E, run F, met |
+| range of the cycle averages of VBN across the pump bench's measured cycles | at most 40 | 62.6 | 92.42 | 146.2 | uV | E, run T, pending |
+| the +5 ns charge after a +5 ns cycle against after a -5 ns cycle, the charge history that IDLE and the core's nodes leave | at most 2.5 | 0.4724 | 0.7484 | 0.7484 | fC | E, run T, met |
+| \|slope of the positive half less that of the negative half\| over their mean at 1.5 V, each a least-squares line through its half of the sweep, zero phase in both | at most 1 | 0.2077 | 0.3188 | 0.4849 | % | E, run T, met |
+| \|charge of a zero-error cycle\| at 1.5 V, mean of the zero-error cycles before the first phase error | at most 2.5 | 0.9839 | 2.777 | 3.337 | fC | E, run T, pending |
+| charge delivered in one cycle at +5 ns phase error near each end of the output range, whole circuit | 450 to 550 | 484.3 | 486.7 to 510.6 | 510.8 | fC | E, run T, met |
+| slope kink between the positive and negative halves of the charge curve near each end of the output range, taken as at 1.5 V | at most 1 | 0.09148 | 0.09148 to 0.4724 | 0.5945 | % | E, run T, met |
+| the +5 ns charge after a +5 ns cycle against after a -5 ns cycle near each end of the output range | at most 2.5 | 0.008062 | 0.1343 to 0.5148 | 0.8044 | fC | E, run T, met |
+| \|charge of a zero-error cycle\| near each end of the output range | at most 2.5 | 2.514 | 3.769 to 5.516 | 6.313 | fC | E, run T, pending |
+| mean of OUT over the pump bench's measured windows | 1.49 to 1.51 | 1.499 | 1.499 | 1.5 | V | E, run T, met |
+| largest \|IDLE - OUT\| through ten 20 ns UP cycles, ten 20 ns DN cycles and the return to zero phase error near each end of the range, whole circuit | at most 50 | 21.13 | 24.99 to 27.8 | 33.47 | mV | E, run T, met |
+| charge of the first zero-error cycle after the runs of long pulses, less the steady zero-error charge | at most 2.5 | 0.2594 | 0.2594 to 0.6198 | 0.9552 | fC | E, run T, met |
 | change of mismatch that the model predicts for SENSE 10 mV above REP, over the circuit's change, mean over 0.5 to 2.5 V | 0.8 to 1.2 | 1.001 | 1.002 | 1.003 |  | model against E, run G, met |
 | least ratio, point by point over 0.5 to 2.5 V, of the model's change of mismatch for SENSE 10 mV above REP to the circuit's | at least 0.8 | 0.9938 | 0.9967 | 0.9987 |  | model against E, run G, met |
 | largest ratio, point by point over 0.5 to 2.5 V, of the model's change of mismatch for SENSE 10 mV above REP to the circuit's | at most 1.2 | 1.005 | 1.009 | 1.009 |  | model against E, run G, met |
@@ -123,7 +127,20 @@ plots/electrical.py tabulates the rows from run F's values, with the model's row
 | C_N against C_P, the capacitance that UP or DN alone adds at OUT over the idle state, extracted core | at most 3 | 2.955 | 3.256 | 3.324 | fF | pump_core E, run F, pending |
 | time constant of the low-pass from OUT to the inverting input, 10 mV steps at 0.5, 1.5 and 2.5 V, extracted block | at least 2 | 2.636 | 4.986 | 7.936 | us | match_ota E, run F, met |
 
-The 30-sample Monte Carlo of run F gives a sigma of 0.494 to 0.503% at the five output voltages, and the 300 samples of run M give 0.525 to 0.535%, with single samples from -1.640% to +1.499%. Power is a row at tt alone, and the pump bench of run F printed 1.79 mW at slow_cold and 2.25 mW at fast_hot for reference.
+The 30-sample Monte Carlo of run F gives a sigma of 0.494 to 0.503% at the five output voltages, and the 300 samples of run M give 0.525 to 0.535%, with single samples from -1.640% to +1.499%. Power is a row at tt alone, and the pump bench of run T printed 1.82 mW at slow_cold and 2.29 mW at fast_hot for reference.
+
+## Idle buffer in each request state
+
+The idle buffer works with UP and DN both low between pulses, both high in each reset overlap, and with one request alone for the length of every phase error. The buffer bench runs its loop gain in all four states at OUT = 0.5, 1.0, 1.5, 2.0 and 2.5 V (E, run B). The table gives the least margin over the five voltages.
+
+| Request state | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| UP and DN both high | 76.96 | 77.72 | 73.29 | deg |
+| both low | 77.35 | 77.93 | 73.85 | deg |
+| UP alone | 79.23 | 79.74 | 77.07 | deg |
+| DN alone | 78.41 | 79.03 | 75.11 | deg |
+
+The limit is 55 degrees in every state. The crossover lies between 11.9 and 17.9 MHz, and with a lone request IDLE sits within 4.6 mV of OUT. The crossings of supply and temperature are in the crossings note.
 
 ## Headroom
 
@@ -173,7 +190,7 @@ Output noise contributions at 1 MHz and 1.5 V from the model, run G, with the ci
 
 ![Noise contributions](figures/noise.png)
 
-Loop gain and phase of the matching loop and of the idle buffer at 0.5, 1.5 and 2.5 V, E, run F.
+Loop gain and phase of the matching loop and of the idle buffer with UP and DN high at 0.5, 1.5 and 2.5 V, E, run F. In that state run B gives the margins of run F within 0.02 degrees.
 
 ![Loop and buffer gain and phase](figures/loops.png)
 

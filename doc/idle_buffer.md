@@ -1,6 +1,6 @@
 # Idle buffer
 
-idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand the source and sink between two nodes at the same voltage. It is a single-stage OTA with complementary input pairs, cascoded mirrors into an eight-to-one push-pull output, a class AB boost that adds to the output mirrors once the error grows, and a feed-forward of UP and DN into the output mirrors. IDLE carries the 20 pF MIM hold capacitor, which sets the dominant pole. Its schematic, xschem/idle_buffer.sch, is drawn by hand from the kit's symbols, with every device labelled at its pins and the reason for its size beside it.
+idle_buffer holds IDLE at OUT, so that the steering switches of pump_core hand the source and sink between two nodes at the same voltage. It is a single-stage OTA with complementary input pairs, cascoded mirrors into an eight-to-one push-pull output, a class AB boost that adds to the output mirrors once the error grows, and a feed-forward of UP and DN into the output mirrors, whose share the boost's rectifiers do not see. IDLE carries the 20 pF MIM hold capacitor, which sets the dominant pole. Its schematic, xschem/idle_buffer.sch, is drawn by hand from the kit's symbols, with every device labelled at its pins and the reason for its size beside it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -38,7 +38,17 @@ The feed-forward gives the output stage that current directly.
 - MFP is one source unit on PBIAS. While DN is high and UP low, MSP1 and MSP2 steer it into B, and M14 takes 100 uA more out of IDLE.
 - Otherwise each unit flows to its rail through its dump switches (MKN1 and MKN2 to VDD, MKP1 and MKP2 to VSS). A unit that was switched off at its drain let that node reach a rail, and its charge landed on B at the next pulse as a sink of several hundred uA.
 
-With both requests high, as in every reset overlap and in the buffer bench, neither unit acts, since the pump then takes nothing from IDLE. The amount is the ratio of a tail unit to the pump's unit and the output mirrors' ratio of eight, so it holds at every corner. The loop corrects the rest, and IDLE now moves by about 3 mV per ns of a lone pulse. UP and DN each drive 1.5 um of gate in the buffer's inverters and 1.5 um in its switches, beside the drivers' 3 um.
+With both requests high, as in every reset overlap, or both low, neither unit acts, since the pump then takes nothing from IDLE. The amount is the ratio of a tail unit to the pump's unit and the output mirrors' ratio of eight, so it holds at every corner. The loop corrects the rest, and IDLE now moves by about 3 mV per ns of a lone pulse. UP and DN each drive 1.5 um of gate in the buffer's inverters and 3 um in its switches, beside the drivers' 3 um.
+
+### Rectifier share of the feed-forward
+
+The quarter copies of the boost read the feed-forward too. While UP alone is high, MA1 copies a quarter of MFN's 12.5 uA into X1, and while DN alone is high, MB2 copies a quarter of MFP's out of X2. That 3.1 uA is past the dead zones, so without a correction the boost would run for as long as the request lasts. Its positive loops multiply the output stage's transconductance, which puts the crossover among the poles of the mirror and cascode nodes, and they hold IDLE tens of millivolts off OUT.
+
+- MFX1, a sink unit on NBIAS, takes 4.7 uA out of X1 while UP is high and DN low, through MSX1 and MSX2.
+- MFX2, a source unit on PBIAS, gives 4.7 uA to X2 while DN is high and UP low, through MSX3 and MSX4.
+- Otherwise each flows to its rail through its dump switches (MKX1 and MKX2 to VDD, MKX3 and MKX4 to VSS), as the feed-forward units do.
+
+4.7 uA is the copies' quarter of a unit and half that again. In a lone request the copies carry two units where they carry one at rest, and their mismatch grows with them, so the leading rectifier stands off by 2.4 uA (X1) or 2.2 uA (X2) in place of its resting dead zone. The other rectifier of each state is pushed off by the unit's quarter. The boost then sees only the error in every request state, and the small-signal loop is the class A one.
 
 ### Sizes
 
@@ -60,91 +70,47 @@ With both requests high, as in every reset overlap and in the buffer bench, neit
 | feed-forward units | MFN, MFP | as M5 and M6 | one tail unit each, 12.5 uA, eight times that at the output |
 | feed-forward switches | MSN1, MSN2, MKN1, MKN2 and MSP1, MSP2, MKP1, MKP2 | NMOS 0.5/0.45 um, PMOS 1/0.45 um | 12.5 uA with little gate on UP and DN |
 | request inverters | MIP1, MIN1, MIP2, MIN2 | PMOS 1/0.45 um, NMOS 0.5/0.45 um | DN_B and UP_B for the steering |
+| rectifier share units | MFX1, MFX2 | 5.25/2.5 and 18/2.5 um | 3/8 of MFN and MFP, 4.7 uA |
+| rectifier share switches | MSX1, MSX2, MKX1, MKX2 and MSX3, MSX4, MKX3, MKX4 | as the feed-forward switches | steered as MFN and MFP |
 
-The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0.5 V and 169.2 uA at 2.5 V, against 149.1, 155.3 and 165.2 uA for the first cut on commit f6afe07. Both come from an .op of the whole circuit at tt with the buffer on its own supply, plain ngspice on each commit's netlists. The feed-forward units add two tail units, 25 uA, to these figures.
+The buffer draws 153.2 uA at rest from VDD with OUT at 1.5 V (tt), 163.9 uA at 0.5 V and 169.2 uA at 2.5 V, against 149.1, 155.3 and 165.2 uA for the first cut on commit f6afe07. Both come from an .op of the whole circuit at tt with the buffer on its own supply, plain ngspice on each commit's netlists. The feed-forward units add two tail units, 25 uA, to these figures, and the rectifier share units two units of 4.7 uA. The whole circuit draws 2.045 mW at 40 MHz at tt in the pump bench of run T.
 
 ## Results
 
-### Sign-off run
+All figures come from the whole circuit with pump_core and match_ota extracted and the other cells from their schematics. The buffer bench's figures are from run B, `signoff sim signoff/brimatch.toml buffer --corner CORNER -j 1` on commit 241b71d. The others are from run T, the same command for the pump, charge, acquisition, clamp, start-up, recovery and drivers benches on commit 72571cd, whose cells are those of run B.
 
-The figures below come from run F of the datasheet, `make signoff` on commit 66d07b2, with pump_core and match_ota extracted and the other cells from their schematics. That commit holds the feed-forward and the boost gains of 0.625 and 0.875.
+### Loop gain in each request state
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 |
-| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 251.8 | 256.6 | 217.8 |
-| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 364.1 | 344.8 | 360.8 |
-| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 |
-| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.3e-6 | 1.2e-6 | 1.5e-6 |
-| largest \|IDLE - OUT\| through ten 20 ns pulses, 0.5 and 2.5 V (mV) | at most 50 | 70.9, 85.7 | 66.9, 78.2 | 90.4, 106.9 |
-| first zero-error charge less the steady one, 0.5 and 2.5 V (fC) | at most 2.5 | 0.43, 0.28 | 0.39, 1.22 | 0.85, 0.20 |
-| charge history at 0.5, 1.5 and 2.5 V (fC) | at most 2.5 | 0.10, 0.72, 0.53 | 0.14, 0.62, 0.80 | 0.34, 0.67, 0.21 |
-| largest source current after OUT falls from the top rail (uA) | at most 200 | 155.2 | 124.8 | 165.8 |
+The buffer bench breaks the loop at FB and runs the loop gain with UP and DN both high, both low, UP alone and DN alone, at OUT = 0.5, 1.0, 1.5, 2.0 and 2.5 V. The table gives the least margin over the five voltages and the range of the crossover. The row buffer_phase_margin holds every state, and buffer_margin_lone holds the two lone states on runs of their own.
 
-Every row is met except the IDLE error through the runs of 20 ns pulses, which stays pending. The feed-forward halves IDLE's excursion during a pulse of the pump bench, but a 20 ns pulse still outlasts the loop, and at 2.5 V the error grew from 63.0 to 85.7 mV at tt against commit 49446b3.
-
-### With the pulse feed-forward
-
-All figures in this part come from the whole circuit with pump_core and match_ota extracted and the other cells from their schematics, on commit e2c666d, whose sink boost gain was 0.75. The charge figures are from `signoff sim signoff/brimatch.toml charge --corner tt,slow_cold,fast_hot -j 2`.
-
-| Corner | OUT (V) | kink_pct | history_signed_fc | zero_fc | full_scale_fc | idle_step_pos_mv, idle_step_neg_mv | power_mw |
-|---|---|---|---|---|---|---|---|
-| tt | 0.5 | -0.427 | -0.11 | -3.83 | 486.73 | -16.4, +10.9 | 1.946 |
-| tt | 2.5 | +0.090 | -0.53 | -5.53 | 510.50 | -14.8, +15.8 | 2.072 |
-| slow_cold | 0.5 | -0.367 | +0.18 | -2.88 | 484.32 | -13.8, +9.4 | 1.721 |
-| slow_cold | 2.5 | +0.098 | -0.79 | -2.55 | 506.31 | -12.6, +13.5 | 1.774 |
-| fast_hot | 0.5 | -0.524 | -0.36 | -4.49 | 489.02 | -20.9, +13.5 | 2.217 |
-| fast_hot | 2.5 | +0.023 | +0.18 | -6.36 | 510.78 | -19.1, +18.5 | 2.294 |
-
-On commit 49446b3 the same bench at tt gave kinks of -1.08 and +1.81%, history terms of +0.20 and -2.96 fC and IDLE steps of -31.8 and +30.6 mV at 0.5 V and -29.7 and +35.8 mV at 2.5 V. The rows kink_ends (at most 1%) and history_ends (at most 2.5 fC) now hold at every corner, with 0.52% and 0.79 fC as the worst. The zero-error charge does not follow IDLE. It is the difference of UP's and DN's current windows (Switch drivers, Current windows of UP and DN), and zero_charge_ends stays unmet with 2.55 to 6.36 fC.
-
-The buffer bench, `signoff sim signoff/brimatch.toml buffer --corner tt,slow_cold,fast_hot -j 1`:
-
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.33 |
-| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 251.8 | 256.7 | 217.8 |
-| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 276.1 | 274.1 | 228.5 |
-| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 77.0 | 77.7 | 73.3 |
-| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.3e-6 | 1.2e-6 | 1.4e-6 |
-
-The bench holds UP and DN high, so the feed-forward units flow to their rails, and its figures are those of the buffer without them. A plain ngspice copy of the tt, 0.5 V run with the buffer of commit 49446b3 gave the same offset, output currents and phase margin to 0.01. The output currents are lower than in the table below, which was made before the input pairs and the boost gains were changed to those of commit 49446b3.
-
-The pump bench at tt, `signoff sim signoff/brimatch.toml pump --corner tt`, gave an INL of 0.133% of full scale, a history term of +0.71 fC, a kink of -0.28%, a zero-error charge of -2.81 fC, a full scale of 499.29 fC, IDLE steps of -18.8 and +13.5 mV and 2.010 mW for the whole circuit, against 2.1 mW.
-
-### Before the feed-forward
-
-The whole circuit, with pump_core and match_ota extracted and idle_buffer from its schematic, in `signoff sim signoff/brimatch.toml buffer --corner tt,slow_cold,fast_hot -j 1` and `signoff sim signoff/brimatch.toml acquisition --corner tt,slow_cold,fast_hot -j 2` on commit 1336736.
-
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.48 | 0.36 | 0.97 |
-| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 352.2 | 330.3 | 351.3 |
-| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 352.5 | 348.3 | 342.1 |
-| phase margin, worst of 0.5 to 2.5 V (deg) | at least 55 | 76.2 | 77.1 | 72.5 |
-| broken copy's IDLE against the closed copy's (mV) | at most 1 | 1.4e-6 | 1.3e-6 | 1.5e-6 |
-| largest \|IDLE - OUT\| through ten 20 ns pulses, 0.5 and 2.5 V (mV) | at most 50 | 81.4, 70.3 | 72.1, 64.4 | 95.7, 87.6 |
-| first zero-error charge less the steady one, 0.5 and 2.5 V (fC) | at most 2.5 | 0.44, 3.26 | 1.22, 0.92 | 3.36, 0.96 |
-
-The acquisition rows are not met. Through the runs of long pulses the pump ramps IDLE at 5 mV/ns, and a loop that crosses over at 10 to 16 MHz on 20 pF lags such a ramp by 60 to 80 mV before the boost has turned on, although the buffer then drives more than 330 uA. The first cut reached 103.7 to 152.6 mV. After the runs OUT still moves while the synthesizer loop settles, and IDLE follows it 2 to 3 mV behind, which leaves up to 3.4 fC in the first zero-error cycle where the first cut left at most 1.82 fC. Holding a fixed VCP and VCN in place of their diodes did not change that tail.
-
-The pump bench at tt (`signoff sim signoff/brimatch.toml pump --corner tt` on commit 1336736) gives the whole circuit's power and the buffer's part in the charge per cycle.
-
-| Figure (pump bench, tt) | Limit | first cut, run P (25defd7) | class AB buffer (1336736) |
+| Request state | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| power at 40 MHz (mW) | at most 2.1 | 1.92 | 1.932 |
-| charge linearity at 1.5 V (% of full scale) | at most 0.3 | 0.102 | 0.130 |
-| charge history (fC) | at most 2.5 | 1.29 | 2.419 |
-| IDLE step through a +5 ns and a -5 ns pulse (mV) | | -37.5, +35.4 | -34.9, +35.1 |
+| both high | 76.96 (13.6 to 16.8) | 77.72 (14.0 to 17.7) | 73.29 (12.1 to 14.9) |
+| both low | 77.35 (13.5 to 16.4) | 77.93 (13.9 to 17.5) | 73.85 (11.9 to 14.7) |
+| UP alone | 79.23 (13.6 to 16.9) | 79.74 (14.0 to 17.9) | 77.07 (12.2 to 15.2) |
+| DN alone | 78.41 (13.7 to 16.7) | 79.03 (14.1 to 17.7) | 75.11 (12.2 to 14.9) |
 
-The charge history nearly doubled. It sits 0.08 fC inside its limit at tt and misses it at the other corners, 2.565 fC at slow_cold and 2.987 fC at fast_hot against 1.50 and 0.70 fC in run P (`signoff sim signoff/brimatch.toml pump --corner slow_cold,fast_hot -j 2` on commit 1336736). We have not found why. The rest offset at 1.5 V fell from -1.37 to -0.13 mV, which changes the charge that C (V_IDLE - V_OUT) brings into OUT, but not by this much.
+The margin is in degrees, with the crossover in MHz in brackets. The limit is 55 degrees. With a lone request the closed copy holds IDLE within 4.6 mV of OUT, at any of the five voltages and the three corners.
 
-The start-up bench at slow_cold (`signoff sim signoff/brimatch.toml startup --corner slow_cold` on commit 1336736) reads 8.87 us against 10 us, and with the supply ramped from 0 V in 200 ns IDLE is within 0.4 mV of OUT at 4 us at 0.5 and 2.5 V (slow_cold, plain ngspice on the same netlists).
+### Other rows
 
-The buffer bench holds the broken loop and a closed copy of the whole circuit (brimatch, UP and DN high, OUT at vout) in one deck. The offset is read from the closed copy, and the row on the two copies' IDLE shows that the broken loop's operating point is the closed circuit's.
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| \|IDLE - OUT\| at rest, worst of 0.5, 1.5 and 2.5 V (mV) | at most 1.5 | 0.79 | 0.59 | 1.32 |
+| source current, IDLE 50 mV below OUT, least (uA) | at least 200 | 251.8 | 256.7 | 217.8 |
+| sink current, IDLE 50 mV above OUT, least (uA) | at least 200 | 364.1 | 344.8 | 360.8 |
+| broken copy's IDLE against the closed copy's, every state (mV) | at most 1 | 1.3e-6 | 1.2e-6 | 1.4e-6 |
+| largest \|IDLE - OUT\| through ten 20 ns pulses, 0.5 and 2.5 V (mV) | at most 50 | 25.0, 27.8 | 21.1, 25.2 | 26.3, 33.5 |
+| first zero-error charge less the steady one, 0.5 and 2.5 V (fC) | at most 2.5 | 0.26, 0.62 | 0.31, 0.87 | 0.54, 0.96 |
+| charge history at 0.5, 1.5 and 2.5 V (fC) | at most 2.5 | 0.13, 0.75, 0.51 | 0.11, 0.66, 0.80 | 0.43, 0.47, 0.01 |
+| slope kink at 0.5, 1.5 and 2.5 V (%) | at most 1 | 0.47, 0.32, 0.09 | 0.41, 0.21, 0.09 | 0.59, 0.48, 0.21 |
+| IDLE step through a +5 ns and a -5 ns pulse at 1.5 V (mV) | | -18.8, +13.7 | -16.6, +12.9 | -23.4, +14.9 |
+| largest source current after OUT falls from the top rail (uA) | at most 200 | 136.4 | 116.4 | 135.5 |
+
+Every row is met. Through the acquisition bench's runs of 20 ns pulses, IDLE leaves OUT at the start of each pulse by 20 to 33 mV while the loop catches up with the pump's ramp, and returns to it within the pulse. The boost stays off with a lone request, so nothing holds IDLE away from OUT for the rest of the pulse.
 
 ## Model
 
-The model reads the buffer through `netlist.buffer_groups`, which finds the pairs, the tails and each mirror device under its cascode, with the roles of the matching OTA's groups. Its transconductance is the class A one, and its current limit (`mismatch.ota_current_limit`) the class A bound of eight times the tails, which the boost exceeds. `signoff sim signoff/brimatch.toml model --corner tt` on commit 1336736 gives error_pp 0.0013 percentage points and sign ratios of 0.997 to 1.009, as before.
+The model reads the buffer through `netlist.buffer_groups`, which finds the pairs, the tails and each mirror device under its cascode, with the roles of the matching OTA's groups. Its transconductance is the class A one, and its current limit (`mismatch.ota_current_limit`) the class A bound of eight times the tails, which the boost exceeds.
 
-The model's list of the buffer's ports includes UP and DN, and the feed-forward devices take no role in its groups. On commit e2c666d the same command gives error_pp 0.0011 percentage points and sign ratios of 0.997 to 1.009.
+The model's list of the buffer's ports includes UP and DN, and the feed-forward and rectifier share devices take no role in its groups. In run T the model bench at tt gives error_pp 0.0011 percentage points and sign ratios of 0.997 to 1.009.
