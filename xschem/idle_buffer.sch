@@ -467,7 +467,7 @@ T {dump to VSS otherwise} 1960 1060 0 0 0.2 0.2 {layer=10}
 T {RECTIFIER SHARE OF THE FEED-FORWARD} 2300 560 0 0 0.4 0.4 {}
 T {The quarter copies see a feed-forward unit in A or B as a quarter unit of difference, past
 the dead zone, and the boost would take it for an error. Its positive loops then raise the
-crossover to 30 MHz and more, and hold IDLE 30 to 50 mV off OUT for as long as the request
+crossover to 24 to 38 MHz, and hold IDLE 20 to 50 mV off OUT for as long as the request
 lasts. While UP alone is high, MFX1 takes that quarter out of X1, and while DN alone is high,
 MFX2 gives it to X2, with half a quarter more in each. The copies carry twice their resting
 current in a lone request, and the wider dead zone keeps the rectifier off under their
