@@ -101,7 +101,7 @@ make help     # every target, one line each
 
 A corner or bench that the configuration does not hold is refused before any bench starts, with the names that it does hold.
 
-`make test` is the test command, and `.ci/run` calls it after installing what it needs. On a fresh clone of commit 2e41526 with an empty HOME, `.ci/run` passed in 36 minutes 46 seconds on 8 cores with nothing else running. It gave SIGNOFF OPEN for brimatch and pump_core and SIGNOFF PASS for match_ota, caught all four planted faults, and gave the figures of runs F and G to the printed digits. The acquisition bench at slow_cold and fast_hot is its longest part. Other targets:
+`make test` is the test command, and `.ci/run` calls it after installing what it needs. On a fresh clone of commit a0375f7 with an empty HOME, `.ci/run` passed in 76 minutes 19 seconds on 8 cores with nothing else running, against 36 minutes 46 seconds on commit 2e41526 before the buffer bench ran every request state. It gave SIGNOFF OPEN for brimatch and pump_core and SIGNOFF PASS for match_ota, caught all four planted faults, and gave the figures of runs T and B, and of runs F and G for the benches that those did not repeat, to the printed digits. signoff starts the benches in the order of the rows that read them, so the charge and acquisition benches, which the last rows of signoff/brimatch.toml read, wait for the 45 runs of the buffer bench, and the acquisition bench at slow_cold ends the run. Other targets:
 
 | Target | What it does |
 |---|---|

@@ -48,7 +48,7 @@ The quarter copies of the boost read the feed-forward too. While UP alone is hig
 - MFX2, a source unit on PBIAS, gives 4.7 uA to X2 while DN is high and UP low, through MSX3 and MSX4.
 - Otherwise each flows to its rail through its dump switches (MKX1 and MKX2 to VDD, MKX3 and MKX4 to VSS), as the feed-forward units do.
 
-4.7 uA is the copies' quarter of a unit and half that again. In a lone request the copies carry two units where they carry one at rest, and their mismatch grows with them, so the leading rectifier stands off by 2.4 uA (X1) or 2.2 uA (X2) in place of its resting dead zone. The other rectifier of each state is pushed off by the unit's quarter. The boost then sees only the error in every request state, and the small-signal loop is the class A one.
+4.7 uA is the copies' quarter of a unit and half that again. In a lone request the copies carry two units where they carry one at rest, and their mismatch grows with them, so the leading rectifier stands off by 2.4 uA (X1) or 2.2 uA (X2) at tt in place of its resting dead zone. The other rectifier of each state is pushed off by the unit's quarter. The boost then sees only the error in every request state, and the small-signal loop is the class A one.
 
 ### Sizes
 
